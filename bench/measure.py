@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+import argparse
+import glob
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+class Table:
+    def __init__(self, path, names, rows):
+        self.path = path
+        self.names = names
+        self.rows = rows
+
+    def column(self, name):
+        matches = [k for k, n in enumerate(self.names) if n.lower() == name.lower()]
+        if not matches:
+            raise MeasureError(f"{self.path}: no column '{name}' (have {' '.join(self.names)})")
+        if len(matches) > 1:
+            raise MeasureError(f"{self.path}: column '{name}' appears more than once")
+        return self.rows[:, matches[0]]
+
+    def others(self, *names):
+        skip = {n.lower() for n in names}
+        return [n for n in self.names if n.lower() not in skip]
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [(k + 1, line.split()) for k, line in enumerate(handle)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    names = lines[0][1]
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields under {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {' '.join(fields)}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    return Table(path, names, np.array(rows, dtype=float))
+
+
+def current_column(table, scale):
+    names = table.others(scale)
+    if len(names) != 1:
+        raise MeasureError(f"{table.path}: expected '{scale}' and one current column, have {' '.join(table.names)}")
+    return one_sign(table.column(names[0]), f"{table.path}: {names[0]}")
+
+
+# HELPERS
+
+def one_sign(values, label):
+    if not (np.all(values > 0) or np.all(values < 0)):
+        raise MeasureError(f"{label}: zero or changes sign")
+    return np.abs(values)
+
+
+def check_time(time, label):
+    if len(time) < 2:
+        raise MeasureError(f"{label}: {len(time)} points, need 2")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{label}: time goes backwards")
+
+
+def crossing(x, y, k, level):
+    if y[k + 1] == y[k]:
+        return x[k]
+    return x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def time_average(time, values, start):
+    # trapezoids from start to the end
+    end = time[-1]
+    keep = time > start
+    t = np.concatenate(([start], time[keep]))
+    y = np.concatenate(([np.interp(start, time, values)], values[keep]))
+    area = np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t))
+    return area / (end - start)
+
+
+# FIGURES
+
+def settle_time(time, vdd, current, running):
+    check_time(time, "startup")
+    magnitude = np.abs(current)
+    level = abs(running)
+    low, high = 0.99 * level, 1.01 * level
+    if not low <= magnitude[-1] <= high:
+        raise MeasureError(f"last sample {magnitude[-1]:.4g} A is outside the band of {level:.4g} A")
+
+    final = int(np.argmax(np.abs(vdd - vdd[-1]) <= 1e-3 * abs(vdd[-1])))
+    outside = np.flatnonzero((magnitude[final:] < low) | (magnitude[final:] > high))
+    if outside.size == 0:
+        return 0.0
+
+    k = final + outside[-1]
+    edge = high if magnitude[k] > high else low
+    return crossing(time, magnitude, k, edge) - time[final]
+
+
+def check_running(running, nominal):
+    for value, expected in zip(running, nominal):
+        if not expected / 2 <= abs(value) <= expected * 2:
+            raise MeasureError(f"running current {abs(value):.4g} A is not within a factor of 2 of {expected:.4g} A")
+
+
+def loop_margin(frequency, rr):
+    if len(frequency) < 2:
+        raise MeasureError("fewer than 2 frequencies")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and increasing")
+    magnitude = np.abs(rr)
+    if np.any(magnitude == 0):
+        raise MeasureError("|RR| is zero")
+    peak_db = 20 * math.log10(magnitude.max())
+
+    if magnitude.max() < 1:
+        return 180.0, peak_db
+    if rr[0].real < 0:
+        return 0.0, peak_db
+    if rr[0].real == 0:
+        raise MeasureError("RR at the lowest frequency has no sign")
+
+    down = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if down.size == 0:
+        raise MeasureError("|RR| never falls through 1")
+    k = down[0]
+    log_f = np.log10(frequency)
+    gain_db = 20 * np.log10(magnitude)
+    log_fc = crossing(log_f, gain_db, k, 0.0)
+    phase = np.degrees(np.unwrap(np.angle(rr)))
+    return 180.0 + float(np.interp(log_fc, log_f[k:k + 2], phase[k:k + 2])), peak_db
+
+
+def box_drift(temp, current):
+    if len(np.unique(temp)) < 3:
+        raise MeasureError("fewer than 3 temperatures")
+    span = temp.max() - temp.min()
+    if span < 60:
+        raise MeasureError(f"temperatures span {span:g} C, need 60")
+    return (current.max() - current.min()) / (current.mean() * span) * 1e6
+
+
+def line_regulation(vdd, current):
+    span = vdd.max() - vdd.min()
+    if len(vdd) < 2 or span <= 0:
+        raise MeasureError("need at least 2 supplies")
+    return (current.max() - current.min()) / (current.mean() * span) * 100
+
+
+def trim_figures(code, current, target):
+    expected = np.arange(32)
+    if not np.array_equal(np.sort(code), expected):
+        missing = sorted(set(expected) - set(code))
+        raise MeasureError(f"codes must be 0 to 31, each once (missing {missing}, {len(code)} rows)")
+    by_code = current[np.argsort(code)]
+    return {
+        "untrimmed_na": by_code[16] * 1e9,
+        "reach_low_pct": (target / by_code[0] - 1) * 100,
+        "reach_high_pct": (1 - target / by_code[31]) * 100,
+        "step_max_na": np.max(np.abs(np.diff(by_code))) * 1e9,
+        "target_na": target * 1e9,
+    }
+
+
+def calib_figures(time, vdd, done, iout, isupply, target):
+    check_time(time, "calib")
+    reached = np.flatnonzero(vdd >= 1.08)
+    if reached.size == 0:
+        raise MeasureError("supply never reaches 1.08 V")
+    t_supply = time[reached[0]]
+
+    half = vdd[-1] / 2
+    rising = np.flatnonzero((done[:-1] < half) & (done[1:] >= half))
+    if rising.size == 0:
+        raise MeasureError("done never rises")
+    t_done = crossing(time, done, rising[0], half)
+
+    start = t_done + 20e-6
+    if time[-1] - start < 10e-6:
+        raise MeasureError(f"{(time[-1] - start) * 1e6:.3g} us after done + 20 us, need 10 us")
+    i_out = time_average(time, np.abs(iout), start)
+    i_supply = time_average(time, np.abs(isupply), start)
+    return {
+        "done_us": (t_done - t_supply) * 1e6,
+        "error_pct": (i_out - target) / target * 100,
+        "power_uw": i_supply * vdd[-1] * 1e6,
+        "i_out_na": i_out * 1e9,
+    }
+
+
+def ladder_fit(temp, vsr):
+    if len(temp) < 3 or len(np.unique(temp)) < 3:
+        raise MeasureError("fewer than 3 temperatures")
+    kelvin = temp + 273.15
+    gamma, beta = np.polyfit(kelvin, vsr, 1)
+    residual = vsr - (gamma * kelvin + beta)
+    return {
+        "gamma_uv_per_k": gamma * 1e6,
+        "beta_mv": beta * 1e3,
+        "fit_rms_uv": math.sqrt(np.mean(residual ** 2)) * 1e6,
+    }
+
+
+# COMMANDS
+
+def read_target(folder):
+    table = read_table(os.path.join(folder, "target.txt"))
+    target = table.column("target")
+    if len(target) != 1 or target[0] <= 0:
+        raise MeasureError(f"{table.path}: need one positive target")
+    return float(target[0])
+
+
+def parse_nominal(text, count):
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"--nominal {text}: not a list of numbers") from None
+    if len(values) != count:
+        raise MeasureError(f"--nominal has {len(values)} values for {count} currents")
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise MeasureError("--nominal values must be positive")
+    return values
+
+
+def command_startup(folder, options):
+    trace = read_table(os.path.join(folder, "startup.txt"))
+    running = read_table(os.path.join(folder, "running.txt"))
+    time = trace.column("time")
+    vdd = trace.column("v(vdd)")
+    names = trace.others("time", "v(vdd)")
+    if not names:
+        raise MeasureError(f"{trace.path}: no current column")
+    if sorted(n.lower() for n in running.others()) != sorted(n.lower() for n in names):
+        raise MeasureError(f"{running.path}: names {' '.join(running.names)} differ from {' '.join(names)}")
+    if len(running.rows) != 1:
+        raise MeasureError(f"{running.path}: need exactly one row")
+
+    levels = [float(running.column(name)[0]) for name in names]
+    check_running(levels, parse_nominal(options.nominal, len(names)))
+    settle = [settle_time(time, vdd, trace.column(name), level) for name, level in zip(names, levels)]
+
+    lines = [("settle_us", max(settle) * 1e6)]
+    for name, level in zip(names, levels):
+        lines.append((f"# current = {name}", None))
+        lines.append(("i_run_na", abs(level) * 1e9))
+    return lines
+
+
+def command_stability(folder, options):
+    paths = sorted(glob.glob(os.path.join(folder, "loop_*.txt")))
+    if not paths:
+        raise MeasureError(f"{folder}: no loop_*.txt")
+    lines = []
+    for path in paths:
+        table = read_table(path)
+        rr = table.column(options.re) + 1j * table.column(options.im)
+        try:
+            pm, peak = loop_margin(table.column("frequency"), rr)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        name = os.path.basename(path)[len("loop_"):-len(".txt")]
+        lines += [(f"# loop = {name}", None), ("pm_deg", pm), ("peak_gain_db", peak)]
+    return lines
+
+
+def command_drift(folder, options):
+    table = read_table(os.path.join(folder, "drift.txt"))
+    temp = table.column("temp")
+    current = current_column(table, "temp")
+    return [("tc_ppm", box_drift(temp, current)), ("i_mean_na", current.mean() * 1e9)]
+
+
+def command_line(folder, options):
+    table = read_table(os.path.join(folder, "line.txt"))
+    vdd = table.column("vdd")
+    current = current_column(table, "vdd")
+    return [("reg_pct_per_v", line_regulation(vdd, current)), ("i_mean_na", current.mean() * 1e9)]
+
+
+def command_trim(folder, options):
+    table = read_table(os.path.join(folder, "trim.txt"))
+    code = table.column("code")
+    if np.any(code != np.round(code)):
+        raise MeasureError(f"{table.path}: code is not an integer")
+    current = current_column(table, "code")
+    figures = trim_figures(code.astype(int), current, read_target(folder))
+    return list(figures.items())
+
+
+def command_calib(folder, options):
+    table = read_table(os.path.join(folder, "calib.txt"))
+    columns = [table.column(name) for name in ("time", "v(vdd)", "v(done)", "i(vout)", "i(vdd)")]
+    figures = calib_figures(*columns, read_target(folder))
+    return list(figures.items())
+
+
+def command_ladder(folder, options):
+    table = read_table(os.path.join(folder, "ladder.txt"))
+    figures = ladder_fit(table.column("temp"), table.column("v(vsr)"))
+    return list(figures.items())
+
+
+COMMANDS = {
+    "startup": command_startup,
+    "stability": command_stability,
+    "drift": command_drift,
+    "line": command_line,
+    "trim": command_trim,
+    "calib": command_calib,
+    "ladder": command_ladder,
+}
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    top = argparse.ArgumentParser(prog="measure.py")
+    commands = top.add_subparsers(dest="command", required=True)
+    for name in COMMANDS:
+        sub = commands.add_parser(name, parents=[common])
+        if name == "startup":
+            sub.add_argument("--nominal", required=True, help="expected running currents in A, comma separated")
+        if name == "stability":
+            sub.add_argument("--re", default="re", help="column of Re(RR)")
+            sub.add_argument("--im", default="im", help="column of Im(RR)")
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no run folder: set SIGNOFF_DIR or give --dir")
+        lines = COMMANDS[options.command](folder, options)
+        for name, value in lines:
+            if value is not None and not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except (MeasureError, OSError) as error:
+        print(f"measure {options.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in lines:
+        print(name if value is None else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

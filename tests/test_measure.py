@@ -1,0 +1,497 @@
+import contextlib
+import io
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "bench", "measure.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import measure  # noqa: E402
+
+
+# HELPERS
+
+def write_table(folder, name, names, columns):
+    if not names:
+        open(os.path.join(folder, name), "w").close()
+        return
+    rows = np.column_stack([np.atleast_1d(np.asarray(c, dtype=float)) for c in columns])
+    header = " " + "".join(f"{n:<16}" for n in names)
+    np.savetxt(os.path.join(folder, name), rows, fmt="% .8e", delimiter=" ", header=header, comments="")
+
+
+def write_case(folder, files):
+    for name, (names, columns) in files.items():
+        write_table(folder, name, names, columns)
+
+
+def run(folder, command, *extra):
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = measure.main([command, "--dir", folder, *extra])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        if line.startswith("#"):
+            continue
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return code, figures, err.getvalue()
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = self.scratch.name
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def clean(self):
+        for name in os.listdir(self.folder):
+            os.remove(os.path.join(self.folder, name))
+
+    def passes(self, command, files, *extra):
+        write_case(self.folder, files)
+        code, figures, err = run(self.folder, command, *extra)
+        self.assertEqual(code, 0, err)
+        return figures
+
+    def fails(self, command, files, *extra):
+        write_case(self.folder, files)
+        code, figures, err = run(self.folder, command, *extra)
+        self.assertEqual(code, 1, figures)
+        self.assertTrue(err.strip())
+
+
+# SYNTHETIC RUNS
+
+def ramp_supply(time, rise, vdd=1.2):
+    return vdd * np.minimum(time / rise, 1.0)
+
+
+def settling(time, level, tau, start=2.0):
+    return level * (1 + (start - 1) * np.exp(-time / tau))
+
+
+def exit_time(tau, start=2.0):
+    return tau * math.log(abs(start - 1) / 0.01)
+
+
+def startup_case(order=(0, 1)):
+    time = np.linspace(0, 200e-6, 4001)
+    currents = [("i(vloop)", -100e-9, 10e-6), ("i(vbranch)", -50e-9, 5e-6)]
+    currents = [currents[k] for k in order]
+    names = [name for name, _, _ in currents]
+    traces = [settling(time, level, tau) for _, level, tau in currents]
+    files = {
+        "startup.txt": (["time", "v(vdd)"] + names, [time, ramp_supply(time, 10e-6)] + traces),
+        "running.txt": (names, [[level] for _, level, _ in currents]),
+    }
+    nominal = ",".join(f"{abs(level):g}" for _, level, _ in currents)
+    return files, ["--nominal", nominal]
+
+
+def single_pole(frequency, gain=1000.0, pole=10.0):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def two_pole(frequency, gain=1000.0, first=10.0, second=1e4):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+FREQUENCY = np.logspace(-2, 9, 551)
+
+
+def loop_file(rr):
+    return (["frequency", "re", "im"], [FREQUENCY, rr.real, rr.imag])
+
+
+def stability_case():
+    return {"loop_ref.txt": loop_file(single_pole(FREQUENCY))}, []
+
+
+def drift_case():
+    temp = np.arange(0.0, 71.0, 10.0)
+    return {"drift.txt": (["temp", "i(vout)"], [temp, -100e-9 * (1 + 500e-6 * (temp - 27))])}, []
+
+
+def line_case():
+    vdd = np.array([1.08, 1.14, 1.2, 1.26, 1.32])
+    return {"line.txt": (["vdd", "i(vout)"], [vdd, -100e-9 * (1 + 0.01 * (vdd - 1.2))])}, []
+
+
+def trim_currents(jump_at=20):
+    code = np.arange(32)
+    return 72e-9 + 2.25e-9 * code + 0.75e-9 * (code > jump_at)
+
+
+def trim_case(jump_at=20):
+    code = np.random.default_rng(1).permutation(32)
+    current = trim_currents(jump_at)[code]
+    return {
+        "trim.txt": (["code", "i(vout)"], [code, -current]),
+        "target.txt": (["target"], [[99.94e-9]]),
+    }, []
+
+
+def calib_trace(done_high=None):
+    ramp = np.arange(0, 101) * 0.1e-6
+    dense = np.arange(ramp[-1] + 0.1e-6, 410e-6, 0.05e-6)
+    sparse = np.arange(410e-6, 500.0001e-6, 1e-6)
+    time = np.concatenate((ramp, dense, sparse))
+    vdd = 1.2 * np.minimum(time / 10.05e-6, 1.0)
+    if done_high is None:
+        done_high = time >= 300.1e-6
+    done = np.where(done_high, 1.2, 0.0)
+    done[np.isclose(time, 300.05e-6, rtol=0, atol=1e-12)] = 0.6
+    start, end = 320.05e-6, time[-1]
+    iout = np.where(time < 310e-6, 500e-9, 100e-9 + 4e-9 * (time - start) / (end - start))
+    isupply = np.where(time < 310e-6, 5e-6, 400e-9)
+    return time, vdd, done, -iout, -isupply
+
+
+def calib_case():
+    columns = list(calib_trace())
+    return {
+        "calib.txt": (["time", "v(vdd)", "v(done)", "i(vout)", "i(vdd)"], columns),
+        "target.txt": (["target"], [[100e-9]]),
+    }, []
+
+
+def ladder_case():
+    temp = np.array([0.0, 35.0, 70.0])
+    vsr = 50e-6 * (temp + 273.15) + 7.2e-3 + 1e-6 * np.array([1.0, -2.0, 1.0])
+    return {"ladder.txt": (["temp", "v(vsr)"], [temp, vsr])}, []
+
+
+BUILDERS = {
+    "startup": startup_case,
+    "stability": stability_case,
+    "drift": drift_case,
+    "line": line_case,
+    "trim": trim_case,
+    "calib": calib_case,
+    "ladder": ladder_case,
+}
+
+
+# STARTUP
+
+class Startup(Folder):
+    def test_exponential_settle(self):
+        time = np.linspace(0, 200e-6, 4001)
+        vdd = ramp_supply(time, 10e-6)
+        for start in (2.0, 0.0):
+            settle = measure.settle_time(time, vdd, -settling(time, 100e-9, 10e-6, start), -100e-9)
+            self.assertAlmostEqual(settle * 1e6, exit_time(10e-6, start) * 1e6 - 10.0, delta=0.005)
+
+    def test_settled_before_supply_final(self):
+        time = np.linspace(0, 2e-3, 4001)
+        settle = measure.settle_time(time, ramp_supply(time, 1e-3), settling(time, 100e-9, 10e-6), 100e-9)
+        self.assertEqual(settle, 0.0)
+
+    def test_dead_trace_fails(self):
+        time = np.linspace(0, 200e-6, 2001)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, ramp_supply(time, 10e-6), 0 * time, 100e-9)
+
+    def test_last_sample_outside_band_fails(self):
+        time = np.linspace(0, 200e-6, 2001)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, ramp_supply(time, 10e-6), settling(time, 102e-9, 10e-6), 100e-9)
+
+    def test_worst_current_both_orders(self):
+        for order in ((0, 1), (1, 0)):
+            files, extra = startup_case(order)
+            figures = self.passes("startup", files, *extra)
+            self.assertAlmostEqual(figures["settle_us"][0], exit_time(10e-6) * 1e6 - 10.0, delta=0.005)
+            expected = [100.0, 50.0] if order == (0, 1) else [50.0, 100.0]
+            self.assertEqual(figures["i_run_na"], expected)
+
+    def test_running_within_factor_of_two(self):
+        files, _ = startup_case()
+        for nominal, good in (("55e-9,50e-9", True), ("45e-9,50e-9", False),
+                              ("190e-9,50e-9", True), ("210e-9,50e-9", False)):
+            with self.subTest(nominal=nominal):
+                if good:
+                    self.passes("startup", files, "--nominal", nominal)
+                else:
+                    self.fails("startup", files, "--nominal", nominal)
+
+    def test_dead_running_point_fails(self):
+        files, extra = startup_case()
+        files["running.txt"] = (files["running.txt"][0], [[0.0], [-50e-9]])
+        self.fails("startup", files, *extra)
+
+    def test_nominal_count_must_match(self):
+        files, _ = startup_case()
+        self.fails("startup", files, "--nominal", "100e-9")
+
+
+# STABILITY
+
+class Stability(Folder):
+    def test_single_pole_near_90(self):
+        pm, peak = measure.loop_margin(FREQUENCY, single_pole(FREQUENCY))
+        crossover = 10 * math.sqrt(1000 ** 2 - 1)
+        self.assertAlmostEqual(pm, 180 - math.degrees(math.atan(crossover / 10)), delta=0.05)
+        self.assertAlmostEqual(peak, 60.0, delta=1e-3)
+
+    def test_two_pole_margin(self):
+        gain, first, second = 1000.0, 10.0, 1e4
+        a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+        crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+        expected = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+        pm, _ = measure.loop_margin(FREQUENCY, two_pole(FREQUENCY, gain, first, second))
+        self.assertAlmostEqual(pm, expected, delta=0.2)
+        self.assertLess(pm, 60)
+
+    def test_no_crossover_gives_180(self):
+        pm, peak = measure.loop_margin(FREQUENCY, single_pole(FREQUENCY, gain=0.5))
+        self.assertEqual(pm, 180.0)
+        self.assertAlmostEqual(peak, -6.0206, delta=1e-3)
+
+    def test_positive_feedback_below_one(self):
+        pm, peak = measure.loop_margin(FREQUENCY, single_pole(FREQUENCY, gain=-0.5, pole=1e3))
+        self.assertEqual(pm, 180.0)
+        self.assertAlmostEqual(peak, -6.0206, delta=1e-3)
+
+    def test_positive_feedback_latches(self):
+        pm, peak = measure.loop_margin(FREQUENCY, single_pole(FREQUENCY, gain=-2.0, pole=1e3))
+        self.assertEqual(pm, 0.0)
+        self.assertAlmostEqual(peak, 6.0206, delta=1e-3)
+
+    def test_sign_swapped_loop_is_not_90(self):
+        pm, _ = measure.loop_margin(FREQUENCY, -single_pole(FREQUENCY))
+        self.assertEqual(pm, 0.0)
+
+    def test_gain_that_never_falls_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_margin(FREQUENCY, 10 + 0 * FREQUENCY)
+
+    def test_falling_frequency_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_margin(FREQUENCY[::-1], single_pole(FREQUENCY[::-1]))
+
+    def test_each_loop_in_name_order(self):
+        quiet, fast = single_pole(FREQUENCY, gain=0.25), two_pole(FREQUENCY)
+        for first, second in ((quiet, fast), (fast, quiet)):
+            self.clean()
+            figures = self.passes("stability", {"loop_b.txt": loop_file(second), "loop_a.txt": loop_file(first)})
+            for k, rr in enumerate((first, second)):
+                if rr is quiet:
+                    self.assertEqual(figures["pm_deg"][k], 180.0)
+                    self.assertAlmostEqual(figures["peak_gain_db"][k], -12.041, delta=1e-3)
+                else:
+                    self.assertLess(figures["pm_deg"][k], 60.0)
+                    self.assertAlmostEqual(figures["peak_gain_db"][k], 60.0, delta=1e-3)
+
+    def test_named_columns(self):
+        rr = single_pole(FREQUENCY)
+        files = {"loop_ref.txt": (["frequency", "rr_re", "rr_im"], [FREQUENCY, rr.real, rr.imag])}
+        figures = self.passes("stability", files, "--re", "rr_re", "--im", "rr_im")
+        self.assertAlmostEqual(figures["pm_deg"][0], 90.06, delta=0.05)
+        self.fails("stability", files)
+
+    def test_no_loop_file_fails(self):
+        self.fails("stability", {})
+
+
+# DRIFT, LINE, TRIM
+
+class Drift(Folder):
+    def test_box_method(self):
+        figures = self.passes("drift", drift_case()[0])
+        self.assertAlmostEqual(figures["tc_ppm"][0], 500 / 1.004, delta=1e-3)
+        self.assertAlmostEqual(figures["i_mean_na"][0], 100.4, delta=1e-4)
+
+    def test_too_few_temperatures_fails(self):
+        temp = np.array([0.0, 70.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.box_drift(temp, 100e-9 + 0 * temp)
+
+    def test_narrow_span_fails(self):
+        temp = np.arange(0.0, 51.0, 10.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.box_drift(temp, 100e-9 + 0 * temp)
+
+    def test_current_changing_sign_fails(self):
+        temp = np.arange(0.0, 71.0, 10.0)
+        self.fails("drift", {"drift.txt": (["temp", "i(vout)"], [temp, 1e-9 * (temp - 35)])})
+
+
+class Line(Folder):
+    def test_known_regulation(self):
+        figures = self.passes("line", line_case()[0])
+        self.assertAlmostEqual(figures["reg_pct_per_v"][0], 1.0, delta=1e-6)
+        self.assertAlmostEqual(figures["i_mean_na"][0], 100.0, delta=1e-6)
+
+    def test_falling_current_is_a_magnitude(self):
+        vdd = np.array([1.08, 1.2, 1.32])
+        self.assertAlmostEqual(measure.line_regulation(vdd, 100e-9 * (1 - 0.02 * (vdd - 1.2))), 2.0, delta=1e-6)
+
+    def test_ngspice_case(self):
+        code, figures, err = run(os.path.join(CASES, "measure_line"), "line")
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(figures["reg_pct_per_v"][0], 0.2 / (99.9 * 0.24) * 100, delta=1e-4)
+        self.assertAlmostEqual(figures["i_mean_na"][0], 99.9, delta=1e-4)
+
+
+class Trim(Folder):
+    def test_known_figures(self):
+        figures = self.passes("trim", trim_case()[0])
+        self.assertAlmostEqual(figures["untrimmed_na"][0], 108.0, delta=1e-3)
+        self.assertAlmostEqual(figures["reach_low_pct"][0], (99.94 / 72 - 1) * 100, delta=1e-3)
+        self.assertAlmostEqual(figures["reach_high_pct"][0], (1 - 99.94 / 142.5) * 100, delta=1e-3)
+        self.assertAlmostEqual(figures["step_max_na"][0], 3.0, delta=1e-3)
+        self.assertAlmostEqual(figures["target_na"][0], 99.94, delta=1e-3)
+
+    def test_largest_step_either_end(self):
+        for jump_at in (3, 27):
+            figures = measure.trim_figures(np.arange(32)[::-1], trim_currents(jump_at)[::-1], 100e-9)
+            self.assertAlmostEqual(figures["step_max_na"], 3.0, delta=1e-6)
+
+    def test_bad_codes_fail(self):
+        current = trim_currents()
+        repeated = np.arange(32)
+        repeated[6] = 5
+        for code in (np.arange(31), repeated, np.arange(1, 33)):
+            with self.subTest(code=code[-3:]), self.assertRaises(measure.MeasureError):
+                measure.trim_figures(code, current[:len(code)], 100e-9)
+
+    def test_fractional_code_fails(self):
+        files, _ = trim_case()
+        code = np.arange(32.0)
+        code[3] = 3.5
+        files["trim.txt"] = (["code", "i(vout)"], [code, trim_currents()])
+        self.fails("trim", files)
+
+
+# CALIB, LADDER
+
+class Calib(Folder):
+    def test_known_figures(self):
+        figures = self.passes("calib", calib_case()[0])
+        self.assertAlmostEqual(figures["done_us"][0], 300.05 - 9.1, delta=1e-3)
+        self.assertAlmostEqual(figures["i_out_na"][0], 102.0, delta=1e-3)
+        self.assertAlmostEqual(figures["error_pct"][0], 2.0, delta=1e-3)
+        self.assertAlmostEqual(figures["power_uw"][0], 0.48, delta=1e-5)
+
+    def test_first_rising_edge(self):
+        time, vdd, done, iout, isupply = calib_trace()
+        high = (time < 100e-6) | (time >= 300.1e-6)
+        _, _, done, _, _ = calib_trace(high)
+        figures = measure.calib_figures(time, vdd, done, iout, isupply, 100e-9)
+        self.assertAlmostEqual(figures["done_us"], 300.05 - 9.1, delta=1e-3)
+
+    def test_done_never_rises_fails(self):
+        time, vdd, done, iout, isupply = calib_trace()
+        with self.assertRaises(measure.MeasureError):
+            measure.calib_figures(time, vdd, 0 * done, iout, isupply, 100e-9)
+
+    def test_short_span_fails(self):
+        time, vdd, done, iout, isupply = calib_trace()
+        keep = time <= 329e-6
+        with self.assertRaises(measure.MeasureError):
+            measure.calib_figures(time[keep], vdd[keep], done[keep], iout[keep], isupply[keep], 100e-9)
+
+    def test_low_supply_fails(self):
+        time, vdd, done, iout, isupply = calib_trace()
+        with self.assertRaises(measure.MeasureError):
+            measure.calib_figures(time, 0.85 * vdd, done, iout, isupply, 100e-9)
+
+
+class Ladder(Folder):
+    def test_fit_in_kelvin(self):
+        figures = self.passes("ladder", ladder_case()[0])
+        self.assertAlmostEqual(figures["gamma_uv_per_k"][0], 50.0, delta=1e-4)
+        self.assertAlmostEqual(figures["beta_mv"][0], 7.2, delta=1e-4)
+        self.assertAlmostEqual(figures["fit_rms_uv"][0], math.sqrt(2), delta=1e-4)
+
+    def test_two_points_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.ladder_fit(np.array([0.0, 70.0]), np.array([14e-3, 17.5e-3]))
+
+
+# BAD INPUT, EVERY SUBCOMMAND
+
+class BadInput(Folder):
+    def test_good_cases_pass(self):
+        for command, builder in BUILDERS.items():
+            with self.subTest(command=command):
+                self.clean()
+                files, extra = builder()
+                self.passes(command, files, *extra)
+
+    def test_missing_file(self):
+        for command, builder in BUILDERS.items():
+            files, extra = builder()
+            for name in files:
+                with self.subTest(command=command, file=name):
+                    self.clean()
+                    self.fails(command, {k: v for k, v in files.items() if k != name}, *extra)
+
+    def test_missing_column(self):
+        for command, builder in BUILDERS.items():
+            files, extra = builder()
+            for name, (names, columns) in files.items():
+                for k in range(len(names)):
+                    with self.subTest(command=command, file=name, column=names[k]):
+                        self.clean()
+                        changed = dict(files)
+                        changed[name] = (names[:k] + names[k + 1:], columns[:k] + columns[k + 1:])
+                        self.fails(command, changed, *extra)
+
+    def test_garbled_line(self):
+        for command, builder in BUILDERS.items():
+            files, extra = builder()
+            for name in files:
+                for garble in ("1.0e-0x", "", "nan"):
+                    with self.subTest(command=command, file=name, garble=garble):
+                        self.clean()
+                        write_case(self.folder, files)
+                        path = os.path.join(self.folder, name)
+                        with open(path) as handle:
+                            lines = handle.readlines()
+                        middle = 1 + (len(lines) - 1) // 2
+                        fields = lines[middle].split()
+                        lines[middle] = " ".join(fields[:-1] + [garble]) + "\n"
+                        with open(path, "w") as handle:
+                            handle.writelines(lines)
+                        code, figures, err = run(self.folder, command, *extra)
+                        self.assertEqual(code, 1, figures)
+                        self.assertIn(name, err)
+
+    def test_header_only_fails(self):
+        with open(os.path.join(self.folder, "line.txt"), "w") as handle:
+            handle.write(" vdd i(vout)\n")
+        self.assertEqual(run(self.folder, "line")[0], 1)
+
+
+class CommandLine(unittest.TestCase):
+    def test_signoff_dir_and_exit_code(self):
+        environment = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, "measure_line"))
+        good = subprocess.run([sys.executable, SCRIPT, "line"], env=environment,
+                              capture_output=True, text=True)
+        self.assertEqual(good.returncode, 0, good.stderr)
+        self.assertIn("reg_pct_per_v = ", good.stdout)
+
+        with tempfile.TemporaryDirectory() as empty:
+            environment["SIGNOFF_DIR"] = empty
+            bad = subprocess.run([sys.executable, SCRIPT, "line"], env=environment,
+                                 capture_output=True, text=True)
+        self.assertEqual(bad.returncode, 1)
+        self.assertEqual(bad.stdout, "")
+        self.assertIn("line.txt", bad.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
