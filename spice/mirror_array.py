@@ -1,0 +1,24 @@
+"""Types out the repeated unit PMOS of pienar_isrc's mirror array.
+
+Usage: python3 spice/mirror_array.py > build/mirror_array.spice, then paste
+between the ARRAY markers of spice/pienar_isrc.spice.
+"""
+
+UNIT = "sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+LEGS = [("p1", "g1c", 11), ("p2", "vbpic", 11), ("base", "lbase", 32),
+        ("b0", "l0", 1), ("b1", "l1", 2), ("b2", "l2", 4), ("b3", "l3", 8),
+        ("b4", "l4", 16)]
+
+
+def main():
+    for name, drain, count in LEGS:
+        print(f"* {name}, {count} units")
+        for index in range(count):
+            print(f"XU{name.upper()}_{index} {drain} VBPI VDD VDD {UNIT}")
+    print("* half leg, two units in series")
+    print(f"XUH_0 h1 VBPI VDD VDD {UNIT}")
+    print(f"XUH_1 lh VBPI h1 VDD {UNIT}")
+
+
+if __name__ == "__main__":
+    main()
