@@ -13,11 +13,12 @@ LEGS = [("p1", "g1c", 11), ("p2", "vbpic", 11), ("base", "lbase", 32),
 def main():
     for name, drain, count in LEGS:
         print(f"* {name}, {count} units")
+        gate = "VBPI" if name == "p2" else "VBPIG"
         for index in range(count):
-            print(f"XU{name.upper()}_{index} {drain} VBPI VDD VDD {UNIT}")
+            print(f"XU{name.upper()}_{index} {drain} {gate} VDD VDD {UNIT}")
     print("* half leg, two units in series")
-    print(f"XUH_0 h1 VBPI VDD VDD {UNIT}")
-    print(f"XUH_1 lh VBPI h1 VDD {UNIT}")
+    print(f"XUH_0 h1 VBPIG VDD VDD {UNIT}")
+    print(f"XUH_1 lh VBPIG h1 VDD {UNIT}")
 
 
 if __name__ == "__main__":

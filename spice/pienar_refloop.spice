@@ -1,12 +1,14 @@
 * PIENAR threshold-voltage reference loop
-.subckt pienar_refloop VDD VSS VB VBN VBP VBC
+.subckt pienar_refloop VDD VSS VB VBN VBP VBPG VBC
 
 * PMOS MIRROR, CASCODED
-XPA pa VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ about 25 nA, weak inversion, long for match
+* VBPG is the gate line of the copies. The top ties it to the diode VBP; the
+* stability bench opens the loop there.
+XPA pa VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ about 25 nA, weak inversion, long for match
 XPAC VBN VBC pa VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ cascode, kills mirror line error
 XPB pb VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBC VBP VBC pb VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPC pc VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPC pc VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPCC VB VBC pc VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SUBTHRESHOLD PAIR 1:8

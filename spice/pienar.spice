@@ -1,0 +1,39 @@
+* PIENAR top level
+.subckt pienar VDD VSS CLK VREF IOUT DONE CODE4 CODE3 CODE2 CODE1 CODE0
+
+* ANALOG BLOCKS
+XREF VDD VSS vb vbn vbp vbp vbc pienar_refloop
+XSTART VDD VSS vb vbn vbp vbc vbpi ready_a pienar_startup
+XLAD VDD VSS vbp vbc vsr pienar_ladder
+XSRC VDD VSS vb vbc vsr vbpi vbpi c4 c3 c2 c1 c0 done_i doneb_i iout_cal IOUT pienar_isrc
+XCAL VDD VSS iout_cal VREF rst fire cmp_a pienar_calfe
+
+* SEQUENCER
+* pienar_sar is the d_cosim SAR. The deck includes spice/pienar_sar.spice.
+XSAR VDD VSS clk_i ready_i cmp_i c4_s c3_s c2_s c1_s c0_s done_s integ_s fire_s pienar_sar
+
+* INPUT CELLS
+XCLKA clk_b CLK VDD VSS sg13g2_inv_1
+XCLKB clk_i clk_b VDD VSS sg13g2_inv_1
+XRDY ready_i ready_a VDD VSS sg13g2_buf_1
+XCMP cmp_i cmp_a VDD VSS sg13g2_buf_1
+
+* OUTPUT CELLS
+XB4 c4 c4_s VDD VSS sg13g2_buf_1
+XB3 c3 c3_s VDD VSS sg13g2_buf_1
+XB2 c2 c2_s VDD VSS sg13g2_buf_1
+XB1 c1 c1_s VDD VSS sg13g2_buf_1
+XB0 c0 c0_s VDD VSS sg13g2_buf_1
+XBD done_i done_s VDD VSS sg13g2_buf_1
+XBDN doneb_i done_i VDD VSS sg13g2_inv_1
+XBRST rst integ_s VDD VSS sg13g2_inv_1
+XBFIRE fire fire_s VDD VSS sg13g2_buf_1
+
+* PINS
+XP4 CODE4 c4 VDD VSS sg13g2_buf_1
+XP3 CODE3 c3 VDD VSS sg13g2_buf_1
+XP2 CODE2 c2 VDD VSS sg13g2_buf_1
+XP1 CODE1 c1 VDD VSS sg13g2_buf_1
+XP0 CODE0 c0 VDD VSS sg13g2_buf_1
+XPD DONE done_i VDD VSS sg13g2_buf_1
+.ends
