@@ -2,8 +2,9 @@
 .subckt pienar_startup VDD VSS VB VBN VBP VBC VBPI READY
 
 * REFLOOP SENSE
-* The pull-up is a fixed trickle from a long PMOS stack. Once refloop runs,
-* its copy outpulls the stack by about ten times and SR falls.
+* The pull-up is a fixed trickle from a long PMOS stack. Once V_B is up, the
+* sense device pulls SR to within a millivolt of ground. At ff and 70 C the
+* kicks leaked 2 nA into VBP with SR at 80 mV, and V_B moved 6%/V.
 XPU1 sr VSS u1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPU2 u1 VSS u2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPU3 u2 VSS u3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -16,12 +17,15 @@ XPU9 u8 VSS u9 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.
 XPU10 u9 VSS u10 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPU11 u10 VSS u11 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPU12 u11 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSR1 sr VB s1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ gate-diode unit, five times its current
-XSR2 s1 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSR sr VB VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ strong, holds SR within a mV of ground
 
 * REFLOOP KICK
-XKP VBP sr VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ long, a kick of about 100 nA
-XKC VBC sr VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Each kick is a short device, whose high threshold keeps its leakage off the
+* loop nodes, over a long one that caps the kick.
+XKP VBP sr kp VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKPL kp sr VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKC VBC sr kc VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKCL kc sr VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ISRC SENSE
 XPI1 si VBPI VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ four output units, about 9 nA
@@ -33,7 +37,8 @@ XIP ki si VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIN ki si VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ISRC KICK
-XKI VBPI ki VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKI VBPI ki kb VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKIL kb ki VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SUPPLY CONDITION
 * Ready needs VDD above one short PMOS and one short NMOS threshold, a stack

@@ -1,0 +1,93 @@
+* PIENAR core bench: trim codes, drift, line and the ladder tap, from power-up
+VDD vdd 0 pwl(0 0 10u {vdd})
+.include core.inc
+
+* CORNER TEMPERATURE, READ BACK FROM THE SIMULATOR
+BTEMP tnode 0 V=temper
+RTEMP tnode 0 1k
+
+.csparam vsupply={vdd}
+
+.control
+* Every transient starts from a dead supply, so the loops come up through
+* their own start-up and never from a DC solution, which can land on an
+* unstable high-current point at ss and 0 C.
+
+* TARGET
+ac lin 1 1k 1k
+let cint = abs(imag(i(vcr)))/(2*pi*1e3)
+let target = cint*0.5*32768
+set targetv = "$&target"
+echo "target" > target.txt
+echo "$&target" >> target.txt
+echo "cint_pf = $&cint"
+
+* TRIM, AT THE CORNER
+tran 1u 420u
+let tcorner = v(tnode)[0]
+set tcornerv = "$&tcorner"
+echo "code i(vout)" > trim.txt
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let tsample = 109u + 10u*$code
+  meas tran current find i(vout) at=$&tsample
+  let current = abs(current)
+  echo "$code $&current" >> trim.txt
+end
+
+* CODE AT 27 C
+* The SAR keeps the largest code below the target, then adds the half leg.
+option temp=27
+tran 1u 420u
+set chosen = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let tsample = 109u + 10u*$code
+  meas tran current find i(vout) at=$&tsample
+  if abs(current) < $targetv
+    set chosen = $code
+  end
+end
+echo "trim_code = $chosen"
+let bit4 = floor($chosen/16)
+let bit3 = floor(($chosen - 16*bit4)/8)
+let bit2 = floor(($chosen - 16*bit4 - 8*bit3)/4)
+let bit1 = floor(($chosen - 16*bit4 - 8*bit3 - 4*bit2)/2)
+let bit0 = $chosen - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
+let level4 = bit4*vsupply
+let level3 = bit3*vsupply
+let level2 = bit2*vsupply
+let level1 = bit1*vsupply
+let level0 = bit0*vsupply
+alter @vc4[pulse] = [ $&level4 $&level4 0 1n 1n 1 2 ]
+alter @vc3[pulse] = [ $&level3 $&level3 0 1n 1n 1 2 ]
+alter @vc2[pulse] = [ $&level2 $&level2 0 1n 1n 1 2 ]
+alter @vc1[pulse] = [ $&level1 $&level1 0 1n 1n 1 2 ]
+alter @vc0[pulse] = [ $&level0 $&level0 0 1n 1n 1 2 ]
+
+* DRIFT AND LADDER TAP
+echo "temp i(vout)" > drift.txt
+echo "temp v(vsr)" > ladder.txt
+foreach degrees 0 10 20 27 30 40 50 60 70
+  option temp=$degrees
+  tran 1u 150u
+  meas tran current find i(vout) at=145u
+  meas tran tap find v(vsr) at=145u
+  let current = abs(current)
+  echo "$degrees $&current" >> drift.txt
+  echo "$degrees $&tap" >> ladder.txt
+end
+
+* LINE, AT THE CORNER TEMPERATURE
+* The supply steps from 1.08 to 1.32 V in 40 mV, each held 40 us.
+option temp=$tcornerv
+alter @vdd[pwl] = [ 0 0 10u 1.08 100u 1.08 100.1u 1.12 140u 1.12 140.1u 1.16 180u 1.16 180.1u 1.20 220u 1.20 220.1u 1.24 260u 1.24 260.1u 1.28 300u 1.28 300.1u 1.32 340u 1.32 ]
+tran 1u 340u
+echo "vdd i(vout)" > line.txt
+foreach step 0 1 2 3 4 5 6
+  let tsample = 99u + 40u*$step
+  let supply = 1.08 + 0.04*$step
+  meas tran current find i(vout) at=$&tsample
+  let current = abs(current)
+  echo "$&supply $&current" >> line.txt
+end
+.endc
+.end

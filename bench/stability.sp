@@ -1,0 +1,42 @@
+* PIENAR stability bench: both self-biased loops opened at their mirror gate lines
+VDD vdd 0 dc {vdd}
+
+XREF vdd 0 vb vbn vbp vbpg vbc pienar_refloop
+XSTART vdd 0 vb vbn vbpg vbc vbpig ready pienar_startup
+XLAD vdd 0 vbpg vbc vsr pienar_ladder
+XSRC vdd 0 vb vbc vsr vbpi vbpig vdd 0 0 0 0 vdd 0 ical iout pienar_isrc
+VCAL ical 0 0
+VOUT iout iout_d 0
+XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* LOOP BREAKS
+* A huge inductor closes each loop at DC, so the operating point is the
+* running one, and a huge capacitor injects the test signal on the gate side.
+* Both breaks sit where a diode drives a gate line, so loading is negligible.
+LREF vbp vbpg 1g
+CREF vbpg injr 1g
+VINR injr 0 dc 0 ac 0
+LSRC vbpi vbpig 1g
+CSRC vbpig injs 1g
+VINS injs 0 dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+alter vinr ac = 1
+ac dec 10 1 1g
+let rr = -v(vbp)/v(vbpg)
+let re = real(rr)
+let im = imag(rr)
+wrdata loop_refloop.txt re im
+
+alter vinr ac = 0
+alter vins ac = 1
+ac dec 10 1 1g
+let rr = -v(vbpi)/v(vbpig)
+let re = real(rr)
+let im = imag(rr)
+wrdata loop_isrc.txt re im
+.endc
+.end
