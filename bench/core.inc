@@ -1,18 +1,21 @@
 * Core of PIENAR for the core benches: both loops, start-up, ladder and the
-* trimmed source, with the code on sources C4 to C0 and the half leg on.
+* trimmed source, with the code on sources VC4 to VC0 and the half leg on.
 XREF vdd 0 vb vbn vbp vbp vbc pienar_refloop
 XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
 XLAD vdd 0 vbp vbc vsr pienar_ladder
-XSRC vdd 0 vb vbc vsr vbpi vbpi c4 c3 c2 c1 c0 vdd 0 ical iout pienar_isrc
+XSRC vdd 0 vb vbc vsr vbpi vbpi c4b c3b c2b c1b c0b vdd 0 ical iout pienar_isrc
 
 * CODE
-* The bit sources count through the 32 codes, one every 10 us from 100 us on.
-* A run that needs one code alters them to constant levels.
-VC0 c0 0 pulse(0 {vdd} 110u 1n 1n {10u-1n} 20u)
-VC1 c1 0 pulse(0 {vdd} 120u 1n 1n {20u-1n} 40u)
-VC2 c2 0 pulse(0 {vdd} 140u 1n 1n {40u-1n} 80u)
-VC3 c3 0 pulse(0 {vdd} 180u 1n 1n {80u-1n} 160u)
-VC4 c4 0 pulse(0 {vdd} 260u 1n 1n {160u-1n} 320u)
+* The active-low bit sources count through the 32 codes, one every 10 us from
+* 100 us on.
+* A run that needs one code alters them to constant levels. The 100 ns edges
+* are as slow as a kit buffer's into the switch gates; 1 ns edges kicked VBC
+* hard enough to stall the solver at ff.
+VC0 c0b 0 pulse({vdd} 0 110u 100n 100n {10u-100n} 20u)
+VC1 c1b 0 pulse({vdd} 0 120u 100n 100n {20u-100n} 40u)
+VC2 c2b 0 pulse({vdd} 0 140u 100n 100n {40u-100n} 80u)
+VC3 c3b 0 pulse({vdd} 0 180u 100n 100n {80u-100n} 160u)
+VC4 c4b 0 pulse({vdd} 0 260u 100n 100n {160u-100n} 320u)
 
 * LOADS
 * IOUT_CAL sits at the integrator's reset level; IOUT feeds a consumer's NMOS diode.

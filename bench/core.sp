@@ -52,11 +52,11 @@ let bit3 = floor(($chosen - 16*bit4)/8)
 let bit2 = floor(($chosen - 16*bit4 - 8*bit3)/4)
 let bit1 = floor(($chosen - 16*bit4 - 8*bit3 - 4*bit2)/2)
 let bit0 = $chosen - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
-let level4 = bit4*vsupply
-let level3 = bit3*vsupply
-let level2 = bit2*vsupply
-let level1 = bit1*vsupply
-let level0 = bit0*vsupply
+let level4 = (1 - bit4)*vsupply
+let level3 = (1 - bit3)*vsupply
+let level2 = (1 - bit2)*vsupply
+let level1 = (1 - bit1)*vsupply
+let level0 = (1 - bit0)*vsupply
 alter @vc4[pulse] = [ $&level4 $&level4 0 1n 1n 1 2 ]
 alter @vc3[pulse] = [ $&level3 $&level3 0 1n 1n 1 2 ]
 alter @vc2[pulse] = [ $&level2 $&level2 0 1n 1n 1 2 ]
@@ -77,9 +77,10 @@ foreach degrees 0 10 20 27 30 40 50 60 70
 end
 
 * LINE, AT THE CORNER TEMPERATURE
-* The supply steps from 1.08 to 1.32 V in 40 mV, each held 40 us.
+* The supply steps from 1.08 to 1.32 V in 40 mV, each over 5 us and held
+* for 35 us. Faster steps stalled the solver at ff.
 option temp=$tcornerv
-alter @vdd[pwl] = [ 0 0 10u 1.08 100u 1.08 100.1u 1.12 140u 1.12 140.1u 1.16 180u 1.16 180.1u 1.20 220u 1.20 220.1u 1.24 260u 1.24 260.1u 1.28 300u 1.28 300.1u 1.32 340u 1.32 ]
+alter @vdd[pwl] = [ 0 0 10u 1.08 100u 1.08 105u 1.12 140u 1.12 145u 1.16 180u 1.16 185u 1.20 220u 1.20 225u 1.24 260u 1.24 265u 1.28 300u 1.28 305u 1.32 340u 1.32 ]
 tran 1u 340u
 echo "vdd i(vout)" > line.txt
 foreach step 0 1 2 3 4 5 6

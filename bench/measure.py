@@ -117,6 +117,50 @@ def settle_time(time, vdd, current, running):
     return crossing(time, magnitude, k, edge) - time[final]
 
 
+def ready_time(time, vdd, ready):
+    # first rising crossing of half the supply, and never below the 0.45 V
+    # that the SAR's input bridge reads as high
+    margin = ready - np.maximum(0.5 * vdd, 0.45)
+    rising = np.flatnonzero((margin[:-1] < 0) & (margin[1:] >= 0))
+    if rising.size == 0:
+        raise MeasureError("ready never rises")
+    return crossing(time, margin, rising[0], 0.0)
+
+
+def accuracy_floor(time, current, running, band):
+    # time of the last exit from the band; the trace must end inside it
+    magnitude = np.abs(current)
+    level = abs(running)
+    low, high = (1 - band) * level, (1 + band) * level
+    if not low <= magnitude[-1] <= high:
+        raise MeasureError(f"last sample {magnitude[-1]:.4g} A is outside the {band:.1%} band of {level:.4g} A")
+    outside = np.flatnonzero((magnitude < low) | (magnitude > high))
+    if outside.size == 0:
+        return time[0]
+    k = outside[-1]
+    edge = high if magnitude[k] > high else low
+    return crossing(time, magnitude, k, edge)
+
+
+def ready_figures(time, vdd, ready, currents, levels, window):
+    check_time(time, "startup")
+    t_ready = ready_time(time, vdd, ready)
+    t_floor = max(accuracy_floor(time, current, level, 0.002) for current, level in zip(currents, levels))
+    t_window = t_ready + window
+    if t_window > time[-1]:
+        raise MeasureError(f"the first window at {t_window * 1e6:.4g} us is past the trace")
+    errors = [abs(np.interp(t_window, time, np.abs(current)) - abs(level)) / abs(level) * 100
+              for current, level in zip(currents, levels)]
+    ready_v = float(np.interp(t_ready, time, vdd))
+    floor_v = float(np.interp(t_floor, time, vdd))
+    return {
+        "ready_v": ready_v,
+        "floor_v": floor_v,
+        "ready_margin_mv": (ready_v - floor_v) * 1e3,
+        "window_err_pct": max(errors),
+    }
+
+
 def check_running(running, nominal):
     for value, expected in zip(running, nominal):
         if not expected / 2 <= abs(value) <= expected * 2:
@@ -248,7 +292,8 @@ def command_startup(folder, options):
     running = read_table(os.path.join(folder, "running.txt"))
     time = trace.column("time")
     vdd = trace.column("v(vdd)")
-    names = trace.others("time", "v(vdd)")
+    ready_name = options.ready
+    names = trace.others("time", "v(vdd)", *([ready_name] if ready_name else []))
     if not names:
         raise MeasureError(f"{trace.path}: no current column")
     if sorted(n.lower() for n in running.others()) != sorted(n.lower() for n in names):
@@ -264,6 +309,10 @@ def command_startup(folder, options):
     for name, level in zip(names, levels):
         lines.append((f"# current = {name}", None))
         lines.append(("i_run_na", abs(level) * 1e9))
+    if ready_name:
+        currents = [trace.column(name) for name in names]
+        figures = ready_figures(time, vdd, trace.column(ready_name), currents, levels, options.window_us * 1e-6)
+        lines += list(figures.items())
     return lines
 
 
@@ -341,6 +390,9 @@ def parser():
         sub = commands.add_parser(name, parents=[common])
         if name == "startup":
             sub.add_argument("--nominal", required=True, help="expected running currents in A, comma separated")
+            sub.add_argument("--ready", help="column of the ready signal, for the ready figures")
+            sub.add_argument("--window-us", type=float, default=1e6 / 32768,
+                             help="earliest first window after ready, in us (one clock period)")
         if name == "stability":
             sub.add_argument("--re", default="re", help="column of Re(RR)")
             sub.add_argument("--im", default="im", help="column of Im(RR)")

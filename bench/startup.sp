@@ -1,5 +1,5 @@
 * PIENAR startup bench: both loops from a supply ramp
-VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+VDD vdd 0 pwl(0 0 {ramp} {vdd})
 
 * BLOCK SUPPLIES
 * Separate 0 V sources give each loop's own supply current.
@@ -9,36 +9,36 @@ VSSRC vdd vdd_src 0
 XREF vdd_ref 0 vb vbn vbp vbp vbc pienar_refloop
 XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
 XLAD vdd 0 vbp vbc vsr pienar_ladder
-XSRC vdd_src 0 vb vbc vsr vbpi vbpi vdd 0 0 0 0 vdd 0 ical iout pienar_isrc
+XSRC vdd_src 0 vb vbc vsr vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout pienar_isrc
 
 * LOADS
-* Code 16 with the half leg on, into a consumer's NMOS diode. IOUT_CAL is
-* held by the integrator's reset switch in the macro; here it is grounded.
+* Code 16 with the half leg on, one output leg's drain held at 0.6 V. IOUT_CAL
+* is held by the integrator's reset switch in the macro; here it is grounded.
 VCAL ical 0 0
-VOUT iout iout_d 0
-XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-CWREADY ready 0 5f
+VOUT iout 0 0.6
+XREADY ready_b ready vdd 0 sg13g2_inv_1
 
+.csparam vsupply={vdd}
+.csparam tramp={ramp}
 .csparam tstop={ramp+150u}
 
 .control
-* The start-up devices leave the zero state no DC solution, so the operating
-* point is the running state, solved apart from the ramp.
-op
+* RUNNING STATE
+* Solved apart from the ramp under test: a 1 us supply edge, read 300 us on.
+alter @vdd[pwl] = [ 0 0 1u $&vsupply ]
+tran 100n 300u 0 1u
+meas tran iref find i(vsref) at=299u
+meas tran isrc find i(vssrc) at=299u
+meas tran iout find i(vout) at=299u
 echo "i(vsref) i(vssrc) i(vout)" > running.txt
-let iref = i(vsref)
-let isrc = i(vssrc)
-let iout = i(vout)
 echo "$&iref $&isrc $&iout" >> running.txt
 
+* RAMP UNDER TEST
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vsref) i(vssrc) i(vout) v(ready)
+alter @vdd[pwl] = [ 0 0 $&tramp $&vsupply ]
+save v(vdd) v(ready) i(vsref) i(vssrc) i(vout)
 tran 100n $&tstop 0 1u
-wrdata startup.txt v(vdd) i(vsref) i(vssrc) i(vout)
-let ready_margin = v(ready) - 0.5*v(vdd)
-meas tran t_ready when ready_margin=0 rise=1
-meas tran vdd_ready find v(vdd) at=t_ready
-echo "ready_v = $&vdd_ready"
+wrdata startup.txt v(vdd) v(ready) i(vsref) i(vssrc) i(vout)
 .endc
 .end

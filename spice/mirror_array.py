@@ -4,10 +4,10 @@ Usage: python3 spice/mirror_array.py > build/mirror_array.spice, then paste
 between the ARRAY markers of spice/pienar_isrc.spice.
 """
 
-UNIT = "sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-LEGS = [("p1", "g1c", 11), ("p2", "vbpic", 11), ("base", "lbase", 32),
-        ("b0", "l0", 1), ("b1", "l1", 2), ("b2", "l2", 4), ("b3", "l3", 8),
-        ("b4", "l4", 16)]
+UNIT = "sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+LEGS = [("p1", "g1c", 11), ("p2", "vbpic", 11), ("base", "ubase", 32),
+        ("b0", "u0", 1), ("b1", "u1", 2), ("b2", "u2", 4), ("b3", "u3", 8),
+        ("b4", "u4", 16)]
 
 
 def main():
@@ -18,7 +18,7 @@ def main():
             print(f"XU{name.upper()}_{index} {drain} {gate} VDD VDD {UNIT}")
     print("* half leg, two units in series")
     print(f"XUH_0 h1 VBPIG VDD VDD {UNIT}")
-    print(f"XUH_1 lh VBPIG h1 VDD {UNIT}")
+    print(f"XUH_1 uh VBPIG h1 VDD {UNIT}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 XREF VDD VSS vb vbn vbp vbp vbc pienar_refloop
 XSTART VDD VSS vb vbn vbp vbc vbpi ready_a pienar_startup
 XLAD VDD VSS vbp vbc vsr pienar_ladder
-XSRC VDD VSS vb vbc vsr vbpi vbpi c4 c3 c2 c1 c0 done_i doneb_i iout_cal IOUT pienar_isrc
+XSRC VDD VSS vb vbc vsr vbpi vbpi c4b c3b c2b c1b c0b done_i doneb_i iout_cal IOUT pienar_isrc
 XCAL VDD VSS iout_cal VREF rst fire cmp_a pienar_calfe
 
 * SEQUENCER
@@ -19,21 +19,21 @@ XRDY ready_i ready_a VDD VSS sg13g2_buf_1
 XCMP cmp_i cmp_a VDD VSS sg13g2_buf_1
 
 * OUTPUT CELLS
-XB4 c4 c4_s VDD VSS sg13g2_buf_1
-XB3 c3 c3_s VDD VSS sg13g2_buf_1
-XB2 c2 c2_s VDD VSS sg13g2_buf_1
-XB1 c1 c1_s VDD VSS sg13g2_buf_1
-XB0 c0 c0_s VDD VSS sg13g2_buf_1
+XB4 c4b c4_s VDD VSS sg13g2_inv_1
+XB3 c3b c3_s VDD VSS sg13g2_inv_1
+XB2 c2b c2_s VDD VSS sg13g2_inv_1
+XB1 c1b c1_s VDD VSS sg13g2_inv_1
+XB0 c0b c0_s VDD VSS sg13g2_inv_1
 XBD done_i done_s VDD VSS sg13g2_buf_1
 XBDN doneb_i done_i VDD VSS sg13g2_inv_1
 XBRST rst integ_s VDD VSS sg13g2_inv_1
 XBFIRE fire fire_s VDD VSS sg13g2_buf_1
 
 * PINS
-XP4 CODE4 c4 VDD VSS sg13g2_buf_1
-XP3 CODE3 c3 VDD VSS sg13g2_buf_1
-XP2 CODE2 c2 VDD VSS sg13g2_buf_1
-XP1 CODE1 c1 VDD VSS sg13g2_buf_1
-XP0 CODE0 c0 VDD VSS sg13g2_buf_1
+XP4 CODE4 c4_s VDD VSS sg13g2_buf_1
+XP3 CODE3 c3_s VDD VSS sg13g2_buf_1
+XP2 CODE2 c2_s VDD VSS sg13g2_buf_1
+XP1 CODE1 c1_s VDD VSS sg13g2_buf_1
+XP0 CODE0 c0_s VDD VSS sg13g2_buf_1
 XPD DONE done_i VDD VSS sg13g2_buf_1
 .ends

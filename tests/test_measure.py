@@ -236,6 +236,68 @@ class Startup(Folder):
         self.fails("startup", files, "--nominal", "100e-9")
 
 
+class Ready(Folder):
+    # 1 ms ramp to 1.2 V, current settling with tau = 10 us from a start at
+    # 0.5 ms, ready rising at a known time
+    def case(self, t_ready, order=(0, 1)):
+        time = np.linspace(0, 1.4e-3, 14001)
+        vdd = ramp_supply(time, 1e-3)
+        fast = 100e-9 * (1 - np.exp(-np.maximum(time - 0.5e-3, 0) / 10e-6))
+        slow = 50e-9 * (1 - np.exp(-np.maximum(time - 0.5e-3, 0) / 20e-6))
+        currents = [("i(va)", fast, 100e-9), ("i(vb)", slow, 50e-9)]
+        currents = [currents[k] for k in order]
+        ready = np.where(time >= t_ready, vdd, 0.0)
+        names = [name for name, _, _ in currents]
+        files = {
+            "startup.txt": (["time", "v(vdd)", "v(ready)"] + names, [time, vdd, ready] + [c for _, c, _ in currents]),
+            "running.txt": (names, [[level] for _, _, level in currents]),
+        }
+        nominal = ",".join(f"{level:g}" for _, _, level in currents)
+        return files, ["--nominal", nominal, "--ready", "v(ready)"]
+
+    def test_known_figures_both_orders(self):
+        # the 50 nA branch sets the floor: 0.2% band left at 0.5 ms + 20 us * ln(500)
+        t_floor = 0.5e-3 + 20e-6 * math.log(500)
+        for order in ((0, 1), (1, 0)):
+            files, extra = self.case(0.9e-3, order)
+            figures = self.passes("startup", files, *extra)
+            self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
+            self.assertAlmostEqual(figures["floor_v"][0], 1.2 * t_floor / 1e-3, delta=2e-3)
+            self.assertAlmostEqual(figures["ready_margin_mv"][0], (1.08 - 1.2 * t_floor / 1e-3) * 1e3, delta=2.0)
+            self.assertLess(figures["window_err_pct"][0], 1e-6)
+
+    def test_early_ready_sees_unsettled_current(self):
+        # ready at 0.51 ms: the first window opens 30.52 us later, where the
+        # 50 nA branch is still exp(-40.52/20) = 13.2% low
+        files, extra = self.case(0.51e-3)
+        figures = self.passes("startup", files, *extra)
+        expected = math.exp(-(0.01e-3 + 1 / 32768) / 20e-6) * 100
+        self.assertAlmostEqual(figures["window_err_pct"][0], expected, delta=0.05)
+        self.assertLess(figures["ready_margin_mv"][0], 0)
+
+    def test_ready_that_never_rises_fails(self):
+        files, extra = self.case(2e-3)
+        self.fails("startup", files, *extra)
+
+    def test_ready_below_the_bridge_level_does_not_count(self):
+        # a glitch to the full 0.3 V supply at 0.25 ms stays under 0.45 V
+        files, extra = self.case(0.9e-3)
+        time, vdd, ready = files["startup.txt"][1][:3]
+        glitch = (time > 0.25e-3) & (time < 0.26e-3)
+        files["startup.txt"][1][2] = np.where(glitch, vdd, ready)
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
+
+    def test_missing_ready_column_fails(self):
+        files, extra = self.case(0.9e-3)
+        extra[-1] = "v(rdy)"
+        self.fails("startup", files, *extra)
+
+    def test_window_past_the_trace_fails(self):
+        files, extra = self.case(1.39e-3)
+        self.fails("startup", files, *extra)
+
+
 # STABILITY
 
 class Stability(Folder):

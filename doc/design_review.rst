@@ -1,0 +1,160 @@
+PIENAR design review
+====================
+
+The plan was reviewed before design work against the requirements alone. The
+table keeps each finding with its failing case, its severity, the fix taken
+into the plan or the circuit, and the test or run that covers it. A second
+review of the plan added cases S1 to S5, listed after the first eleven.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed ``ready`` window of 0.90 to 1.03 V cannot hold a detector built
+       from stacked thresholds, which move by a ratio of 1.4 to 1.7 over
+       process and temperature. At slow and 0 C half the parts never assert
+       ``ready``.
+     - blocker
+     - ``ready`` needs a supply condition and running loops. The supply
+       condition is a short PMOS and a short NMOS threshold in series, built
+       so that it needs no running loop.
+     - startup bench: ``ready_v``, ``floor_v`` and ``ready_margin_mv`` on the
+       1 ms ramp, project row ``ready_floor``. Not met yet; listed in
+       signoff/pending.
+   * - R2
+     - A bare VREF gate takes 20 to 30 fC of kickback when the StrongARM fires,
+       dips by 100 mV or more, and reads low by several percent behind the
+       source resistance.
+     - blocker
+     - A second 6.1 pF cap_cmim on VREF, of the integrator's geometry, beside
+       it.
+     - calfe bench: trip point against VREF behind 0, 10 k and 100 kOhm at
+       typ, project rows ``r2_trip_*``.
+   * - R3
+     - With I(0) = 70 nA and a 2.25 nA step the trim covers sigma/mean only up
+       to 3.15%, against a plan that sums to 3.17%.
+     - blocker
+     - I(0) = 72 nA (32 units) and a 2.25 nA step (one unit), mismatch target
+       2.7%.
+     - trim bench at three corners and its 30 slow samples, with the two
+       coverage goals.
+   * - R4
+     - A ladder of identical subthreshold devices is nearly PTAT, so beta is
+       only a few mV and V_DSR near 14 mV.
+     - major
+     - The ladder's lower device is short, so the reverse short-channel effect
+       gives it a higher threshold than the long diode above it. Beta comes
+       from that offset.
+     - ladder bench: ``gamma_uv_per_k`` and ``beta_mv`` from a 0 to 70 C fit,
+       project row ``ladder_beta``.
+   * - R5
+     - If M1 and M2 take forced currents from refloop, V_DSR floats and the
+       output inherits the loop's positive TC.
+     - major
+     - The isrc branch is its own self-biased loop with its own kick. Only MR's
+       gate comes from refloop.
+     - startup bench: the isrc supply current is one of the settled currents,
+       at both ramps; drift bench.
+   * - R6
+     - The self-biased loops never cross 0 dB, and a settle time measured from
+       the end of a 1 ms ramp is negative.
+     - major
+     - ``pm_deg`` is 180 where no loop crosses 0 dB, ``peak_gain_db`` bounds
+       each self-biased loop, ``settle_us`` is the last exit from the 1% band
+       after the supply is final (0 if none), line regulation is a magnitude.
+     - tests/test_measure.py: synthetic traces with known answers, both
+       orders, missing and garbled files.
+   * - R7
+     - A loop stack up to 0.95 V against an accuracy claim from 0.90 V.
+     - major
+     - Stack under 0.80 V at slow and 0 C, ``ready`` above the accuracy floor.
+     - as R1.
+   * - R8
+     - The search runs during the 1 ms ramp and was judged only on the 10 us
+       ramp.
+     - major
+     - Budget line for the supply during a search; row ``function`` judges
+       both ramps.
+     - calib bench at ramp 1m at every corner.
+   * - R9
+     - d_cosim starts every output at zero and Verilator fires no edge at time
+       zero, so a reset on ``negedge ready`` never runs.
+     - major
+     - All-zero reset state entered while ``ready`` is low, bridges at 0.3 and
+       0.45 V with ``out_high`` = {vdd} and set delays, vlnggen with
+       ``--x-initial-edge``.
+     - ``make test-sar``: Verilator case with ``ready`` before the first CLK
+       edge.
+   * - R10
+     - 3 sigma of a 10 um^2 pair is 1.05%, the comparator and switches put
+       about 45 fF on IOUT_CAL, a short reset switch leaks about 1 nA at 70 C.
+     - minor
+     - Input pair of 12 um^2 or more, 50 fF budgeted, stacked short-channel
+       reset switch, leakage line.
+     - calfe bench: ``par_ff``; calib at fast.
+   * - R11
+     - The power sum left out the second isrc branch, and the CI count missed
+       several runs.
+     - minor
+     - Both corrected in the plan; the SAR's power comes from the flow's
+       report.
+     - calib ``power_uw`` at typ; the CI log's wall time.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A mismatch sample that never starts scores 0 us on the start-up rows,
+       whether its band is centred on its own final value or on the right
+       current.
+     - major
+     - The band is centred on a running state solved in a separate run, which
+       must lie within a factor of two of its nominal. A run whose trace ends
+       outside the band fails.
+     - tests/test_measure.py (dead trace, trace ending outside the band);
+       startup and lv_startup rows.
+   * - S2
+     - With the 10 us ramp ``ready`` can come before the loops settle, so the
+       first window integrates a low current and the MSB is misjudged.
+     - major
+     - The startup bench reports the error of each settled current at the
+       earliest first window, one clock period after ``ready``.
+     - project row ``ready_settled`` (within 0.2%) at every corner and both
+       ramps. Not met yet; listed in signoff/pending.
+   * - S3
+     - The calibration rows run without mismatch, so the comparator's random
+       offset never enters the 5%.
+     - major
+     - None yet.
+     - listed in signoff/pending as ``cal_offset``.
+   * - S4
+     - CLK and VREF may come from circuits biased from IOUT, which is zero
+       until DONE, or may not be valid below 1.08 V on a slow ramp.
+     - major
+     - The port table states that CLK and VREF must come from sources that
+       need no current from IOUT and must be settled before ``ready``.
+     - README, port table.
+   * - S5
+     - At V_DSR = 14 mV the isrc loop gain is k/(1+k) with k = eta V_T / V_DSR,
+       about -2.8 dB, above the -3 dB limit.
+     - major
+     - V_DSR is about 100 mV at 27 C, so the isrc loop gain is near -13 dB.
+     - stability bench, row ``loop_gain``.
