@@ -1,3 +1,5 @@
+.DEFAULT_GOAL := all
+
 NGSPICE ?= ngspice
 VERILATOR ?= verilator
 
@@ -28,3 +30,34 @@ test-sar: $(SAR_RTL) tests/sar/pienar_sar_tb.sv
 	$(VERILATOR) --binary --timing --no-sched-zero-delay --x-initial-edge --top-module pienar_sar_tb \
 		--Mdir $(SAR_TEST_BUILD) -o pienar_sar_tb tests/sar/pienar_sar_tb.sv $(SAR_RTL)
 	$(SAR_TEST_BUILD)/pienar_sar_tb
+
+# PROJECT TARGETS
+.PHONY: all test test-own signoff pending calib
+
+all: sar
+
+test: test-own signoff pending
+
+test-own: sar test-sar
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	mkdir -p build
+	sed -n '/ARRAY BEGIN/,/ARRAY END/p' spice/pienar_isrc.spice | sed '1d;$$d' > build/mirror_array.committed.spice
+	python3 spice/mirror_array.py | cmp - build/mirror_array.committed.spice
+
+# Every configuration in signoff/ is run whole; the pending list follows.
+signoff: sar
+	@start=$$(date +%s); status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+
+pending:
+	@echo "SIGNOFF PENDING LIST (signoff/pending)"
+	@cat signoff/pending
+
+# WHOLE MACRO AT TYPICAL
+calib: sar
+	signoff sim signoff/pienar.toml calib --corner typ --at ramp=10u
+	python3 bench/plot_calib.py build/signoff/pienar.sim.calib/spec/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
