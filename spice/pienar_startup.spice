@@ -2,8 +2,10 @@
 .subckt pienar_startup VDD VSS VB VBN VBP VBC VBPI READY
 
 * TRICKLE
-* A long PMOS stack sets a few nA that needs no running loop. Its NMOS diode
-* gives the weak pull-downs that every sense node is judged against.
+* A long PMOS stack sets a few nA that needs no running loop: about 5 nA at ss
+* and 1.08 V, 45 nA at ff and 1.32 V. Its NMOS diode gives the weak pull-downs
+* that every sense node is judged against. A sense copy at a larger share sat
+* at mid-rail at ff and drew 20 uA through the inverter after it.
 XPT1 pt1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT2 pt2 VSS pt1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT3 pt3 VSS pt2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -16,7 +18,7 @@ XPT9 pt9 VSS pt8 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=
 XPT10 pt10 VSS pt9 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT11 pt11 VSS pt10 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT12 tn VSS pt11 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNT tn tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNT tn tn VSS VSS sg13_lv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ the sense copies take 1/27 of it
 
 * REFLOOP SENSE
 * A cascoded copy of one loop branch outpulls the trickle's copy many times
@@ -27,8 +29,8 @@ XNT tn tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRS rs VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSC sr VBC rs VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRT sr tn VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRIP srb sr VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRIN srb sr VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRIP srb sr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XRIN srb sr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * REFLOOP KICK
 * The kick waits for the supply condition: below it the loop cannot hold, and
@@ -55,8 +57,8 @@ XPI7 pi VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPI8 pi VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPIC si VBC pi VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIT si tn VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIP ki si VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XIN ki si VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP ki si VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XIN ki si VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * ISRC KICK
 * It also waits for refloop, because isrc cannot hold without V_B.
@@ -92,9 +94,9 @@ XPL15 pl15 VSS pl14 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u 
 XPL16 e VSS pl15 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNE e e VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPEC f e1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u        $ eight times the divider
-XFT f tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ full trickle, holds F low below threshold
-XFP fb f VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFN fb f VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFT f tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ half the trickle, holds F low below threshold
+XFP fb f VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XFN fb f VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * READY = NOR(SRB, KI, FB)
 XRP1 o1 srb VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
