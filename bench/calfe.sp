@@ -1,15 +1,12 @@
 PIENAR calibration front end: comparator trip point against VREF, parasitic charge on INT
 
-* Sparse 1.3 loses the pivot on the MIM's 55 mohm series resistor at some
-* fire edges and stops with a timestep too small, so KLU is used instead.
-.option klu
-
-.param tstep=4u nstep=25 tfire=3u tsample=3.9u
-.param vref=0.5 vfirst=-6m vstep=0.5m
+.param tstep=4u nstep=21 tfire=3u thigh=400n tsample=3.9u
+.param vref=0.5 vfirst=-5m vstep=0.5m
 .param trelease=1u tramp=2u tsettle=6u
 .csparam tstep={tstep}
 .csparam nstep={nstep}
 .csparam tfire={tfire}
+.csparam thigh={thigh}
 .csparam tsample={tsample}
 .csparam vref={vref}
 .csparam vfirst={vfirst}
@@ -22,7 +19,11 @@ PIENAR calibration front end: comparator trip point against VREF, parasitic char
 VDD vdd 0 {vdd}
 
 * FIRE AND RESET DRIVE
-VFIRE fsrc 0 PULSE(0 {vdd} {tfire} 20n 20n 380n {tstep})
+* The control section writes the FIRE pulses into VFIRE with a corner every
+* 2 ns for 60 ns after each edge. Longer steps across a fire let Newton swing
+* the nodes far enough for PSP to return NaN, and the run then stops with a
+* timestep too small.
+VFIRE fsrc 0 PWL(0 0 1 0)
 VHOLD hold 0 {vdd}
 RF0 fsrc fa0 1k
 RF1 fsrc fa1 1k
@@ -90,6 +91,28 @@ while k lt nstep
   let k = k + 1
 end
 alter @vstair[pwl] = stair
+
+* FIRE PULSES
+let corners = 31
+let fire = vector(4*corners*nstep + 2)
+let fire[0] = 0
+let fire[1] = 0
+let n = 2
+let k = 0
+while k lt nstep
+  let j = 0
+  while j lt corners
+    let fire[n] = k*tstep + tfire + j*2n
+    let fire[n+1] = vsupply * (j lt 10) * j/10 + vsupply * (j ge 10)
+    let fire[n+2*corners] = k*tstep + tfire + thigh + j*2n
+    let fire[n+2*corners+1] = vsupply - fire[n+1]
+    let n = n + 2
+    let j = j + 1
+  end
+  let n = n + 2*corners
+  let k = k + 1
+end
+alter @vfire[pwl] = fire
 
 let tstop = stair[4*nstep-2]
 save v(int_r0) v(int_r10k) v(int_r100k) v(cmp_r0) v(cmp_r10k) v(cmp_r100k) v(int_par) i(vmpar) i(vmmim)

@@ -3,8 +3,13 @@
 * INTEGRATOR AND REFERENCE CAPACITORS
 XCINT INT VSS cap_cmim w=63.72u l=63.72u         $ 6.1 pF at typ, 4,060 um^2
 XCREF VREF VSS cap_cmim w=63.72u l=63.72u        $ same as XCINT, so kickback is common mode
-CWINT INT VSS 15f                                $ wire estimate, 150 um of Metal2
-CWREF VREF VSS 30f                               $ wire estimate, 300 um from the pin
+* Each wire is lumped as a resistor and then its capacitance. A bare capacitor
+* on a MIM terminal forms a femtosecond pole with the MIM's 55 mohm series
+* resistor, and ngspice then stops at fire edges with a timestep too small.
+RWINT INT WINT 100                               $ 150 um of Metal2, 0.2 um wide
+CWINT WINT VSS 15f
+RWREF VREF WREF 200                              $ 300 um from the pin
+CWREF WREF VSS 30f
 
 * RESET SWITCH
 XRST1 INT RST MID VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ least stack leakage at ff 70 C
