@@ -104,10 +104,14 @@ def settle_time(time, vdd, current, running):
     magnitude = np.abs(current)
     level = abs(running)
     low, high = 0.99 * level, 1.01 * level
-    if not low <= magnitude[-1] <= high:
-        raise MeasureError(f"last sample {magnitude[-1]:.4g} A is outside the band of {level:.4g} A")
-
     final = int(np.argmax(np.abs(vdd - vdd[-1]) <= 1e-3 * abs(vdd[-1])))
+    if not low <= magnitude[-1] <= high:
+        # not settled within the trace: score all of it after the supply is
+        # final, a lower bound that fails any limit shorter than the run
+        print(f"note: last sample {magnitude[-1]:.4g} A is outside the band of {level:.4g} A;"
+              " settle_us is the whole trace after the supply is final", file=sys.stderr)
+        return time[-1] - time[final]
+
     outside = np.flatnonzero((magnitude[final:] < low) | (magnitude[final:] > high))
     if outside.size == 0:
         return 0.0
@@ -118,13 +122,16 @@ def settle_time(time, vdd, current, running):
 
 
 def ready_time(time, vdd, ready):
-    # first rising crossing of half the supply, and never below the 0.45 V
-    # that the SAR's input bridge reads as high
+    # the last rising crossing of half the supply, never below the 0.45 V
+    # that the SAR's input bridge reads as high; an earlier pulse that falls
+    # again only resets the SAR, so the search starts from the last rise
     margin = ready - np.maximum(0.5 * vdd, 0.45)
+    if margin[-1] < 0:
+        raise MeasureError("ready is low at the end of the trace")
     rising = np.flatnonzero((margin[:-1] < 0) & (margin[1:] >= 0))
     if rising.size == 0:
         raise MeasureError("ready never rises")
-    return crossing(time, margin, rising[0], 0.0)
+    return crossing(time, margin, rising[-1], 0.0)
 
 
 def accuracy_floor(time, current, running, band):
@@ -133,7 +140,10 @@ def accuracy_floor(time, current, running, band):
     level = abs(running)
     low, high = (1 - band) * level, (1 + band) * level
     if not low <= magnitude[-1] <= high:
-        raise MeasureError(f"last sample {magnitude[-1]:.4g} A is outside the {band:.1%} band of {level:.4g} A")
+        # not within the band by the end: the floor is the end of the trace
+        print(f"note: last sample {magnitude[-1]:.4g} A is outside the {band:.1%} band of {level:.4g} A;"
+              " the floor is the end of the trace", file=sys.stderr)
+        return time[-1]
     outside = np.flatnonzero((magnitude < low) | (magnitude > high))
     if outside.size == 0:
         return time[0]

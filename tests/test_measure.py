@@ -198,15 +198,26 @@ class Startup(Folder):
         settle = measure.settle_time(time, ramp_supply(time, 1e-3), settling(time, 100e-9, 10e-6), 100e-9)
         self.assertEqual(settle, 0.0)
 
-    def test_dead_trace_fails(self):
+    def test_dead_trace_scores_whole_trace(self):
+        # supply final at 10 us, trace ends at 200 us
         time = np.linspace(0, 200e-6, 2001)
-        with self.assertRaises(measure.MeasureError):
-            measure.settle_time(time, ramp_supply(time, 10e-6), 0 * time, 100e-9)
+        settle = measure.settle_time(time, ramp_supply(time, 10e-6), 0 * time, 100e-9)
+        self.assertAlmostEqual(settle * 1e6, 190.0, delta=0.2)
 
-    def test_last_sample_outside_band_fails(self):
+    def test_last_sample_outside_band_scores_whole_trace(self):
         time = np.linspace(0, 200e-6, 2001)
-        with self.assertRaises(measure.MeasureError):
-            measure.settle_time(time, ramp_supply(time, 10e-6), settling(time, 102e-9, 10e-6), 100e-9)
+        for final in (102e-9, 98e-9):
+            settle = measure.settle_time(time, ramp_supply(time, 10e-6), settling(time, final, 10e-6), 100e-9)
+            self.assertAlmostEqual(settle * 1e6, 190.0, delta=0.2)
+
+    def test_dead_sample_is_worst_both_orders(self):
+        time = np.linspace(0, 200e-6, 2001)
+        vdd = ramp_supply(time, 10e-6)
+        live = measure.settle_time(time, vdd, settling(time, 100e-9, 10e-6), 100e-9)
+        dead = measure.settle_time(time, vdd, 1e-12 + 0 * time, 100e-9)
+        self.assertLess(live * 1e6, 60.0)
+        self.assertEqual(max(live, dead), dead)
+        self.assertEqual(max(dead, live), dead)
 
     def test_worst_current_both_orders(self):
         for order in ((0, 1), (1, 0)):
@@ -275,6 +286,17 @@ class Ready(Folder):
         self.assertAlmostEqual(figures["window_err_pct"][0], expected, delta=0.05)
         self.assertLess(figures["ready_margin_mv"][0], 0)
 
+    def test_floor_outside_band_at_end_is_the_end(self):
+        # one running level 0.5% above where its trace ends: floor at 1.2 V
+        for order in ((0, 1), (1, 0)):
+            files, extra = self.case(0.9e-3, order)
+            names, rows = files["running.txt"]
+            k = names.index("i(vb)")
+            rows[k] = [rows[k][0] * 1.005]
+            figures = self.passes("startup", files, *extra)
+            self.assertAlmostEqual(figures["floor_v"][0], 1.2, delta=1e-3)
+            self.assertAlmostEqual(figures["ready_margin_mv"][0], -120.0, delta=1.0)
+
     def test_ready_that_never_rises_fails(self):
         files, extra = self.case(2e-3)
         self.fails("startup", files, *extra)
@@ -287,6 +309,22 @@ class Ready(Folder):
         files["startup.txt"][1][2] = np.where(glitch, vdd, ready)
         figures = self.passes("startup", files, *extra)
         self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
+
+    def test_early_pulse_is_not_the_rise(self):
+        # ready high from 0.45 to 0.48 ms (0.54 to 0.576 V), low again, then
+        # the lasting rise at 0.9 ms
+        files, extra = self.case(0.9e-3)
+        time, vdd, ready = files["startup.txt"][1][:3]
+        pulse = (time > 0.45e-3) & (time < 0.48e-3)
+        files["startup.txt"][1][2] = np.where(pulse, vdd, ready)
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
+
+    def test_ready_that_falls_for_good_fails(self):
+        files, extra = self.case(0.9e-3)
+        time, vdd, ready = files["startup.txt"][1][:3]
+        files["startup.txt"][1][2] = np.where(time < 1.2e-3, ready, 0.0)
+        self.fails("startup", files, *extra)
 
     def test_missing_ready_column_fails(self):
         files, extra = self.case(0.9e-3)
