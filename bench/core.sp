@@ -78,13 +78,32 @@ end
 
 * LINE, AT THE CORNER TEMPERATURE
 * The supply steps from 1.08 to 1.32 V in 40 mV, each over 5 us and held
-* for 35 us. Faster steps stalled the solver at ff.
+* for 95 us, several loop time constants, after 190 us at 1.08 V for the
+* start-up; each point is read at the end of its hold. Faster steps stalled
+* the solver at ff.
 option temp=$tcornerv
-alter @vdd[pwl] = [ 0 0 10u 1.08 100u 1.08 105u 1.12 140u 1.12 145u 1.16 180u 1.16 185u 1.20 220u 1.20 225u 1.24 260u 1.24 265u 1.28 300u 1.28 305u 1.32 340u 1.32 ]
-tran 1u 340u
+let line = vector(30)
+let line[0] = 0
+let line[1] = 0
+let line[2] = 10u
+let line[3] = 1.08
+let n = 4
+let k = 1
+while k lt 7
+  let line[n] = 100u + 100u*k
+  let line[n+1] = 1.08 + 0.04*(k-1)
+  let line[n+2] = 100u + 100u*k + 5u
+  let line[n+3] = 1.08 + 0.04*k
+  let n = n + 4
+  let k = k + 1
+end
+let line[n] = 800u
+let line[n+1] = 1.32
+alter @vdd[pwl] = line
+tran 1u 800u
 echo "vdd i(vout)" > line.txt
 foreach step 0 1 2 3 4 5 6
-  let tsample = 99u + 40u*$step
+  let tsample = 199u + 100u*$step
   let supply = 1.08 + 0.04*$step
   meas tran current find i(vout) at=$&tsample
   let current = abs(current)
