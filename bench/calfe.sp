@@ -1,7 +1,7 @@
 PIENAR calibration front end: comparator trip point against VREF, parasitic charge on INT
 
-.param tstep=4u nstep=21 tfire=3u thigh=400n tsample=3.9u
-.param vref=0.5 vfirst=-5m vstep=0.5m
+.param tstep=4u nstep=41 tfire=3u thigh=400n tsample=3.9u
+.param vref=0.5 vfirst=-10m vstep=0.5m
 .param trelease=1u tramp=2u tsettle=6u
 .csparam tstep={tstep}
 .csparam nstep={nstep}
