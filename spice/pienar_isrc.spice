@@ -11,7 +11,7 @@ XM2A m2 g1 x VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u     
 XM2B m2 g1 x VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2C m2 g1 x VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2D m2 g1 x VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC2 VBPI VB m2 VSS sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u     $ cascode, holds M2 drain off VDD
+XMC2 VBPI VB m2 VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u     $ cascode, holds M2 drain off VDD
 
 * MR
 * Six of refloop's triode units in series, V_DSR near 110 mV against an

@@ -23,8 +23,9 @@ XN2G n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XN2H n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * The pair's drain would follow VDD through the PMOS diode, and its DIBL moved
-* V_B by 6%/V. This cascode pins it near V_B - V_GS.
-XNC2 VBP VB n2 VSS sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* V_B by 6%/V. This cascode pins it near V_B - V_GS. At L = 1u its own output
+* conductance still let N2's drain follow VDD enough for 2.7%/V at typ.
+XNC2 VBP VB n2 VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * TRIODE RESISTOR
 XR1 xr VB r1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ same unit as MR and the gate diode

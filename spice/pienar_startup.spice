@@ -101,11 +101,13 @@ XFN fb f VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * HEADROOM CONDITION
 * A PMOS from VDD with its gate at V_B outpulls half the trickle once VDD
 * clears V_B by a PMOS threshold, the headroom of refloop's V_B branch. It
-* tracks the loops' floor over the corners: about 0.84 V at typ, 0.98 V at
-* slow and 0.71 V at fast (scratch DC sweeps with V_B held at the running
+* tracks the loops' floor over the corners: about 0.85 V at typ, 1.00 V at
+* slow and 0.69 V at fast (scratch DC sweeps with V_B held at the running
 * value). With a dead loop V_B is near 0 and H reads as met, so READY also
-* needs both running loops.
-XHV h VB VDD VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* needs both running loops. At 0.5u/10u the gate leaked up to 350 pA into
+* V_B at fast, growing with VDD, and refloop's loop gain turned that into
+* 9%/V of line error.
+XHV h VB VDD VDD sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ small gate: its tunnelling current loads V_B
 XHT h tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ half the trickle
 XHP hb h VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XHN hb h VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
