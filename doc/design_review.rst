@@ -24,9 +24,10 @@ Findings of the first review
        process and temperature. At slow and 0 C half the parts never assert
        ``ready``.
      - blocker
-     - ``ready`` needs a supply condition and running loops. The supply
-       condition is a short PMOS and a short NMOS threshold in series, built
-       so that it needs no running loop.
+     - ``ready`` needs running loops and a headroom condition: a PMOS from
+       VDD with its gate at V_B outpulls half the trickle once VDD clears V_B
+       by a PMOS threshold. It tracks the loops' own headroom, so it sits near
+       0.84 V at typ, 1.00 V at slow and 0.71 V at fast on the 1 ms ramp.
      - startup bench: ``ready_v``, ``floor_v`` and ``ready_margin_mv`` on the
        1 ms ramp, project row ``ready_floor``. Not met yet; listed in
        signoff/pending.
@@ -128,23 +129,31 @@ Cases of the second review
      - major
      - The band is centred on a running state solved in a separate run, which
        must lie within a factor of two of its nominal. A run whose trace ends
-       outside the band fails.
-     - tests/test_measure.py (dead trace, trace ending outside the band);
-       startup and lv_startup rows.
+       outside the band scores the whole trace after the supply is final
+       (150 us), so it fails the 50 us limit.
+     - tests/test_measure.py (dead trace, trace ending outside the band, dead
+       sample against a live one); startup and lv_startup rows.
    * - S2
      - With the 10 us ramp ``ready`` can come before the loops settle, so the
        first window integrates a low current and the MSB is misjudged.
      - major
      - The startup bench reports the error of each settled current at the
-       earliest first window, one clock period after ``ready``.
+       earliest first window, one clock period after ``ready``. Holding
+       ``ready`` until the loops settle does not fit the calibration time
+       budget, which allows 20 us from 1.08 V to ``ready``, so the loops
+       themselves must settle faster.
      - project row ``ready_settled`` (within 0.2%) at every corner and both
        ramps. Not met yet; listed in signoff/pending.
    * - S3
      - The calibration rows run without mismatch, so the comparator's random
        offset never enters the 5%.
      - major
-     - None yet.
-     - listed in signoff/pending as ``cal_offset``.
+     - A mismatch run of the comparator gives its 3-sigma offset, held to the
+       5 mV budget line. The calibration is repeated at 27 C with VREF moved
+       by plus and minus 5 mV while the target stays at 0.5 V times C/T.
+     - project rows ``cmp_offset`` (calfe bench, 30 samples at typ),
+       ``cal_offset_high`` and ``cal_offset_low`` (calib_offset bench, every
+       corner).
    * - S4
      - CLK and VREF may come from circuits biased from IOUT, which is zero
        until DONE, or may not be valid below 1.08 V on a slow ramp.

@@ -1,0 +1,198 @@
+PIENAR design notes
+===================
+
+Each entry is a failure met while the first circuit was built, with its
+cause and the fix. Figures come from single-corner runs of the project's
+benches (``signoff sim``) or from scratch sweeps of the same netlists, as
+stated in each entry.
+
+Refloop at ff and 70 C
+----------------------
+
+The first refloop pair ran at W/L = 3. At ff and 70 C the long-channel
+threshold is near 0.08 V, so the pair's diode sat at V_GS of about 35 mV and
+the loop fell into a slow relaxation between 20 nA and 10 uA (scratch
+transient at ff, 70 C, 1.32 V). The pair now runs at W/L = 0.5, where its
+diode stays above 60 mV at that corner.
+
+Refloop line sensitivity
+------------------------
+
+The pair's drain followed VDD through the PMOS diode, and its DIBL moved V_B
+by 6%/V, which moved I_OUT by the same share (scratch DC sweep at typ).
+An NMOS cascode on the pair, gated from V_B, holds that drain, and V_B now
+moves by 0.15%/V with refloop alone.
+
+Start-up leakage into the loops
+-------------------------------
+
+- The first isrc sense node was pulled down by a copy of the strong-inversion
+  gate diode, which outpulled the isrc copy. The node sat at mid-rail, the
+  inverter after it drew crowbar current, and the half-on kick drove isrc to
+  4.8 uA (scratch transient at typ). The pull-down is now a weak copy of a
+  trickle current.
+- Long kick devices leaked about 2 nA into VBP with the sense node at 80 mV,
+  which moved V_B by 6%/V at ff and 70 C. Each kick is now a short device,
+  whose higher threshold keeps it off, over a long one that caps the kick.
+- Sensing refloop by V_B failed at ff and 70 C, where a dead loop leaves V_B
+  at a leakage level of 0.1 V that a short-threshold sense device reads as
+  running. The sense now compares a cascoded copy of one loop branch with the
+  trickle. The cascode matters: with VBC stuck at VDD the diode VBP floats to
+  mid-rail, and an uncascoded copy read that as a running loop.
+- Kicks repeated on a slow ramp below the loops' headroom stalled the solver
+  at ss (``timestep too small``). The kicks now wait for the supply condition,
+  and the isrc kick also waits for refloop.
+
+Ready below the loops' floor
+----------------------------
+
+- The first supply condition used a divider fed from refloop, so with the
+  loops dead it read as met and ``ready`` rose at 0.35 V on the 1 ms ramp
+  (startup bench at typ).
+- Its replacement, a short PMOS diode, a long limiter and a short NMOS diode
+  read against the trickle, still read as met at typ from 0.35 V on. Below
+  about 0.5 V the trickle, set by one PMOS threshold, falls faster than a
+  divider whose two diodes share the supply. ``ready`` rose at 0.45 V and the
+  whole macro at typ on the 1 ms ramp calibrated 23% high (calib bench).
+- ``ready`` now also needs a headroom condition: a PMOS from VDD with its gate
+  at V_B outpulls half the trickle once VDD clears V_B by a PMOS threshold,
+  which is the headroom of refloop's own V_B branch. On the 1 ms ramp
+  ``ready`` rises at 0.84 V at typ, 1.00 V at slow and 0.71 V at fast
+  (startup bench, one corner each), and the calibration error at typ on
+  that ramp is 0.63% (calib bench at typ).
+
+Below about 0.45 V the sense nodes and the supply condition still float to
+"met", and ``ready`` pulses before the loops run. The SAR is reset again when
+it falls, so the startup bench takes the last rise of ``ready`` that lasts to
+the end of the trace. The margin of ``ready`` over the accuracy floor is not
+met at any corner yet, because the floor is set by line regulation (below).
+
+Start-up stuck at fast on the 1 ms ramp
+---------------------------------------
+
+Refloop stayed near 2 nA a branch up to 1.1 V at fast on the 1 ms ramp
+(scratch transient of the startup bench's core), with V_B at 0.1 V and VBC
+near VDD, so every cascode was off. Two faults let the sense read that state
+as running:
+
+- The sense copy's cascode was 2u/1u, ten times stronger than the branch's
+  own 2u/10u cascode, so it overread a stuck VBC. It now matches the branch.
+- The sense pull-downs were 0.15 um wide. Narrow-width effect moved their
+  share of the trickle from the drawn 1/27 and 3/40 to 0.04 at slow and
+  0.35 at fast (scratch DC at the three corners). The pull-downs are now
+  0.5 um wide, with shares of 0.17 to 0.31 for 0.5u/5u.
+
+The same narrow isrc pull-down left the isrc kick half on at fast above
+1.05 V, adding up to 55 nA to the isrc branch and several %/V to the line
+figure. With both fixes every corner starts on the 1 ms ramp.
+
+Line regulation
+---------------
+
+- The line bench first stepped the supply every 40 us, which left the loops
+  still settling at each reading. Each step is now held for 95 us.
+- The new headroom PMOS, 0.5u/10u with its gate on V_B, leaked gate current
+  into V_B that grew with VDD, from 22 to 89 pA at typ and from 101 to 347 pA
+  at fast over 1.08 to 1.32 V (scratch transients with current probes).
+  Refloop's positive loop gain near 0.73 amplifies any error at V_B about
+  3.7 times, so this alone gave 5%/V at typ and 11.7%/V at fast. It is now
+  0.15u/3u, the same W/L with a ninth of the gate.
+- N2's drain still followed VDD by 8 mV through the output conductance of its
+  1u cascode. Both pair cascodes (refloop's and isrc's) are now 4u long.
+  Lengths of 1u, 2u and 4u gave 2.69, 2.42 and 1.95 %/V at typ and 6.39,
+  6.21 and 6.09 %/V at fast (line bench, one corner each). The 4u cascodes
+  also lengthen the start-up at fast on the 10 us ramp from 47 to 61 us.
+
+Line regulation is now 1.95 %/V at typ and 1.67 %/V at slow, and 6.1 %/V at
+fast, which is not met. At fast the remaining terms found so far are N2's
+drain, isrc's M2 drain, about 20 pA of change in the refloop kick's leakage
+and leakage through the open leg switches (scratch experiments at fast).
+
+Refloop loop gain
+-----------------
+
+The loop gain of refloop, broken at its mirror gate line, is -2.5 dB at typ
+against the -3 dB limit. With a = V_X / (n V_T), the loop gain is about
+1/(1 + a) + a/(1 + a) * 0.5 * V_ov / (V_ov - V_X/2), where V_ov is the gate
+diode's overdrive. At V_X = 62 mV and V_ov near 0.22 V this is 0.73. The
+second term cannot fall below 0.5 while V_B comes from a square-law diode at
+the loop's own current. Three changes were tried on the stability bench at
+typ:
+
+- 16 pair units, V_X = 81 mV: -2.60 dB.
+- 32 pair units, V_X = 98 mV: -2.13 dB, because V_ov fell.
+- A gate diode of 20 units: the operating point landed on the false
+  high-current state, so nothing was judged.
+
+The row stays open. It needs a different way to set V_B.
+
+Settling of the loops
+---------------------
+
+The loops settle with a time constant near 18 us at typ (startup bench,
+10 us ramp), so the start-up row takes 50 to 65 us against 50 us, and the
+first window after ``ready`` on the 10 us ramp sees the currents 4% to 12%
+low. ``ready`` cannot wait for them: the calibration time budget allows
+20 us from 1.08 V to ``ready``. The loops themselves must become faster,
+which goes with a lower refloop loop gain.
+
+Output leg switches
+-------------------
+
+- Long NMOS leg and steering switches leaked 3.3 nA from the output bus at ff
+  and 70 C, 3.8% of I_OUT (scratch DC at fast).
+- Stacked short switches fixed the leakage, but their floating middle nodes
+  made the DC solution NaN at ss and 0 C.
+- An NMOS passing 0.6 V at 1.08 V barely conducts, so the output leg lost
+  saturation up to about 1.05 V (startup bench, 1 ms ramp).
+
+The legs are now switched by PMOS devices at the units' drains, near VDD, and
+steered by two cascodes per leg whose gates are VBC or VDD. No switch stands
+in the output path.
+
+VBPI settling
+-------------
+
+With 2u/10u units the 87 gates on VBPI came to about 12 pF, and the 25 nA
+diode took 65 us to settle it within 1% after a 10 us ramp (startup bench at
+typ). The units are now 1u/5u. The start-up still takes 54 us at typ on the
+10 us ramp, so the row is not met yet.
+
+Temperature coefficient
+-----------------------
+
+- With W/L = 1 for M1 and M2, M1's diode sat at 45 mV at ff and 70 C, below
+  4 V_T, and the extra log term turned the fast corner's slope to
+  +2,800 ppm/C against -1,900 at typ (scratch DC sweeps).
+- M1 is now W/L = 1/8, M2 is four such units, and MR is six triode units, so
+  V_DSR is about 100 mV at 27 C.
+
+The drift bench then gave 423 ppm/C at typ and 437 at slow (drift bench, one
+corner each). Fast is still being judged.
+
+DC solutions that are not the running state
+-------------------------------------------
+
+An operating point from zero at ss and 0 C can land on an unstable
+high-current point with V_B near 0.63 V. A transient started from it returns
+to the running state (scratch run). The trim, drift, line and ladder benches
+therefore take every figure from transients that start with a dead supply.
+
+Solver stalls
+-------------
+
+Transients stalled with ``timestep too small`` at node ``xref.pa`` on several
+occasions:
+
+- The code sources switched in 1 ns, which kicked VBC. They now switch in
+  100 ns, as a kit buffer does.
+- The line bench stepped VDD in 0.1 us. It now takes 5 us.
+- On the 1 ms ramp, 10 of 61 start-up runs (slow samples and typ) stalled
+  between 0.35 and 0.47 V, where the kicks switch on false readings of the
+  sense nodes. On the ten saved decks, a node shunt of 1 fF finished all
+  ten, ``abstol=1e-13`` eight, and ``gmin=1e-11`` and ``xmu=0.3`` did not
+  finish the typ deck. Capacitors of 2 fF or 10 fF on the mirror-to-cascode
+  nodes left 5 and 8 of 60 stalling. The simulator options now put 1 fF on
+  every node, less than any drawn node carries.
+
+The options are ``method=gear reltol=1e-4 trtol=1 cshunt=1e-15``.
