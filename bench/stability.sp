@@ -20,7 +20,27 @@ LSRC vbpi vbpig 1g
 CSRC vbpig injs 1g
 VINS injs 0 dc 0 ac 0
 
+* RUNNING STATE
+* The operating point at typ landed on a false state with V_B near 0.3 V and
+* 2 uA of supply current, and the off legs' switch nodes float at DC. A
+* 1 TOhm shunt on every node (under 1 pA) and these hints bring typ and fast
+* to the running state. A point that is not the running state fails the run.
+.option rshunt=1e12
+.nodeset v(vb)=0.47 v(vbp)={vdd-0.33} v(vbpg)={vdd-0.33} v(vbc)={vdd-0.5} v(vbpi)={vdd-0.26} v(vbpig)={vdd-0.26}
+
 .control
+* The loops are judged only at the running state.
+op
+let isupply = -i(vdd)
+let isupply_na = isupply*1e9
+echo "vb_v = $&v(vb)"
+echo "isupply_na = $&isupply_na"
+let vbop = v(vb)
+if (vbop lt 0.35) or (vbop gt 0.7) or (isupply gt 1e-6) or (isupply lt 2e-7)
+  echo "Error: the operating point is not the running state"
+  quit 1
+end
+
 set wr_singlescale
 set wr_vecnames
 

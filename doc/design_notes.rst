@@ -103,10 +103,15 @@ Line regulation
   6.21 and 6.09 %/V at fast (line bench, one corner each). The 4u cascodes
   also lengthen the start-up at fast on the 10 us ramp from 47 to 61 us.
 
-Line regulation is now 1.95 %/V at typ and 1.67 %/V at slow, and 6.1 %/V at
-fast, which is not met. At fast the remaining terms found so far are N2's
-drain, isrc's M2 drain, about 20 pA of change in the refloop kick's leakage
-and leakage through the open leg switches (scratch experiments at fast).
+- At fast the line figure was still 6.0 %/V, rising faster at the top of the
+  range, and the drift was 870 ppm/C, rising steeply above 40 C. Both came
+  from off-leakage of the open leg switches, two 0.3u/0.13u PMOS in series,
+  which flows on into IOUT. With 1u and 2u switches the line figure at fast
+  is 2.42 and 1.23 %/V, and the drift 791 and 784 ppm/C (line and drift
+  benches at fast). The switches are now 0.3u/2u.
+
+Smaller terms remain at fast: N2's drain, isrc's M2 drain and about 20 pA of
+change in the refloop kick's leakage (scratch experiments at fast).
 
 Refloop loop gain
 -----------------
@@ -196,3 +201,20 @@ occasions:
   every node, less than any drawn node carries.
 
 The options are ``method=gear reltol=1e-4 trtol=1 cshunt=1e-15``.
+
+Untrimmed spread at slow
+------------------------
+
+The untrimmed sigma/mean of I_OUT at code 16 is 0.061 over 30 samples at
+slow, against 0.06 (trim bench). The ladder's short device, 1u/0.3u, was the
+suspected main term. Two ladders in parallel at the same density, with four
+feed copies, gave 0.062 on the same samples, so that device is not the main
+term, and the change was dropped. The row stays open.
+
+Run times
+---------
+
+In a whole ``signoff run`` on 8 cores (664 s wall, all benches at the three
+corners and the 30-sample runs), the slow calib run on the 1 ms ramp took
+56 s, the fast one 65 s, and a calib run on the 10 us ramp 30 to 36 s. The
+CI log prints the wall time of ``make test`` and of each ``signoff run``.

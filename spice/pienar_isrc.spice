@@ -28,7 +28,7 @@ XMR6 r5 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.
 * over the whole output range. An open leg lets its units fall out of
 * saturation, so it draws nothing; the low phase before each window gives it
 * time to settle. The base leg's switch is always on, for the same drop.
-* Each switch is two narrow 2u devices in series. One short 2u-wide device
+* Each switch is two 0.3u/2u PMOS in series. One short 2u-wide device
 * leaked about 1 nA at ff and 70 C, and an open leg's units, near VDD, kept
 * supplying it: steps fell to 0.7 nA for bit 0 and rose to 5.8 nA at the MSB.
 * Two short 0.3u devices still leaked enough, growing with VDD and
