@@ -211,10 +211,24 @@ suspected main term. Two ladders in parallel at the same density, with four
 feed copies, gave 0.062 on the same samples, so that device is not the main
 term, and the change was dropped. The row stays open.
 
+Stability bench operating point
+--------------------------------
+
+After the 2u leg switches, the operating point of the stability bench at typ
+landed on a false state with V_B near 0.3 V and 2 uA of supply current, and
+printed loop gains near -22 dB that belonged to no running circuit. The
+open legs' switch nodes float at DC. A 1 TOhm shunt on every node and hints
+toward the running voltages bring typ and fast back (V_B 0.471 and 0.427 V,
+417 and 537 nA), and the bench now fails any point outside 0.35 to 0.7 V on
+V_B or 0.2 to 1 uA of supply current. At slow it still lands on refloop's
+high-current state (V_B near 1.0 V, 10 uA), with or without hints, and with
+source stepping, so slow is not measured. A transient from the false point
+stays there, because the loop breaks hold it.
+
 Run times
 ---------
 
-In a whole ``signoff run`` on 8 cores (664 s wall, all benches at the three
+In a whole ``signoff run`` on 8 cores (664 s wall, every bench at the three
 corners and the 30-sample runs), the slow calib run on the 1 ms ramp took
-56 s, the fast one 65 s, and a calib run on the 10 us ramp 30 to 36 s. The
-CI log prints the wall time of ``make test`` and of each ``signoff run``.
+61 s, the fast one 71 s, and a calib run on the 10 us ramp 30 to 45 s. The
+CI log prints the wall time of each ``signoff run`` and of all of CI.
