@@ -231,4 +231,5 @@ Run times
 In a whole ``signoff run`` on 8 cores (664 s wall, every bench at the three
 corners and the 30-sample runs), the slow calib run on the 1 ms ramp took
 61 s, the fast one 71 s, and a calib run on the 10 us ramp 30 to 45 s. The
-CI log prints the wall time of each ``signoff run`` and of all of CI.
+CI log prints the wall time of each ``signoff run`` and of all of CI: 690 s
+and 712 s for ``.ci/run`` on a clean clone.

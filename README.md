@@ -30,7 +30,9 @@ All figures are from the schematic netlists (no layout is drawn yet), from
 one whole `signoff run signoff/pienar.toml` on 24 December 2026 (664 s wall
 on 8 cores), except the stability rows, which come from
 `signoff sim signoff/pienar.toml stability --corner typ,slow,fast` after the
-stability bench's last change. Corners are typ (tt, 1.2 V, 27 C), slow (ss,
+stability bench's last change. `.ci/run` on a clean clone of the same
+sources then gave the same figures (signoff 690 s, all of CI 712 s, ending in
+SIGNOFF OPEN). Corners are typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open are on the
 pending list with their reasons.
 
