@@ -99,6 +99,16 @@ def time_average(time, values, start):
 
 # FIGURES
 
+def last_exit(time, magnitude, low, high, start=0):
+    # time of the last exit from [low, high] at or after sample start, or None
+    outside = np.flatnonzero((magnitude[start:] < low) | (magnitude[start:] > high))
+    if outside.size == 0:
+        return None
+    k = start + outside[-1]
+    edge = high if magnitude[k] > high else low
+    return crossing(time, magnitude, k, edge)
+
+
 def settle_time(time, vdd, current, running):
     check_time(time, "startup")
     magnitude = np.abs(current)
@@ -111,14 +121,8 @@ def settle_time(time, vdd, current, running):
         print(f"note: last sample {magnitude[-1]:.4g} A is outside the band of {level:.4g} A;"
               " settle_us is the whole trace after the supply is final", file=sys.stderr)
         return time[-1] - time[final]
-
-    outside = np.flatnonzero((magnitude[final:] < low) | (magnitude[final:] > high))
-    if outside.size == 0:
-        return 0.0
-
-    k = final + outside[-1]
-    edge = high if magnitude[k] > high else low
-    return crossing(time, magnitude, k, edge) - time[final]
+    exit_time = last_exit(time, magnitude, low, high, final)
+    return 0.0 if exit_time is None else exit_time - time[final]
 
 
 def ready_time(time, vdd, ready):
@@ -135,21 +139,17 @@ def ready_time(time, vdd, ready):
 
 
 def accuracy_floor(time, current, running, band):
-    # time of the last exit from the band; the trace must end inside it
+    # time of the last exit from the band, or the end of a trace that ends
+    # outside it
     magnitude = np.abs(current)
     level = abs(running)
     low, high = (1 - band) * level, (1 + band) * level
     if not low <= magnitude[-1] <= high:
-        # not within the band by the end: the floor is the end of the trace
         print(f"note: last sample {magnitude[-1]:.4g} A is outside the {band:.1%} band of {level:.4g} A;"
               " the floor is the end of the trace", file=sys.stderr)
         return time[-1]
-    outside = np.flatnonzero((magnitude < low) | (magnitude > high))
-    if outside.size == 0:
-        return time[0]
-    k = outside[-1]
-    edge = high if magnitude[k] > high else low
-    return crossing(time, magnitude, k, edge)
+    exit_time = last_exit(time, magnitude, low, high)
+    return time[0] if exit_time is None else exit_time
 
 
 def ready_figures(time, vdd, ready, currents, levels, window):

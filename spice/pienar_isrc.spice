@@ -14,8 +14,8 @@ XM2D m2 g1 x VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC2 VBPI VB m2 VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u     $ cascode, holds M2 drain off VDD
 
 * MR
-* Six of refloop's triode units in series, V_DSR near 110 mV against an
-* overdrive near 0.3 V.
+* Six of refloop's triode units in series, V_DSR near 100 mV (99 mV at node
+* X at typ) with V_B near 0.47 V.
 XMR1 x VB r1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR2 r1 VB r2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR3 r2 VB r3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -52,9 +52,9 @@ XWHS wh DONEB uh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * Each leg has a cascode to IOUT_CAL and one to IOUT. Only the gate that sits
 * at VBC conducts, so no switch stands in the output path and IOUT keeps
 * its full compliance.
-XKABASE IOUT_CAL vbca cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XKABASE IOUT_CAL vbca cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ base leg, 32 units
 XKOBASE IOUT vbco cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XKA4 IOUT_CAL vbca c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XKA4 IOUT_CAL vbca c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ weak inversion up to 16 units
 XKO4 IOUT vbco c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKA3 IOUT_CAL vbca c3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKO3 IOUT vbco c3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -34,8 +34,9 @@ XR3 r2 VB r3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98
 XR4 r3 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * GATE DIODE FOR MR
-* Ten units in series put the diode in strong inversion at 25 nA, so the loop
-* gain stays near -4 dB and V_B - V_TH is about 0.3 V.
+* Ten units in series put the diode in strong inversion at 25 nA, with V_B
+* near 0.47 V at typ. Its square law still leaves the loop gain at -2.5 dB
+* (stability bench at typ).
 XB1 VB VB b1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XB2 b1 VB b2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XB3 b2 VB b3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u

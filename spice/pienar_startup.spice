@@ -2,10 +2,9 @@
 .subckt pienar_startup VDD VSS VB VBN VBP VBC VBPI READY
 
 * TRICKLE
-* A long PMOS stack sets a few nA that needs no running loop: about 5 nA at ss
-* and 1.08 V, 45 nA at ff and 1.32 V. Its NMOS diode gives the weak pull-downs
-* that every sense node is judged against. A sense copy at a larger share sat
-* at mid-rail at ff and drew 20 uA through the inverter after it.
+* A long PMOS stack sets a current that needs no running loop: about 30 nA
+* at slow, 60 nA at typ and 80 nA at fast (scratch DC sweeps). Its NMOS diode
+* gives the pull-downs that every sense node is judged against.
 XPT1 pt1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT2 pt2 VSS pt1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT3 pt3 VSS pt2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -18,7 +17,7 @@ XPT9 pt9 VSS pt8 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=
 XPT10 pt10 VSS pt9 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT11 pt11 VSS pt10 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT12 tn VSS pt11 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNT tn tn VSS VSS sg13_lv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ the sense copies take 1/27 of it
+XNT tn tn VSS VSS sg13_lv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ 2u wide, so copies of 0.5u and more track it
 
 * REFLOOP SENSE
 * A cascoded copy of one loop branch outpulls the trickle's copy many times
@@ -29,7 +28,7 @@ XNT tn tn VSS VSS sg13_lv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    
 XRS rs VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSC sr VBC rs VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the branch's cascode, or it overreads a stuck VBC
 XRT sr tn VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ an eighth of the trickle, wide enough to track NT
-XRIP srb sr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XRIP srb sr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ long inverter, little crowbar at mid-rail
 XRIN srb sr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * REFLOOP KICK
@@ -37,7 +36,7 @@ XRIN srb sr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * kicks repeated on a slow ramp stalled the solver at ss. Each kick is a short
 * device, whose high threshold keeps its leakage off the loop nodes, over a long
 * one that caps the kick.
-XKRP1 k1 sr VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKRP1 k1 sr VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ NOR gates drive only kick gates
 XKRP2 kr fb k1 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKRN1 kr sr VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKRN2 kr fb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -78,12 +77,13 @@ XKQN3 kq srb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 * once V_B is up.
 XKI VBPI kq kb VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKIL kb kq kv VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKIV kv VB VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKIV kv VB VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ stronger than the limiter once V_B runs
 
 * SUPPLY CONDITION
-* A divider of a short PMOS diode, a long limiter and a short NMOS diode draws
-* current only once VDD clears both short-channel thresholds. A copy of the
-* PMOS diode then outpulls the trickle on F. Nothing here needs a running loop.
+* A divider of a short PMOS diode, a long limiter and a short NMOS diode is
+* read against the trickle on F and gates the kicks. Below about 0.5 V the
+* trickle falls faster than the two-diode divider, so F reads as met there
+* (startup bench at typ). READY therefore also needs the headroom condition.
 XPE e1 e1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPL1 pl1 VSS e1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPL2 pl2 VSS pl1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -301,24 +301,21 @@ class Ready(Folder):
         files, extra = self.case(2e-3)
         self.fails("startup", files, *extra)
 
-    def test_ready_below_the_bridge_level_does_not_count(self):
-        # a glitch to the full 0.3 V supply at 0.25 ms stays under 0.45 V
+    def ready_v_with_pulse(self, start, end):
+        # ready follows the supply from start to end, then rises for good at 0.9 ms
         files, extra = self.case(0.9e-3)
         time, vdd, ready = files["startup.txt"][1][:3]
-        glitch = (time > 0.25e-3) & (time < 0.26e-3)
-        files["startup.txt"][1][2] = np.where(glitch, vdd, ready)
-        figures = self.passes("startup", files, *extra)
-        self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
+        pulse = (time > start) & (time < end)
+        files["startup.txt"][1][2] = np.where(pulse, vdd, ready)
+        return self.passes("startup", files, *extra)["ready_v"][0]
+
+    def test_ready_below_the_bridge_level_does_not_count(self):
+        # 0.3 V at 0.25 ms stays under 0.45 V
+        self.assertAlmostEqual(self.ready_v_with_pulse(0.25e-3, 0.26e-3), 1.08, delta=1e-3)
 
     def test_early_pulse_is_not_the_rise(self):
-        # ready high from 0.45 to 0.48 ms (0.54 to 0.576 V), low again, then
-        # the lasting rise at 0.9 ms
-        files, extra = self.case(0.9e-3)
-        time, vdd, ready = files["startup.txt"][1][:3]
-        pulse = (time > 0.45e-3) & (time < 0.48e-3)
-        files["startup.txt"][1][2] = np.where(pulse, vdd, ready)
-        figures = self.passes("startup", files, *extra)
-        self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
+        # high from 0.54 to 0.576 V, then low again
+        self.assertAlmostEqual(self.ready_v_with_pulse(0.45e-3, 0.48e-3), 1.08, delta=1e-3)
 
     def test_ready_that_falls_for_good_fails(self):
         files, extra = self.case(0.9e-3)
