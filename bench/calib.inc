@@ -1,4 +1,5 @@
 .include ../spice/pienar.spice
+.include ../spice/pienar_core.spice
 .include ../spice/pienar_sar.spice
 
 * SUPPLY

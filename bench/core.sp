@@ -70,7 +70,7 @@ foreach degrees 0 10 20 27 30 40 50 60 70
   option temp=$degrees
   tran 1u 150u
   meas tran current find i(vout) at=145u
-  meas tran tap find v(vsr) at=145u
+  meas tran tap find v(xcore.vsr) at=145u
   let current = abs(current)
   echo "$degrees $&current" >> drift.txt
   echo "$degrees $&tap" >> ladder.txt

@@ -1,10 +1,9 @@
 * PIENAR stability bench: both self-biased loops opened at their mirror gate lines
 VDD vdd 0 dc {vdd}
 
-XREF vdd 0 vb vbn vbp vbpg vbc pienar_refloop
+.include ../spice/pienar_core.spice
+XCORE vdd vdd 0 vb vbn vbp vbpg vbc vbpi vbpig 0 vdd vdd vdd vdd vdd 0 ical iout pienar_core
 XSTART vdd 0 vb vbn vbpg vbc vbpig ready pienar_startup
-XLAD vdd 0 vbpg vbc vsr pienar_ladder
-XSRC vdd 0 vb vbc vsr vbpi vbpig 0 vdd vdd vdd vdd vdd 0 ical iout pienar_isrc
 VCAL ical 0 0
 VOUT iout iout_d 0
 XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -2,14 +2,14 @@
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 
 * BLOCK SUPPLIES
-* Separate 0 V sources give each loop's own supply current.
+* Separate 0 V sources give refloop with the ladder, and isrc with its
+* output legs, their own supply currents.
 VSREF vdd vdd_ref 0
 VSSRC vdd vdd_src 0
 
-XREF vdd_ref 0 vb vbn vbp vbp vbc pienar_refloop
+.include ../spice/pienar_core.spice
+XCORE vdd_ref vdd_src 0 vb vbn vbp vbp vbc vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout pienar_core
 XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
-XLAD vdd 0 vbp vbc vsr pienar_ladder
-XSRC vdd_src 0 vb vbc vsr vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout pienar_isrc
 
 * LOADS
 * Code 16 with the half leg on, one output leg's drain held at 0.6 V. IOUT_CAL

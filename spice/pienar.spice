@@ -2,10 +2,9 @@
 .subckt pienar VDD VSS CLK VREF IOUT DONE CODE4 CODE3 CODE2 CODE1 CODE0
 
 * ANALOG BLOCKS
-XREF VDD VSS vb vbn vbp vbp vbc pienar_refloop
+* pienar_core is the drawn cell. The deck includes spice/pienar_core.spice.
+XCORE VDD VDD VSS vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b done_i doneb_i iout_cal IOUT pienar_core
 XSTART VDD VSS vb vbn vbp vbc vbpi ready_a pienar_startup
-XLAD VDD VSS vbp vbc vsr pienar_ladder
-XSRC VDD VSS vb vbc vsr vbpi vbpi c4b c3b c2b c1b c0b done_i doneb_i iout_cal IOUT pienar_isrc
 XCAL VDD VSS iout_cal VREF rst fire cmp_a pienar_calfe
 
 * SEQUENCER
