@@ -12,6 +12,9 @@ class MeasureError(Exception):
     pass
 
 
+CLOCK_HZ = 32768.0
+
+
 # TABLES
 
 class Table:
@@ -262,6 +265,17 @@ def calib_figures(time, vdd, done, iout, isupply, target):
     }
 
 
+def worst_phase_time(time, vdd, ready, periods):
+    # ready after 1.08 V plus the SAR's worst-phase periods from ready to done
+    check_time(time, "calib")
+    reached = np.flatnonzero(vdd >= 1.08)
+    if reached.size == 0:
+        raise MeasureError("supply never reaches 1.08 V")
+    if not 11 <= periods <= 14:
+        raise MeasureError(f"{periods:g} periods from ready to done, expected 11 to 14")
+    return (ready_time(time, vdd, ready) - time[reached[0]] + periods / CLOCK_HZ) * 1e6
+
+
 def ladder_fit(temp, vsr):
     if len(temp) < 3 or len(np.unique(temp)) < 3:
         raise MeasureError("fewer than 3 temperatures")
@@ -371,6 +385,9 @@ def command_calib(folder, options):
     table = read_table(os.path.join(folder, "calib.txt"))
     columns = [table.column(name) for name in ("time", "v(vdd)", "v(done)", "i(vout)", "i(vdd)")]
     figures = calib_figures(*columns, read_target(folder))
+    if options.ready:
+        periods = 11 + options.high_fraction + options.idle_periods
+        figures["worst_us"] = worst_phase_time(columns[0], columns[1], table.column(options.ready), periods)
     return list(figures.items())
 
 
@@ -403,6 +420,12 @@ def parser():
             sub.add_argument("--ready", help="column of the ready signal, for the ready figures")
             sub.add_argument("--window-us", type=float, default=1e6 / 32768,
                              help="earliest first window after ready, in us (one clock period)")
+        if name == "calib":
+            sub.add_argument("--ready", help="column of the ready signal, for the worst-phase time")
+            sub.add_argument("--high-fraction", type=float, default=0.6,
+                             help="largest high fraction of the clock")
+            sub.add_argument("--idle-periods", type=int, default=0,
+                             help="periods that the SAR idles after ready")
         if name == "stability":
             sub.add_argument("--re", default="re", help="column of Re(RR)")
             sub.add_argument("--im", default="im", help="column of Im(RR)")

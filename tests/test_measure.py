@@ -506,6 +506,47 @@ class Calib(Folder):
             measure.calib_figures(time, 0.85 * vdd, done, iout, isupply, 100e-9)
 
 
+class WorstPhase(Folder):
+    PERIOD_US = 1e6 / 32768
+
+    def ready_case(self, ready):
+        files, _ = calib_case()
+        names, columns = files["calib.txt"]
+        files["calib.txt"] = (names + ["v(ready)"], columns + [ready])
+        return files
+
+    def ready_at(self, rise, fall=None):
+        time, vdd = calib_trace()[:2]
+        high = time >= rise
+        if fall is not None:
+            high &= time < fall
+        return np.where(high, vdd, 0.0)
+
+    def test_known_time(self):
+        files = self.ready_case(self.ready_at(30e-6))
+        figures = self.passes("calib", files, "--ready", "v(ready)")
+        self.assertAlmostEqual(figures["worst_us"][0], 30.0 - 9.1 + 11.6 * self.PERIOD_US, delta=0.06)
+        figures = self.passes("calib", files, "--ready", "v(ready)", "--high-fraction", "0.5",
+                              "--idle-periods", "1")
+        self.assertAlmostEqual(figures["worst_us"][0], 30.0 - 9.1 + 12.5 * self.PERIOD_US, delta=0.06)
+
+    def test_last_rise_counts(self):
+        figures = self.passes("calib", self.ready_case(self.ready_at(2e-6, 20e-6) + self.ready_at(45e-6)),
+                              "--ready", "v(ready)")
+        self.assertAlmostEqual(figures["worst_us"][0], 45.0 - 9.1 + 11.6 * self.PERIOD_US, delta=0.06)
+
+    def test_falling_ready_fails(self):
+        self.fails("calib", self.ready_case(self.ready_at(0.0, 30e-6)), "--ready", "v(ready)")
+
+    def test_missing_column_fails(self):
+        self.fails("calib", calib_case()[0], "--ready", "v(ready)")
+
+    def test_garbled_periods_fail(self):
+        time, vdd = calib_trace()[:2]
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_phase_time(time, vdd, self.ready_at(30e-6), 5.5)
+
+
 class Ladder(Folder):
     def test_fit_in_kelvin(self):
         figures = self.passes("ladder", ladder_case()[0])
