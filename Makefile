@@ -61,3 +61,15 @@ pending:
 calib: sar
 	signoff sim signoff/pienar.toml calib --corner typ --at ramp=10u
 	python3 bench/plot_calib.py build/signoff/pienar.sim.calib/spec/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
+
+# DRAWN CORE
+.PHONY: layout
+
+layout: build/layout/pienar_core.gds
+
+build/layout/pienar_core.gds: layout/pienar_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/pienar_core.tcl > magic.log 2>&1
+	test -s $@
