@@ -73,3 +73,17 @@ build/layout/pienar_core.gds: layout/pienar_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		../../layout/pienar_core.tcl > magic.log 2>&1
 	test -s $@
+
+# SWEEPS OUTSIDE CI
+.PHONY: mismatch-breakdown trim-300 crossings
+
+# mm_ok=0 on every device outside one group, 30 slow samples a group
+mismatch-breakdown:
+	python3 bench/breakdown.py
+
+trim-300:
+	signoff sim signoff/pienar.toml trim --corner slow --samples 300 -j 2 --out build/sweeps/trim_300
+
+crossings: sar
+	signoff sim bench/crossings.toml trim ladder startup calfe --corner ss_cold_high,ff_hot_low,ss_mim_bcs,ff_mim_wcs \
+		--samples 0 --at ramp=10u -j 2 --out build/sweeps/crossings
