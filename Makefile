@@ -38,14 +38,14 @@ all: sar
 
 test: test-own signoff pending
 
-test-own: sar test-sar
+test-own: sar test-sar rules
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	mkdir -p build
 	sed -n '/ARRAY BEGIN/,/ARRAY END/p' spice/pienar_isrc.spice | sed '1d;$$d' > build/mirror_array.committed.spice
 	python3 spice/mirror_array.py | cmp - build/mirror_array.committed.spice
 
 # Every configuration in signoff/ is run whole; the pending list follows.
-signoff: sar
+signoff: sar layout
 	@start=$$(date +%s); status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
@@ -63,7 +63,12 @@ calib: sar
 	python3 bench/plot_calib.py build/signoff/pienar.sim.calib/spec/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
 
 # DRAWN CORE
-.PHONY: layout
+.PHONY: layout rules
+
+# LU.b and wide-metal spacing, the project's own measure of two kit rules
+rules: layout
+	python3 layout/check_rules.py build/layout/pienar_core.gds --cell pienar_core
+
 
 layout: build/layout/pienar_core.gds
 

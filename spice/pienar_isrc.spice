@@ -179,8 +179,4 @@ XUH_0 h1 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XUH_1 uh VBPIG h1 VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ARRAY END
 
-* WIRE LOAD ESTIMATE
-CWCAL IOUT_CAL VSS 20f
-CWOUT IOUT VSS 20f
-CWVBPI VBPI VSS 20f
 .ends

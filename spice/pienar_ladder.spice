@@ -13,6 +13,4 @@ XP2C vg VBC p2 VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNA vg vg VSR VSS sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ long diode, saturated
 XNB VSR vg VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ short, linear region, sets the tap
 
-* WIRE LOAD ESTIMATE
-CWVSR VSR VSS 5f
 .ends

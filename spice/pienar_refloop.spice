@@ -66,8 +66,4 @@ XD8 e7 VB e8 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98
 XD9 e8 VB e9 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD10 e9 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* WIRE LOAD ESTIMATE
-CWVB VB VSS 10f
-CWVBP VBP VSS 10f
-CWVBC VBC VSS 10f
 .ends
