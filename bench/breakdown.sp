@@ -5,8 +5,8 @@ VDD vdd 0 pwl(0 0 10u {vdd})
 .control
 * The codes count up exactly as in the trim bench, so code 16 is read after
 * the same history, and the run stops there.
-tran 1u 275u
-meas tran current find i(vout) at=269u
+tran 1u 595u
+meas tran current find i(vout) at=589u
 let untrimmed = abs(current)*1e9
 echo "untrimmed_na = $&untrimmed"
 .endc

@@ -5,16 +5,18 @@ XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b vdd 0 ical iout
 XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
 
 * CODE
-* The active-low bit sources count through the 32 codes, one every 10 us from
-* 100 us on.
+* The active-low bit sources count through the 32 codes, one every 20 us from
+* 250 us on. The extracted core at slow settles about 120 us after the ramp,
+* and codes read from 100 us on gave steps of 3.2 nA that were start-up. At
+* fast a 10 us hold left bit 0's leg still rising when it was read.
 * A run that needs one code alters them to constant levels. The 100 ns edges
 * are as slow as a kit buffer's into the switch gates; 1 ns edges kicked VBC
 * hard enough to stall the solver at ff.
-VC0 c0b 0 pulse({vdd} 0 110u 100n 100n {10u-100n} 20u)
-VC1 c1b 0 pulse({vdd} 0 120u 100n 100n {20u-100n} 40u)
-VC2 c2b 0 pulse({vdd} 0 140u 100n 100n {40u-100n} 80u)
-VC3 c3b 0 pulse({vdd} 0 180u 100n 100n {80u-100n} 160u)
-VC4 c4b 0 pulse({vdd} 0 260u 100n 100n {160u-100n} 320u)
+VC0 c0b 0 pulse({vdd} 0 270u 100n 100n {20u-100n} 40u)
+VC1 c1b 0 pulse({vdd} 0 290u 100n 100n {40u-100n} 80u)
+VC2 c2b 0 pulse({vdd} 0 330u 100n 100n {80u-100n} 160u)
+VC3 c3b 0 pulse({vdd} 0 410u 100n 100n {160u-100n} 320u)
+VC4 c4b 0 pulse({vdd} 0 570u 100n 100n {320u-100n} 640u)
 
 * LOADS
 * IOUT_CAL sits at the integrator's reset level; IOUT feeds a consumer's NMOS diode.

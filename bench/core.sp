@@ -23,12 +23,12 @@ echo "$&target" >> target.txt
 echo "cint_pf = $&cint"
 
 * TRIM, AT THE CORNER
-tran 1u 420u
+tran 1u 900u
 let tcorner = v(tnode)[0]
 set tcornerv = "$&tcorner"
 echo "code i(vout)" > trim.txt
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let tsample = 109u + 10u*$code
+  let tsample = 269u + 20u*$code
   meas tran current find i(vout) at=$&tsample
   let current = abs(current)
   echo "$code $&current" >> trim.txt
@@ -37,10 +37,10 @@ end
 * CODE AT 27 C
 * The SAR keeps the largest code below the target, then adds the half leg.
 option temp=27
-tran 1u 420u
+tran 1u 900u
 set chosen = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let tsample = 109u + 10u*$code
+  let tsample = 269u + 20u*$code
   meas tran current find i(vout) at=$&tsample
   if abs(current) < $targetv
     set chosen = $code

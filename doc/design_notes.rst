@@ -233,3 +233,128 @@ corners and the 30-sample runs), the slow calib run on the 1 ms ramp took
 61 s, the fast one 71 s, and a calib run on the 10 us ramp 30 to 45 s. The
 CI log prints the wall time of each ``signoff run`` and of all of CI: 690 s
 and 712 s for ``.ci/run`` on a clean clone.
+
+Drawn core
+----------
+
+The core (refloop, ladder and isrc) is drawn by layout/pienar_core.tcl from
+the kit's generated devices, in rows taken from short tables at the top of
+the script. Sources and drains drop on Metal2 to a Metal3 track in a channel
+below each row, gates rise to a channel above it, and Metal4 trunks join the
+nets that appear in more than one channel and carry the labelled ports. Every
+NMOS row has a continuous substrate tie along its top, and every PMOS row one
+NWell with a continuous well tie. The refloop and ladder wells (VDDR) and the
+isrc wells (VDDI) are separate.
+
+- The 87 mirror units sit on a 7 by 13 grid in pairs mirrored through the
+  centre, with b0 at the centre, inside a full ring of dummies.
+- Refloop's pair is drawn D N2 N2 N2 N2 N1 N2 N2 N2 N2 D, and isrc's pair
+  D M2 M2 M1 M2 M2 D.
+- The V_B row holds a dummy, the ten gate-diode units, the four refloop
+  triode units, MR's six units and a dummy, all in one orientation.
+- Dummies have gate, source and drain on their rail, and LVS drops them.
+
+``signoff run signoff/pienar_core.toml`` gives zero DRC errors in the kit's
+deck, an LVS match, and 59,696 um^2 (280.4 by 212.9 um). The long V_B row
+(22 units of L = 10 um) sets the width, so the core does not yet fit under
+the two MIMs. layout/check_rules.py finds no LU.b or wide-metal spacing
+violation on the drawn GDS (``make rules``).
+
+Failures met while drawing:
+
+- A second build read the previous run's pienar_core.mag, whose generated
+  subcells had not been saved, and Magic wrote an empty GDS. The script now
+  creates the top cell afresh and writes only GDS.
+- The kit's deck found 128 M1.b errors on the 0.15 um wide devices, where the
+  generator's gate-contact Metal1 came about 0.16 um from the diffusion
+  contact's Metal1. The gate contact is now moved out by 0.08 um.
+- Contacts of the 0.3 um devices and short Metal4 trunks broke the minimum
+  area rules (M1.d, M2.d, M4.d). Every source and drain gets a 0.2 by 0.8 um
+  pad on Metal1 and Metal2, and every trunk is at least 1 um long.
+- LVS refused the schematic while the blocks still carried their ideal
+  wire-load capacitors. The drawn blocks no longer have them; the extraction
+  supplies the wiring capacitance.
+
+Settling of the extracted core
+------------------------------
+
+With the extraction in place of the schematic, the startup bench at typ on
+the 10 us ramp gives 104 us against 67 us, and the error at the earliest
+first window rises from 9% to 31%. The running currents are unchanged
+(93.6 nA at IOUT). The extra wiring capacitance on the slow loop nodes is the
+likely cause, but it has not been traced node by node. The rows stay open
+with C1 and C2.
+
+Mismatch breakdown
+------------------
+
+``make mismatch-breakdown`` writes copies of the core's blocks with
+mm_ok = 0 on every device outside one group and runs the shortened trim deck
+(bench/breakdown.sp) over 30 slow samples a group. A device with mm_ok = 0
+takes no random draw, so the next device receives the draw that it would
+have had (two-device probe with the kit's typical mismatch model). Each group
+is therefore an independent 30-sample estimate, with about 13% scatter, and
+not a paired one.
+
+The first groups, run on the schematic before the wire-load capacitors were
+removed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - sigma/mean
+   * - every device
+     - 0.0535
+   * - ladder
+     - 0.0297
+   * - M1 and M2
+     - 0.0079
+
+The ladder alone holds about a third of the variance, which contradicts the
+earlier reading of the doubled-ladder experiment. The other groups were not
+finished, and the breakdown run that was left going was cut short by changes
+to the netlists under it, so its table is not used. The figure for every
+device (0.0535) differs from the trim bench's 0.0606 because the new wiring
+cell changed the order of the devices and so the draws.
+
+Trim range
+----------
+
+A hand estimate from the trim bench's reaches, with I(0) = u (N + 0.5) and
+I(31) = u (N + 31.5) and the target scaled by the MIM corner at the
+crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Base units
+     - Worst reach, three corners
+     - ss MOS, bcs MIM, reach_low
+     - ff MOS, wcs MIM, reach_high
+   * - 37
+     - 24.4%
+     - 9.5%
+     - 8.3%
+   * - 38
+     - 25.5%
+     - 6.6%
+     - 9.6%
+   * - 39
+     - 26.5%
+     - 3.9%
+     - 10.9%
+
+The array still has 32 base units. The crossings configuration
+(bench/crossings.toml, ``make crossings``) and the 300-sample trim run
+(``make trim-300``) were not run yet.
+
+Planted faults
+--------------
+
+- Circuit: the fourth input of the ready gate is wired to FB a second time
+  instead of HB, so ``ready`` no longer waits for headroom. On a copy, the
+  calib bench on the 1 ms ramp then gave 9.6% at typ and 19.2% at fast, and
+  row ``function`` failed. A ladder fault was dropped, because a change to a
+  drawn block's schematic no longer reaches the extracted core.
+- Layout: M1's source drawn to VSS instead of VSR, which LVS catches.

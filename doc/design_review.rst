@@ -167,3 +167,118 @@ Cases of the second review
      - major
      - V_DSR is about 100 mV at 27 C, so the isrc loop gain is near -13 dB.
      - stability bench, row ``loop_gain``.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists, benches and waveforms. Its
+findings C1 to C7 are listed with what the drawn-core round did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Refloop's loop gain near 0.73 (-2.5 dB at typ) multiplies every error at
+       V_B by 3.7, gives a settling tau near 17 us and a second, high-current
+       equilibrium at slow.
+     - blocker
+     - Not fixed yet. V_B still comes from a square-law diode at the loop's own
+       current. A new way to set V_B (loop gain at most -6 dB, one
+       equilibrium) is the open design step.
+     - stability bench, rows ``loop_gain`` and ``stability``. No loop-transfer
+       bench yet. Open in signoff/pending.
+   * - C2
+     - The first window integrates a current still several percent low,
+       because ``ready`` rises while the loops settle.
+     - blocker
+     - Not fixed yet; it waits for C1 or for an idle period in the SAR. The
+       extracted core settles more slowly than the schematic (31% error at
+       the first window at typ on the 10 us ramp, against 9%).
+     - project row ``ready_settled``, rows ``startup`` and ``lv_startup``.
+       Open in signoff/pending.
+   * - C3
+     - The trim range is off centre: reach_low 55 to 61%, reach_high 18 to
+       21%.
+     - major
+     - Not changed yet. A hand estimate over the three corners and the two
+       MIM/MOS crossings puts the best base count at 38 units (worst reach
+       25.5% at the corners, 6.6% and 9.6% at the crossings).
+     - goals ``trim_cover_low`` and ``trim_cover_high``. Open.
+   * - C4
+     - The main mismatch term was never measured.
+     - major
+     - A breakdown by device group (mm_ok = 0 outside the group, 30 slow
+       samples, ``make mismatch-breakdown``) was started. Its first groups
+       put the ladder first (sigma/mean 0.030 of 0.054), not M1/M2 (0.008).
+       The ladder is not resized yet.
+     - ``make mismatch-breakdown``, row ``lv_sigma``. Open.
+   * - C5
+     - Drift at fast has 2% margin before extraction.
+     - major
+     - Not changed. The extracted core is now what the drift row judges.
+     - drift bench at every corner on the extracted core.
+   * - C6
+     - Kicks toggle at low supply, and two slow samples stall the solver.
+     - major
+     - Not fixed yet.
+     - row ``lv_startup`` (60 runs). Open.
+   * - C7
+     - The stability bench's operating point is a guess.
+     - minor
+     - Not fixed yet. The bench still uses node shunts and hints and rejects
+       a point outside its plausibility window.
+     - rows ``stability`` and ``loop_gain``. Open at slow.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The accuracy floor, taken against the final supply's current, cannot
+       meet the 400 us limit on the 1 ms ramp.
+     - blocker
+     - Not changed yet in the startup bench, which still compares with the
+       final supply's current.
+     - project row ``ready_floor``. Open.
+   * - D2
+     - A 7 us tau alone does not give 0.2% one period after ``ready``.
+     - blocker
+     - As C2.
+     - project row ``ready_settled``. Open.
+   * - D3
+     - MR and the devices that set V_B sat in different drawn cells.
+     - major
+     - One wiring cell, ``pienar_core`` (refloop, ladder, isrc), drawn by one
+       Magic script with MR's units in the row of the gate diode and the
+       refloop triode units, one orientation, shared end dummies.
+     - the core's own configuration (DRC, LVS, row ``core_iout16``), and every
+       core bench on the extraction.
+   * - D4
+     - The ``ready`` budget had 50 ns of margin and ignored the clock's duty
+       cycle.
+     - major
+     - The calib bench prints the worst-phase time t_ready - t_1.08 + 11.6 T,
+       and the port table bounds the clock's high fraction to 40 to 60%.
+     - project row ``cal_time_worst`` at every corner and both ramps;
+       tests/test_measure.py.
+   * - D5
+     - At the MIM/MOS crossings the recentred range covers a sigma/mean of
+       only about 2.3%.
+     - major
+     - The base count is not changed yet; the crossings configuration and
+       ``make crossings`` are in place but were not run.
+     - ``make crossings``. Open.

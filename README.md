@@ -88,7 +88,7 @@ signoff/pending, which `make test` prints.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C |
-| CLK | input | 32.768 kHz clock, through kit inverters at the pin |
+| CLK | input | 32.768 kHz clock with a high fraction of 40 to 60%, through kit inverters at the pin |
 | VREF | input | 0.5 V calibration reference, decoupled on the macro by 6.1 pF |
 | IOUT | output | trimmed current, sourced from VDD into a consumer's NMOS diode at 0.2 to 0.7 V; zero until DONE |
 | DONE | output | high once the code is held |
