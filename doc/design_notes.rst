@@ -358,3 +358,78 @@ Planted faults
   row ``function`` failed. A ladder fault was dropped, because a change to a
   drawn block's schematic no longer reaches the extracted core.
 - Layout: M1's source drawn to VSS instead of VSR, which LVS catches.
+
+Trim bench on the extracted core
+--------------------------------
+
+The first run with the extracted core gave trim_step of 3.23 nA at slow and
+2.60 nA at fast (whole ``signoff run``). Both were artefacts of the bench:
+
+- At slow the low codes were read from 109 us on, while the extracted core
+  was still starting (121 us on the startup bench), so the first steps
+  carried start-up.
+- At fast bit 0's step alternated between 1.3 and 2.6 nA, because the leg
+  switched on 10 us before it was read was still rising.
+
+The code sweep now starts at 250 us and holds each code for 20 us, which is
+still shorter than the SAR gives a code before its window. The trim bench
+then gives 2.05, 2.24 and 2.27 nA at typ, slow and fast (three corners, no
+samples).
+
+Refloop loop gain, later attempts
+---------------------------------
+
+Scratch decks of refloop alone, with a bench replica diode on VBPG taking a
+forced current from 1 pA to 10 uA and a copy of VBP returning the current,
+tried moving the gate diode's source from VSS to the top of the loop
+resistor, with its current through that resistor. Each extra forced current
+then raises V_X before N2 can respond, which is negative feedback inside the
+loop. Loop gain at each corner's own temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - typ
+     - slow
+     - fast
+     - Current a branch
+   * - present circuit
+     - -2.5 dB
+     - -2.4 dB
+     - -3.2 dB
+     - 22, 19, 27 nA
+   * - 16 pair units, 2 feed copies, resistor 2 units, diode 2 by 4 units
+     - -11.2 dB
+     - -11.0 dB
+     - -13.8 dB
+     - 21, 19, 24 nA
+   * - 8 pair units, resistor 2 by 4, diode 2 by 6
+     - -8.9 dB
+     - -8.9 dB
+     - -9.0 dB
+     - 19, 18, 20 nA
+   * - 16 pair units, 1 feed copy, resistor 2 by 4, diode 2 by 6
+     - -9.3 dB
+     - not run
+     - not run
+     - 18 nA
+
+Every variant showed one crossing above the leakage level at each corner
+swept, but none was swept at slow up to 10 uA. With the diode in weak
+inversion (the second row) V_B rose only 15 mV from 0 to 70 C against 31 mV
+today, and I_OUT at typ drifted about 810 ppm/C untrimmed against 440. The
+diode must stay near strong inversion so that V_B keeps its slope, and a
+variant with the same slope ran at only 9.4 nA, too slow to settle. None was
+taken into the circuit, which still has the square-law diode at VSS. The DC
+sweep of the present circuit at slow also had two unconverged points near
+1.8 pA that read as false crossings, so a counting script must start above
+leakage or reject such points.
+
+Run times with the drawn core
+-----------------------------
+
+``.ci/run`` on a clean clone took 1,393 s, of which 1,352 s were the two
+``signoff run`` calls (the macro's configuration and the core's own). The
+trim bench now simulates 900 us twice (codes held 20 us from 250 us on), and
+its 30 slow samples for lv_sigma are the largest share after the calib runs.

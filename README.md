@@ -26,44 +26,56 @@ to the 0.5 V reference in one period of the 32.768 kHz clock
 
 ## Results
 
-All figures are from the schematic netlists (no layout is drawn yet), from
-one whole `signoff run signoff/pienar.toml` on 24 December 2026 (664 s wall
-on 8 cores), except the stability rows, which come from
-`signoff sim signoff/pienar.toml stability --corner typ,slow,fast` after the
-stability bench's last change. `.ci/run` on a clean clone of the same
-sources then gave the same figures (signoff 690 s, all of CI 712 s, ending in
-SIGNOFF OPEN). Corners are typ (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open are on the
-pending list with their reasons.
+The core (refloop, ladder and isrc) is drawn in Magic, and every bench that
+holds it simulates its extraction (Magic, capacitance only); start-up, the
+calibration front end and the SAR's interface cells stay schematic with
+their wire-load estimates. The extracted columns come from `.ci/run` on a
+clean clone on 24 December 2026 (SIGNOFF OPEN for the macro, SIGNOFF PASS for
+the core, 1,352 s of signoff and 1,393 s of CI on 8 cores). The schematic
+column is the worst corner of the first circuit's whole `signoff run`, before
+the core was drawn and while the drawn blocks still had wire-load estimates.
+Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff,
+1.32 V, 70 C). Rows marked open are on the pending list with their reasons.
 
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| function_typ, calibration error, 10 us ramp | within 5% | 1.35% (code 20, 101.3 nA) | | | met |
-| function, calibration error, 10 us / 1 ms ramp | within 5% | 1.35 / 1.34% | 0.38 / 0.38% | 0.88 / 0.98% | met |
-| cal_error, at 27 C | within 5% | 1.35% | 0.25% | 1.19% | met |
-| cal_time, 10 us / 1 ms ramp | at most 400 us | 350 / 130 us | 349 / 274 us | 320 / 59 us | met |
-| power, calibrated | at most 1.2 uW | 0.51 uW | | | met |
-| drift, 0 to 70 C | at most 800 ppm/C | 459 | 486 | 784 | met |
-| line, 1.08 to 1.32 V | at most 2 %/V | 0.88 | 1.55 | 1.23 | met |
-| trim_reach_low | at least 0 | 59.5% | 55.1% | 56.6% | met |
-| trim_reach_high | at least 0 | 18.4% | 20.8% | 19.5% | met |
-| trim_step | at most 2.5 nA | 2.03 | 2.25 | 2.21 | met |
-| lv_sigma, 30 samples | at most 0.06 | | 0.0606 | | open |
-| lv_startup, 30 samples a ramp | at most 50 us | | up to 99 us; 2 of 60 runs stall | | open |
-| startup, 10 us / 1 ms ramp | at most 50 us | 67 / 0 us | 70 / 0 us | 30 / 0 us | open |
-| stability | at least 45 deg | 180 | not measured | 180 | open |
-| loop_gain, refloop / isrc | at most -3 dB | -2.49 / -12.1 | not measured | -3.35 / -10.6 | open |
-| model, logic_*, flow_* | | | | | not built |
-| r2_trip_r0 / r10k / r100k (project) | within 1 mV | 0.26 / 0.26 / 0.26 mV | | | met |
-| cmp_offset, 3 sigma, 30 samples (project) | at most 5 mV | 4.59 mV | | | met |
-| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 1.35 / -0.61% | 2.24 / 0.25% | 2.93 / -0.67% | met |
-| ladder_beta (project) | at least 10 mV | 110 | 139 | 78 | met |
-| ready_floor, 1 ms ramp (project) | at least 0 mV | -357 | -81 | -613 | open |
-| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 9.3 / 0.43% | 9.2 / 0.76% | 0.83 / 0.98% | open |
+| Row | Limit | Schematic, worst | Extracted typ | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| function_typ, 10 us ramp | within 5% | 1.35% | 1.39% | | | met |
+| function, 10 us / 1 ms ramp | within 5% | 1.35% | 1.39 / -0.58% | 0.41 / 0.40% | 0.85 / 1.11% | met |
+| cal_error, at 27 C | within 5% | 1.35% | 1.39% | 0.28% | 1.23% | met |
+| cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 129 us | 349 / 274 us | 320 / 59 us | met |
+| power, calibrated | at most 1.2 uW | 0.51 uW | 0.51 uW | | | met |
+| drift, 0 to 70 C | at most 800 ppm/C | 784 | 475 | 531 | 770 | met |
+| line, 1.08 to 1.32 V | at most 2 %/V | 1.55 | 0.93 | 1.69 | 0.99 | met |
+| trim_reach_low | at least 0 | 55.1% | 59.3% | 54.8% | 56.6% | met |
+| trim_reach_high | at least 0 | 18.4% | 18.4% | 20.8% | 19.5% | met |
+| trim_step | at most 2.5 nA | 2.25 | 2.05 | 2.23 | 2.27 | met |
+| lv_sigma, 30 samples | at most 0.06 | 0.0606 | | 0.0742 | | open |
+| lv_startup, 30 samples a ramp | at most 50 us | 99 us, 2 of 60 stall | | up to 148 us; 1 of 60 stalls | | open |
+| startup, 10 us / 1 ms ramp | at most 50 us | 70 us | 104 / 6 us | 121 / 5 us | 57 / 4 us | open |
+| stability | at least 45 deg | 180 | 180 | not measured | 180 | open |
+| loop_gain, refloop / isrc | at most -3 dB | -2.49 / -12.1 dB | -2.49 / -11.4 dB | not measured | -3.35 / -10.7 dB | open |
+| model, logic_*, flow_* | | | | | | not built |
+| core_iout16 (core alone, project) | 75 to 135 nA | | 94.1 nA | 106.1 nA | 95.0 nA | met |
+| r2_trip_r0 / r10k / r100k (project) | within 1 mV | 0.26 mV | 0.26 mV | | | met |
+| cmp_offset, 3 sigma, 30 samples (project) | within 5 mV | 4.59 mV | 4.59 / -3.54 mV | | | met |
+| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.93% | 1.39 / -0.58% | 2.26 / 0.28% | 2.96 / -0.64% | met |
+| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | | 356 / 155 us | 359 / 278 us | 350 / 85 us | met |
+| ladder_beta (project) | at least 10 mV | 78 mV | 110 mV | 139 mV | 78 mV | met |
+| ready_floor, 1 ms ramp (project) | at least 0 mV | -613 mV | -357 mV | -82 mV | -597 mV | open |
+| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 9.3% | 31 / 1.4% | 47 / 1.5% | 4.8 / 3.1% | open |
 
-The stretch rows are missed: drift_stretch (784 ppm/C at fast against 400)
-and lv_sigma_stretch (0.0606 against 0.04). The coverage goal
-trim_cover_high is -5.8 and open.
+The stretch rows are missed: drift_stretch (770 ppm/C at fast against 400)
+and lv_sigma_stretch (0.0742 against 0.04). The coverage goal
+trim_cover_high is -11.3 and open.
+
+The drawn core passes the kit's DRC with no error and matches its schematic
+in LVS; the project's own rule script finds no LU.b or wide-metal spacing
+violation in it. The core takes 59,696 um^2 (280.4 by 212.9 um). The macro is
+not drawn: the core, the two 6.1 pF MIMs (8,140 um^2) and the schematic-only
+start-up, front end and SAR together need at least 67,836 um^2, because the
+core as drawn does not fit under the MIMs.
+
+![The drawn core](doc/pienar_core.png)
 
 ![V_INT and the trim code at typical](doc/calib_typ.png)
 
@@ -75,7 +87,10 @@ clears one bit, ending at code 20.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the SAR for d_cosim, runs the project's own tests (Verilator SAR test, measurement-script tests, mirror-array check), then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | builds the SAR for d_cosim and the drawn core, runs the project's own tests (Verilator SAR test, measurement and rule-script tests, mirror-array check, rule script on the core), then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws the core (refloop, ladder, isrc) with layout/pienar_core.tcl in Magic and writes build/layout/pienar_core.gds |
+| `make rules` | the project's own measure of two kit rules on that GDS, LU.b and wide-metal spacing (layout/check_rules.py) |
+| `make mismatch-breakdown`, `make crossings`, `make trim-300` | sweeps outside CI: lv_sigma by device group, each block's bench at the corner crossings, the trim bench over 300 slow samples |
 | `make calib` | the whole macro calibrating at typical on the 10 us ramp; prints the code and I_OUT and writes doc/calib_typ.png (V_INT and the code against time; needs matplotlib) |
 
 `signoff` is a tool that the project needs and does not ship; it is on the
@@ -102,9 +117,10 @@ a slow supply ramp can be below 1.08 V.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (pienar_refloop, pienar_startup, pienar_ladder, pienar_isrc, pienar_calfe), the d_cosim SAR interface pienar_sar and the top pienar |
+| spice/ | one block a file (pienar_refloop, pienar_startup, pienar_ladder, pienar_isrc, pienar_calfe), the drawn wiring cell pienar_core, the d_cosim SAR interface pienar_sar and the top pienar |
+| layout/ | the Magic script of the drawn core and the rule script |
 | rtl/ | the SAR and its d_cosim wrapper |
 | bench/ | ngspice decks and the measurement script |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| signoff/ | the macro's configuration (kind models), the core's own configuration (kind analog: DRC, LVS, extraction, one row on the core alone), the copy of the locked limits, the pending list |
 | doc/ | design review, design notes, the calibration plot |
-| tests/ | SAR test bench, measurement tests, their cases |
+| tests/ | SAR test bench, measurement and rule-script tests, their cases, the planted faults |
