@@ -433,3 +433,60 @@ Run times with the drawn core
 ``signoff run`` calls (the macro's configuration and the core's own). The
 trim bench now simulates 900 us twice (codes held 20 us from 250 us on), and
 its 30 slow samples for lv_sigma are the largest share after the calib runs.
+
+Corner crossings
+----------------
+
+``make crossings`` ran the trim, ladder, startup and calfe benches once at
+the four crossings (extracted core, no samples, 10 us and 1 ms ramps for the
+startup bench). Failures are kept as they came out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - reach_low
+     - reach_high
+     - step
+     - startup, 10 us
+     - ready_settled, 10 us
+     - beta
+   * - ss, 0 C, 1.32 V, wcs MIM
+     - 54.3%
+     - 21.0%
+     - 2.26 nA
+     - 103 us
+     - 28.6%
+     - 139 mV
+   * - ff, 70 C, 1.08 V, bcs MIM
+     - 57.2%
+     - 19.4%
+     - 1.97 nA
+     - 79 us
+     - 29.8%
+     - 78 mV
+   * - ss, 0 C, 1.08 V, bcs MIM
+     - 26.7%
+     - 35.2%
+     - 2.23 nA
+     - 121 us
+     - 47.0%
+     - 139 mV
+   * - ff, 70 C, 1.32 V, wcs MIM
+     - 91.3%
+     - 1.6%
+     - 2.27 nA
+     - 57 us
+     - 4.8%
+     - 78 mV
+
+- With the ff MOS and the wcs MIM the trim covers only 1.6% above the
+  target (110 nA against I(31) of 111.8 nA), so a part there with a
+  sigma/mean near today's would miss. This is the case that the recentred
+  base count must serve (about 38 units by hand).
+- At ff, 70 C and 1.08 V, ``ready`` last rose at 0.54 V on the 10 us ramp,
+  during the ramp, and the first window saw 29.8% error. The supply
+  condition reads as met that low at this crossing.
+- The comparator's trip point stayed within 0.26 mV at every crossing, and
+  the ladder's beta within 78 to 139 mV.
+- Start-up misses 50 us at three of the four crossings, as at the corners.
