@@ -345,9 +345,8 @@ crossings:
      - 3.9%
      - 10.9%
 
-The array still has 32 base units. The crossings configuration
-(bench/crossings.toml, ``make crossings``) and the 300-sample trim run
-(``make trim-300``) were not run yet.
+The array still has 32 base units. The crossings run is recorded below; the
+300-sample trim run (``make trim-300``) was not run yet.
 
 Planted faults
 --------------

@@ -279,6 +279,7 @@ Review of the changed plan
      - At the MIM/MOS crossings the recentred range covers a sigma/mean of
        only about 2.3%.
      - major
-     - The base count is not changed yet; the crossings configuration and
-       ``make crossings`` are in place but were not run.
-     - ``make crossings``. Open.
+     - The base count is not changed yet. ``make crossings`` shows 26.7% and
+       35.2% with the ss MOS and the bcs MIM, but only 1.6% above the target
+       with the ff MOS and the wcs MIM.
+     - ``make crossings``, recorded in the design notes. Open.
