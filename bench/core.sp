@@ -64,13 +64,15 @@ alter @vc1[pulse] = [ $&level1 $&level1 0 1n 1n 1 2 ]
 alter @vc0[pulse] = [ $&level0 $&level0 0 1n 1n 1 2 ]
 
 * DRIFT AND LADDER TAP
+* Read 285 us after the ramp, because the extracted core at slow is still
+* about 1% off 120 us after it.
 echo "temp i(vout)" > drift.txt
 echo "temp v(vsr)" > ladder.txt
 foreach degrees 0 10 20 27 30 40 50 60 70
   option temp=$degrees
-  tran 1u 150u
-  meas tran current find i(vout) at=145u
-  meas tran tap find v(xcore.vsr) at=145u
+  tran 1u 300u
+  meas tran current find i(vout) at=295u
+  meas tran tap find v(xcore.vsr) at=295u
   let current = abs(current)
   echo "$degrees $&current" >> drift.txt
   echo "$degrees $&tap" >> ladder.txt

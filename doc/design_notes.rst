@@ -489,3 +489,13 @@ startup bench). Failures are kept as they came out.
 - The comparator's trip point stayed within 0.26 mV at every crossing, and
   the ladder's beta within 78 to 139 mV.
 - Start-up misses 50 us at three of the four crossings, as at the corners.
+
+Drift readings on the extracted core
+------------------------------------
+
+The drift bench read each temperature 145 us after power-up, 135 us after
+the 10 us ramp. The extracted core at slow is still near 1% off at that time
+(121 us to the 1% band on the startup bench), which adds up to about 140
+ppm/C to a box figure over 70 C. Read at 295 us, the drift is 458, 482 and
+772 ppm/C at typ, slow and fast (drift bench, three corners), against 475,
+531 and 770 ppm/C at 145 us. The bench now reads at 295 us.

@@ -44,7 +44,7 @@ Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff,
 | cal_error, at 27 C | within 5% | 1.35% | 1.39% | 0.28% | 1.23% | met |
 | cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 129 us | 349 / 274 us | 320 / 59 us | met |
 | power, calibrated | at most 1.2 uW | 0.51 uW | 0.51 uW | | | met |
-| drift, 0 to 70 C | at most 800 ppm/C | 784 | 475 | 531 | 770 | met |
+| drift, 0 to 70 C (after the CI run, see below) | at most 800 ppm/C | 784 | 458 | 482 | 772 | met |
 | line, 1.08 to 1.32 V | at most 2 %/V | 1.55 | 0.93 | 1.69 | 0.99 | met |
 | trim_reach_low | at least 0 | 55.1% | 59.3% | 54.8% | 56.6% | met |
 | trim_reach_high | at least 0 | 18.4% | 18.4% | 20.8% | 19.5% | met |
@@ -64,7 +64,10 @@ Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff,
 | ready_floor, 1 ms ramp (project) | at least 0 mV | -613 mV | -357 mV | -82 mV | -597 mV | open |
 | ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 9.3% | 31 / 1.4% | 47 / 1.5% | 4.8 / 3.1% | open |
 
-The stretch rows are missed: drift_stretch (770 ppm/C at fast against 400)
+The drift row comes from `signoff sim signoff/pienar.toml drift --corner
+typ,slow,fast` after the drift bench was changed to read each temperature
+285 us after the ramp; the CI run, which read at 135 us, gave 475, 531 and
+770 ppm/C. The stretch rows are missed: drift_stretch (772 ppm/C at fast against 400)
 and lv_sigma_stretch (0.0742 against 0.04). The coverage goal
 trim_cover_high is -11.3 and open.
 
