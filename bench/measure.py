@@ -208,6 +208,37 @@ def loop_margin(frequency, rr):
     return 180.0 + float(np.interp(log_fc, log_f[k:k + 2], phase[k:k + 2])), peak_db
 
 
+def loop_transfer(forced, returned):
+    # equilibria where the returned current crosses the forced one, and the
+    # large-signal loop gain d ln(returned) / d ln(forced) at the first
+    if len(forced) < 5:
+        raise MeasureError(f"{len(forced)} points, need 5")
+    if np.all(np.diff(forced) < 0):
+        forced, returned = forced[::-1], returned[::-1]
+    if np.any(forced <= 0) or np.any(np.diff(forced) <= 0):
+        raise MeasureError("forced currents must be positive and monotonic")
+    if np.any(returned <= 0):
+        raise MeasureError("returned current is zero or negative")
+    log_forced = np.log(forced)
+    excess = np.log(returned) - log_forced
+    sign = np.sign(excess)
+    if np.any(sign == 0):
+        raise MeasureError("a point lies exactly on the equilibrium; shift the sweep")
+    flips = np.flatnonzero(sign[:-1] != sign[1:])
+    if flips.size == 0:
+        return {"crossings": 0.0}
+    k = flips[0]
+    low, high = max(k - 2, 0), min(k + 3, len(forced) - 1)
+    slope = (np.log(returned[high]) - np.log(returned[low])) / (log_forced[high] - log_forced[low])
+    if slope <= 0:
+        raise MeasureError(f"returned current falls with the forced one near the crossing (slope {slope:.3g})")
+    return {
+        "crossings": float(flips.size),
+        "crossing_na": math.exp(crossing(log_forced, excess, k, 0.0)) * 1e9,
+        "gain_db": 20 * math.log10(slope),
+    }
+
+
 def box_drift(temp, current):
     if len(np.unique(temp)) < 3:
         raise MeasureError("fewer than 3 temperatures")
@@ -357,6 +388,12 @@ def command_stability(folder, options):
     return lines
 
 
+def command_loop(folder, options):
+    table = read_table(os.path.join(folder, "loop.txt"))
+    figures = loop_transfer(table.column("forced"), table.column("returned"))
+    return list(figures.items())
+
+
 def command_drift(folder, options):
     table = read_table(os.path.join(folder, "drift.txt"))
     temp = table.column("temp")
@@ -400,6 +437,7 @@ def command_ladder(folder, options):
 COMMANDS = {
     "startup": command_startup,
     "stability": command_stability,
+    "loop": command_loop,
     "drift": command_drift,
     "line": command_line,
     "trim": command_trim,

@@ -499,3 +499,86 @@ the 10 us ramp. The extracted core at slow is still near 1% off at that time
 ppm/C to a box figure over 70 C. Read at 295 us, the drift is 458, 482 and
 772 ppm/C at typ, slow and fast (drift bench, three corners), against 475,
 531 and 770 ppm/C at 145 us. The bench now reads at 295 us.
+
+Refloop with the gate diode on its resistor
+-------------------------------------------
+
+Refloop's gate diode now sits on top of the loop resistor, and three mirror
+copies feed it, so its current returns through the resistor beside the
+pair's. A rise of the forced current then raises the resistor's drop before
+the pair can follow, which is negative feedback inside the loop. V_B is the
+resistor's drop (PTAT, set by the pair) plus the diode's V_GS near strong
+inversion, so V_B keeps its slope over temperature (32.6 mV from 0 to 70 C at
+tt against 28.4 mV before, loop bench).
+
+The loop-transfer bench (bench/loop.sp) breaks refloop at its mirror gate
+line, forces 1 pA to 10 uA through a copy of the mirror diode, and reads the
+current that a copy of the diode branch returns. Project row
+``refloop_equilibria`` counts the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - typ
+     - slow
+     - fast
+   * - crossings above zero, old circuit (loop bench, schematic)
+     - 1
+     - 1
+     - 1
+   * - large-signal loop gain, old circuit
+     - -2.5 dB
+     - -2.4 dB
+     - -3.2 dB
+   * - crossings above zero, new circuit
+     - 1
+     - 1
+     - 1
+   * - large-signal loop gain at the crossing, new circuit
+     - -8.0 dB
+     - -7.6 dB
+     - -10.4 dB
+   * - loop current a branch, new circuit
+     - 23.1 nA
+     - 20.0 nA
+     - 28.2 nA
+   * - V_B, old / new circuit
+     - 0.474 / 0.482 V
+     - 0.535 / 0.536 V
+     - 0.430 / 0.444 V
+   * - peak of refloop's AC loop gain (stability bench, extracted core)
+     - -6.9 dB
+     - -6.8 dB
+     - -8.0 dB
+   * - start-up, 10 us ramp (startup bench, extracted core)
+     - 19.1 us
+     - 20.1 us
+     - 22.6 us
+
+The tail of each current settles with a time constant of 1.5 to 3.5 us after
+the kick (startup bench traces, 3% to 0.3% of final), against 17 us before.
+The refloop DC sweep of the old circuit also had a single crossing at slow,
+so its false high-current state at slow came from the rest of the stability
+bench's circuit, not from refloop alone.
+
+Refloop now draws about 138 nA at typ (five mirror branches and the cascode
+bias), 120 nA at slow and 167 nA at fast (startup bench, less the ladder's
+two copies), which is above the 150 nA budget at fast.
+
+Failures on the way:
+
+- With the first pair, 4u/8u units, the drift bench gave 331, 401 and
+  864 ppm/C at typ, slow and fast (schematic). V_B at ff bent up at the hot
+  end (16 mV from 0 to 35 C, 30 mV from 35 to 70 C). Pair units of 3u/6u gave
+  695 ppm/C at fast, and 2u/4u gave 415, 339 and 531 ppm/C at typ, slow and
+  fast. The change followed the pair's diffusion area rather than its gate
+  area, and 128 um^2 of gate on VBN (below) left fast at 531 ppm/C, so we
+  take it as junction leakage at the pair's drains. The pair is now 2u/4u.
+- With the 2u/4u pair and the drawn core, refloop's AC loop gain peaked at
+  -3.2 dB at 316 kHz (-8.0 dB at DC, stability bench at typ), and -3.03 dB at
+  slow. The diode's path through V_B lags the pair's path, so above about
+  100 kHz the negative feedback fades. Less wire capacitance on V_B did
+  not help (-4.9 against -4.5 dB in a schematic run with estimated wire
+  loads). Four 4u/8u gates on VBN slow the pair's path, and the peak is now
+  -6.8 to -8.0 dB on the extracted core.

@@ -26,12 +26,13 @@ proc dummy {w l rail} { return [list $w $l $rail $rail $rail] }
 
 set ports {VDDR VDDI VSS VB VBN VBP VBPG VBC VBPI VBPIG C4B C3B C2B C1B C0B DONE DONEB IOUT_CAL IOUT}
 
-# V_B row: gate diode, refloop triode units and MR, one orientation
+# V_B row: gate diode, refloop triode strings and MR, one orientation
 set rows {}
 lappend rows [list n VSS [concat \
     [list [dummy 0.15 10 VSS]] \
-    [chain 0.15 10 VB VB rf_b VSS 10] \
-    [flipped [chain 0.15 10 VB rf_xr rf_r VSS 4]] \
+    [chain 0.15 10 VB VB rf_b rf_xr 2] \
+    [chain 0.15 10 VB rf_xr rf_r VSS 2] \
+    [flipped [chain 0.15 10 VB rf_xr rf_s VSS 2]] \
     [chain 0.15 10 VB is_x is_r VSS 6] \
     [list [dummy 0.15 10 VSS]]]]
 
@@ -41,9 +42,10 @@ lappend rows [list n VSS [concat \
     {{2 10 ld_vg ld_vg VSR} {1 0.3 VSR ld_vg VSS}} \
     {{12 4 VBP VB rf_n2} {12 4 VBPI VB is_m2}}]]
 
-# refloop pair, N1 in the middle of the eight N2 units
-set n2 {4 8 rf_n2 VBN rf_xr}
-lappend rows [list n VSS [list [dummy 4 8 VSS] $n2 $n2 $n2 $n2 {4 8 VBN VBN VSS} $n2 $n2 $n2 $n2 [dummy 4 8 VSS]]]
+# refloop pair, N1 in the middle of the eight N2 units, VBN capacitors outside
+set n2 {2 4 rf_n2 VBN rf_xr}
+set cn {4 8 VSS VBN VSS}
+lappend rows [list n VSS [list $cn $cn [dummy 2 4 VSS] $n2 $n2 $n2 $n2 {2 4 VBN VBN VSS} $n2 $n2 $n2 $n2 [dummy 2 4 VSS] $cn $cn]]
 
 # isrc pair, M1 in the middle of the four M2 units
 set m2 {1 8 is_m2 is_g1 is_x}
@@ -51,12 +53,14 @@ lappend rows [list n VSS [list [dummy 1 8 VSS] $m2 $m2 {1 8 is_g1 is_g1 VSR} $m2
 
 # refloop and ladder mirrors
 lappend rows [list p VDDR [list [dummy 2 10 VDDR] \
-    {2 10 rf_pa VBPG VDDR} {2 10 rf_pb VBP VDDR} {2 10 rf_pc VBPG VDDR} \
+    {2 10 rf_pca VBPG VDDR} {2 10 rf_pa VBPG VDDR} {2 10 rf_pcb VBPG VDDR} \
+    {2 10 rf_pb VBP VDDR} {2 10 rf_pcc VBPG VDDR} \
     {2 10 ld_p1 VBPG VDDR} {2 10 ld_p2 VBPG VDDR} [dummy 2 10 VDDR]]]
 
 # their cascodes and the VBC diode stack
 lappend rows [list p VDDR [concat \
-    {{2 10 VBN VBC rf_pa} {2 10 VBP VBC rf_pb} {2 10 VB VBC rf_pc}} \
+    {{2 10 VB VBC rf_pca} {2 10 VBN VBC rf_pa} {2 10 VB VBC rf_pcb}} \
+    {{2 10 VBP VBC rf_pb} {2 10 VB VBC rf_pcc}} \
     {{2 10 ld_vg VBC ld_p1} {2 10 ld_vg VBC ld_p2}} \
     [chain 0.5 10 VBC VBC rf_d VDDR 4]]]
 

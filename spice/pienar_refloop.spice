@@ -4,23 +4,44 @@
 * PMOS MIRROR, CASCODED
 * VBPG is the gate line of the copies. The top ties it to the diode VBP; the
 * stability bench opens the loop there.
-XPA pa VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ about 25 nA, weak inversion, long for match
+XPA pa VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ about 23 nA, weak inversion, long for match
 XPAC VBN VBC pa VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ cascode, kills mirror line error
 XPB pb VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBC VBP VBC pb VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPC pc VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPCC VB VBC pc VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* GATE DIODE FEED
+* Three copies feed the gate diode, whose current returns through the loop
+* resistor.
+XPCA pca VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCCA VB VBC pca VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCB pcb VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCCB VB VBC pcb VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCC pcc VBPG VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCCC VB VBC pcc VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SUBTHRESHOLD PAIR 1:8
-XN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ W/L 0.5, weak inversion at 25 nA even at ff and 70 C
-XN2A n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ eight units: V(xr) near 70 mV
-XN2B n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2C n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2D n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2E n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2F n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2G n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2H n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* At 4u/8u the pair's drain and source leakage at ff and 70 C bent V_B up at
+* the hot end, and the drift at fast reached 864 ppm/C (drift bench,
+* schematic). At 2u/4u it is 531 ppm/C.
+XN1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ W/L 0.5, weak inversion at 29 nA at ff and 70 C
+XN2A n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ eight units: V(xr) near 70 mV
+XN2B n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2C n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2D n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2E n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2F n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2G n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2H n2 VBN xr VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* VBN CAPACITANCE
+* The diode's path through V_B lags the pair's path, so the loop gain rose
+* from -8 dB at DC to a peak near -3 dB at 300 kHz with the drawn core. Gate
+* capacitance on VBN slows the pair's path. The gates sit near V_TH, where
+* they leak little, and their diffusion is at VSS, off the loop nodes.
+XCN1 VSS VBN VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCN2 VSS VBN VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCN3 VSS VBN VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCN4 VSS VBN VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * The pair's drain would follow VDD through the PMOS diode, and its DIBL moved
 * V_B by 6%/V. This cascode pins it near V_B - V_GS. At L = 1u its own output
@@ -28,25 +49,20 @@ XN2H n2 VBN xr VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNC2 VBP VB n2 VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * TRIODE RESISTOR
+* Two strings of two units carry the pair's current and the gate diode's.
 XR1 xr VB r1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ same unit as MR and the gate diode
-XR2 r1 VB r2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR3 r2 VB r3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XR2 r1 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XR3 xr VB r3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XR4 r3 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* GATE DIODE FOR MR
-* Ten units in series put the diode in strong inversion at 25 nA, with V_B
-* near 0.47 V at typ. Its square law still leaves the loop gain at -2.5 dB
-* (stability bench at typ).
+* GATE DIODE ON THE RESISTOR
+* V_B is the resistor's drop plus the diode's V_GS. A rise of the loop current
+* through the diode raises that drop, which cuts the pair's share, so the loop
+* gain falls to about -8 dB at typ and slow (-2.5 dB with the diode at VSS, fed
+* at the loop's own current). Two units keep the diode near strong inversion
+* at three times the loop current, so V_B keeps its slope over temperature.
 XB1 VB VB b1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB2 b1 VB b2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB3 b2 VB b3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB4 b3 VB b4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB5 b4 VB b5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB6 b5 VB b6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB7 b6 VB b7 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB8 b7 VB b8 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB9 b8 VB b9 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XB10 b9 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XB2 b1 VB xr VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * CASCODE BIAS
 * A diode 16 times weaker than the mirror sets VBC, leaving about 0.1 V across
@@ -55,7 +71,7 @@ XPD1 VBC VBC d1 VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XPD2 d1 VBC d2 VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPD3 d2 VBC d3 VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPD4 d3 VBC VDD VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XD1 VBC VB e1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ copy of the gate diode
+XD1 VBC VB e1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ ten units at V_B, near the loop current
 XD2 e1 VB e2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD3 e2 VB e3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD4 e3 VB e4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -402,6 +402,63 @@ class Stability(Folder):
         self.fails("stability", {})
 
 
+# LOOP TRANSFER
+
+FORCED = np.logspace(-12, -5, 351)
+
+
+def power_law(forced, gain, equilibrium=20e-9):
+    return equilibrium * (forced / equilibrium) ** gain
+
+
+def loop_transfer_file(forced, returned):
+    return (["v-sweep", "forced", "returned"], [np.log10(forced), forced, returned])
+
+
+class LoopTransfer(Folder):
+    def test_one_crossing_known_gain(self):
+        for gain, decibels in ((0.5, -6.0206), (0.25, -12.0412)):
+            figures = measure.loop_transfer(FORCED, power_law(FORCED, gain))
+            self.assertEqual(figures["crossings"], 1.0)
+            self.assertAlmostEqual(figures["crossing_na"], 20.0, delta=0.01)
+            self.assertAlmostEqual(figures["gain_db"], decibels, delta=0.01)
+
+    def test_second_equilibrium_counts(self):
+        returned = np.where(FORCED < 1e-6, power_law(FORCED, 0.5), 3 * FORCED)
+        figures = measure.loop_transfer(FORCED, returned)
+        self.assertEqual(figures["crossings"], 2.0)
+        self.assertAlmostEqual(figures["crossing_na"], 20.0, delta=0.01)
+
+    def test_no_equilibrium(self):
+        self.assertEqual(measure.loop_transfer(FORCED, 0.5 * FORCED), {"crossings": 0.0})
+
+    def test_falling_return_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_transfer(FORCED, (20e-9) ** 2 / FORCED)
+
+    def test_dead_or_reversed_return_fails(self):
+        for returned in (0 * FORCED, -power_law(FORCED, 0.5)):
+            with self.assertRaises(measure.MeasureError):
+                measure.loop_transfer(FORCED, returned)
+
+    def test_falling_sweep_reads_the_same(self):
+        rising = measure.loop_transfer(FORCED, power_law(FORCED, 0.5))
+        falling = measure.loop_transfer(FORCED[::-1], power_law(FORCED[::-1], 0.5))
+        self.assertEqual(rising, falling)
+
+    def test_unordered_sweep_fails(self):
+        shuffled = np.roll(FORCED, 7)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_transfer(shuffled, power_law(shuffled, 0.5))
+
+    def test_command_reads_its_file(self):
+        figures = self.passes("loop", {"loop.txt": loop_transfer_file(FORCED, power_law(FORCED, 0.5))})
+        self.assertAlmostEqual(figures["gain_db"][0], -6.0206, delta=0.01)
+        self.clean()
+        self.fails("loop", {})
+        self.fails("loop", {"loop.txt": (["forced", "current"], [FORCED, FORCED])})
+
+
 # DRIFT, LINE, TRIM
 
 class Drift(Folder):
