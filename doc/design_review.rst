@@ -188,11 +188,14 @@ findings C1 to C7 are listed with what the drawn-core round did about each.
        V_B by 3.7, gives a settling tau near 17 us and a second, high-current
        equilibrium at slow.
      - blocker
-     - Not fixed yet. V_B still comes from a square-law diode at the loop's own
-       current. A new way to set V_B (loop gain at most -6 dB, one
-       equilibrium) is the open design step.
-     - stability bench, rows ``loop_gain`` and ``stability``. No loop-transfer
-       bench yet. Open in signoff/pending.
+     - The gate diode now sits on the loop resistor and takes three times the
+       loop current through it, which is negative feedback inside the loop.
+       The loop bench gives one crossing and -8.0, -7.6 and -10.4 dB of
+       large-signal gain at typ, slow and fast. With gate capacitance on VBN
+       the AC peak is -6.9, -6.8 and -8.0 dB on the extracted core, and the
+       currents settle with a tau of 1.5 to 3.5 us.
+     - loop bench (bench/loop.sp) and project row ``refloop_equilibria``;
+       stability bench, rows ``loop_gain`` and ``stability``; startup bench.
    * - C2
      - The first window integrates a current still several percent low,
        because ``ready`` rises while the loops settle.
