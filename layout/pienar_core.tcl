@@ -30,9 +30,12 @@ set ports {VDDR VDDI VSS VB VBN VBP VBPG VBC VBPI VBPIG C4B C3B C2B C1B C0B DONE
 set rows {}
 lappend rows [list n VSS [concat \
     [list [dummy 0.15 10 VSS]] \
-    [chain 0.15 10 VB VB rf_b rf_xr 2] \
-    [chain 0.15 10 VB rf_xr rf_r VSS 2] \
-    [flipped [chain 0.15 10 VB rf_xr rf_s VSS 2]] \
+    [chain 0.15 10 VB VB rf_b rf_xr 4] \
+    [chain 0.15 10 VB rf_xr rf_r VSS 4] \
+    [flipped [chain 0.15 10 VB rf_xr rf_s VSS 4]] \
+    [flipped [chain 0.15 10 VB VB rf_c rf_xr 4]] \
+    [chain 0.15 10 VB rf_xr rf_t VSS 4] \
+    [flipped [chain 0.15 10 VB rf_xr rf_u VSS 4]] \
     [chain 0.15 10 VB is_x is_r VSS 6] \
     [list [dummy 0.15 10 VSS]]]]
 
@@ -43,9 +46,9 @@ lappend rows [list n VSS [concat \
     {{12 4 VBP VB rf_n2} {12 4 VBPI VB is_m2}}]]
 
 # refloop pair, N1 in the middle of the eight N2 units, VBN capacitors outside
-set n2 {2 4 rf_n2 VBN rf_xr}
+set n2 {2 8 rf_n2 VBN rf_xr}
 set cn {4 8 VSS VBN VSS}
-lappend rows [list n VSS [list $cn $cn [dummy 2 4 VSS] $n2 $n2 $n2 $n2 {2 4 VBN VBN VSS} $n2 $n2 $n2 $n2 [dummy 2 4 VSS] $cn $cn]]
+lappend rows [list n VSS [list $cn [dummy 2 8 VSS] $n2 $n2 $n2 $n2 {2 8 VBN VBN VSS} $n2 $n2 $n2 $n2 [dummy 2 8 VSS] $cn]]
 
 # isrc pair, M1 in the middle of the four M2 units
 set m2 {1 8 is_m2 is_g1 is_x}
