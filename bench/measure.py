@@ -141,31 +141,59 @@ def ready_time(time, vdd, ready):
     return crossing(time, margin, rising[-1], 0.0)
 
 
-def accuracy_floor(time, current, running, band):
+def settled_reference(vdd, supplies, levels, tolerance=1e-3):
+    # settled current at the supply of each sample, nan outside the table
+    order = np.argsort(supplies)
+    supplies, levels = supplies[order], levels[order]
+    if np.any(np.diff(supplies) <= 0):
+        raise MeasureError("the settled table repeats a supply")
+    reference = np.interp(vdd, supplies, levels)
+    covered = (vdd >= supplies[0] - tolerance) & (vdd <= supplies[-1] + tolerance)
+    return np.where(covered, reference, np.nan)
+
+
+def deviation(current, reference):
+    # signed, so a settled level of the other sign or zero lies outside any band
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return current / reference - 1
+
+
+def accuracy_floor(time, error, band):
     # time of the last exit from the band, or the end of a trace that ends
-    # outside it
-    magnitude = np.abs(current)
-    level = abs(running)
-    low, high = (1 - band) * level, (1 + band) * level
-    if not low <= magnitude[-1] <= high:
-        print(f"note: last sample {magnitude[-1]:.4g} A is outside the {band:.1%} band of {level:.4g} A;"
+    # outside it; a sample with no settled level counts as outside
+    inside = np.abs(error) <= band
+    if not inside[-1]:
+        print(f"note: the last sample is {error[-1]:.3g} from its settled level, outside the {band:.1%} band;"
               " the floor is the end of the trace", file=sys.stderr)
         return time[-1]
-    exit_time = last_exit(time, magnitude, low, high)
-    return time[0] if exit_time is None else exit_time
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        return time[0]
+    k = outside[-1]
+    if np.isnan(error[k]):
+        return time[k + 1]
+    return crossing(time, error, k, band if error[k] > band else -band)
 
 
-def ready_figures(time, vdd, ready, currents, levels, window):
+def ready_figures(time, vdd, ready, currents, supplies, settled, window):
+    # settled holds each current's levels at the table's supplies
     check_time(time, "startup")
     t_ready = ready_time(time, vdd, ready)
-    t_floor = max(accuracy_floor(time, current, level, 0.002) for current, level in zip(currents, levels))
     t_window = t_ready + window
     if t_window > time[-1]:
         raise MeasureError(f"the first window at {t_window * 1e6:.4g} us is past the trace")
-    errors = [abs(np.interp(t_window, time, np.abs(current)) - abs(level)) / abs(level) * 100
-              for current, level in zip(currents, levels)]
+    v_window = float(np.interp(t_window, time, vdd))
+
+    floors, errors = [], []
+    for current, levels in zip(currents, settled):
+        floors.append(accuracy_floor(time, deviation(current, settled_reference(vdd, supplies, levels)), 0.002))
+        level = settled_reference(np.array([v_window]), supplies, levels)[0]
+        if np.isnan(level):
+            raise MeasureError(f"the supply at the first window, {v_window:.4g} V, is outside the settled table")
+        errors.append(abs(deviation(np.interp(t_window, time, current), level)) * 100)
+
     ready_v = float(np.interp(t_ready, time, vdd))
-    floor_v = float(np.interp(t_floor, time, vdd))
+    floor_v = float(np.interp(max(floors), time, vdd))
     return {
         "ready_v": ready_v,
         "floor_v": floor_v,
@@ -311,6 +339,22 @@ def parse_nominal(text, count):
     return values
 
 
+def read_settled(folder, names, final, running):
+    # the staircase starts from the running state, so its top row must be it
+    table = read_table(os.path.join(folder, "settled.txt"))
+    if sorted(n.lower() for n in table.others("v(vdd)")) != sorted(n.lower() for n in names):
+        raise MeasureError(f"{table.path}: names {' '.join(table.names)} differ from v(vdd) {' '.join(names)}")
+    supplies = table.column("v(vdd)")
+    top = int(np.argmax(supplies))
+    if abs(supplies[top] - final) > 1e-3:
+        raise MeasureError(f"{table.path}: highest supply {supplies[top]:.4g} V is not the final {final:.4g} V")
+    settled = [table.column(name) for name in names]
+    for name, levels, level in zip(names, settled, running):
+        if not abs(levels[top] / level - 1) <= 0.01:
+            raise MeasureError(f"{table.path}: {name} is {levels[top]:.4g} A at the top, running {level:.4g} A")
+    return supplies, settled
+
+
 def command_startup(folder, options):
     trace = read_table(os.path.join(folder, "startup.txt"))
     running = read_table(os.path.join(folder, "running.txt"))
@@ -335,7 +379,11 @@ def command_startup(folder, options):
         lines.append(("i_run_na", abs(level) * 1e9))
     if ready_name:
         currents = [trace.column(name) for name in names]
-        figures = ready_figures(time, vdd, trace.column(ready_name), currents, levels, options.window_us * 1e-6)
+        if not 0 <= options.idle_periods <= 2:
+            raise MeasureError(f"--idle-periods {options.idle_periods}: expected 0 to 2")
+        supplies, settled = read_settled(folder, names, vdd[-1], levels)
+        window = (1 + options.idle_periods) / CLOCK_HZ
+        figures = ready_figures(time, vdd, trace.column(ready_name), currents, supplies, settled, window)
         lines += list(figures.items())
     return lines
 
@@ -418,8 +466,8 @@ def parser():
         if name == "startup":
             sub.add_argument("--nominal", required=True, help="expected running currents in A, comma separated")
             sub.add_argument("--ready", help="column of the ready signal, for the ready figures")
-            sub.add_argument("--window-us", type=float, default=1e6 / 32768,
-                             help="earliest first window after ready, in us (one clock period)")
+            sub.add_argument("--idle-periods", type=int, default=0,
+                             help="periods that the SAR idles after ready")
         if name == "calib":
             sub.add_argument("--ready", help="column of the ready signal, for the worst-phase time")
             sub.add_argument("--high-fraction", type=float, default=0.6,

@@ -173,7 +173,7 @@ def ladder_case():
 
 
 BUILDERS = {
-    "startup": startup_case,
+    "startup": lambda: ready_case(0.9e-3, slope=0.05, idle=1),
     "stability": stability_case,
     "drift": drift_case,
     "line": line_case,
@@ -247,55 +247,143 @@ class Startup(Folder):
         self.fails("startup", files, "--nominal", "100e-9")
 
 
+PERIOD = 1 / 32768
+
+
+def line_level(vdd, level, slope):
+    return level * (1 + slope * (vdd - 1.2))
+
+
+def ready_case(t_ready, order=(0, 1), slope=0.0, bottom=0.6, idle=None):
+    # 1 ms ramp to 1.2 V; each current follows its settled level at the
+    # present supply times a start-up term with tau 10 us or 20 us from 0.5 ms
+    time = np.linspace(0, 1.4e-3, 14001)
+    vdd = ramp_supply(time, 1e-3)
+    supplies = np.round(np.arange(1.2, bottom - 1e-9, -0.02), 6)
+    currents = []
+    for name, level, tau in (("i(va)", 100e-9, 10e-6), ("i(vb)", 50e-9, 20e-6)):
+        start = 1 - np.exp(-np.maximum(time - 0.5e-3, 0) / tau)
+        currents.append((name, line_level(vdd, level, slope) * start, line_level(supplies, level, slope), level))
+    currents = [currents[k] for k in order]
+    names = [c[0] for c in currents]
+    ready = np.where(time >= t_ready, vdd, 0.0)
+    files = {
+        "startup.txt": (["time", "v(vdd)", "v(ready)"] + names, [time, vdd, ready] + [c[1] for c in currents]),
+        "running.txt": (names, [[c[3]] for c in currents]),
+        "settled.txt": (["v(vdd)"] + names, [supplies] + [c[2] for c in currents]),
+    }
+    nominal = ",".join(f"{c[3]:g}" for c in currents)
+    extra = ["--nominal", nominal, "--ready", "v(ready)"]
+    if idle is not None:
+        extra += ["--idle-periods", str(idle)]
+    return files, extra
+
+
 class Ready(Folder):
-    # 1 ms ramp to 1.2 V, current settling with tau = 10 us from a start at
-    # 0.5 ms, ready rising at a known time
-    def case(self, t_ready, order=(0, 1)):
-        time = np.linspace(0, 1.4e-3, 14001)
-        vdd = ramp_supply(time, 1e-3)
-        fast = 100e-9 * (1 - np.exp(-np.maximum(time - 0.5e-3, 0) / 10e-6))
-        slow = 50e-9 * (1 - np.exp(-np.maximum(time - 0.5e-3, 0) / 20e-6))
-        currents = [("i(va)", fast, 100e-9), ("i(vb)", slow, 50e-9)]
-        currents = [currents[k] for k in order]
-        ready = np.where(time >= t_ready, vdd, 0.0)
-        names = [name for name, _, _ in currents]
-        files = {
-            "startup.txt": (["time", "v(vdd)", "v(ready)"] + names, [time, vdd, ready] + [c for _, c, _ in currents]),
-            "running.txt": (names, [[level] for _, _, level in currents]),
-        }
-        nominal = ",".join(f"{level:g}" for _, _, level in currents)
-        return files, ["--nominal", nominal, "--ready", "v(ready)"]
+    case = staticmethod(ready_case)
+
+    # the 50 nA branch sets the floor: 0.2% band left at 0.5 ms + 20 us * ln(500)
+    T_FLOOR = 0.5e-3 + 20e-6 * math.log(500)
 
     def test_known_figures_both_orders(self):
-        # the 50 nA branch sets the floor: 0.2% band left at 0.5 ms + 20 us * ln(500)
-        t_floor = 0.5e-3 + 20e-6 * math.log(500)
         for order in ((0, 1), (1, 0)):
-            files, extra = self.case(0.9e-3, order)
-            figures = self.passes("startup", files, *extra)
-            self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
-            self.assertAlmostEqual(figures["floor_v"][0], 1.2 * t_floor / 1e-3, delta=2e-3)
-            self.assertAlmostEqual(figures["ready_margin_mv"][0], (1.08 - 1.2 * t_floor / 1e-3) * 1e3, delta=2.0)
-            self.assertLess(figures["window_err_pct"][0], 1e-6)
+            with self.subTest(order=order):
+                files, extra = self.case(0.9e-3, order)
+                figures = self.passes("startup", files, *extra)
+                self.assertAlmostEqual(figures["ready_v"][0], 1.08, delta=1e-3)
+                self.assertAlmostEqual(figures["floor_v"][0], 1.2 * self.T_FLOOR / 1e-3, delta=2e-3)
+                self.assertAlmostEqual(figures["ready_margin_mv"][0], (1.08 - 1.2 * self.T_FLOOR / 1e-3) * 1e3, delta=2.0)
+                self.assertLess(figures["window_err_pct"][0], 1e-6)
+
+    def test_floor_against_the_same_supply(self):
+        # 5%/V of line: against the final level every supply below 1.16 V is
+        # out of the band, against its own supply's level the floor stays put
+        for slope in (0.05, -0.05):
+            with self.subTest(slope=slope):
+                files, extra = self.case(0.9e-3, slope=slope)
+                figures = self.passes("startup", files, *extra)
+                self.assertAlmostEqual(figures["floor_v"][0], 1.2 * self.T_FLOOR / 1e-3, delta=2e-3)
+                self.assertLess(figures["window_err_pct"][0], 1e-4)
 
     def test_early_ready_sees_unsettled_current(self):
-        # ready at 0.51 ms: the first window opens 30.52 us later, where the
-        # 50 nA branch is still exp(-40.52/20) = 13.2% low
-        files, extra = self.case(0.51e-3)
-        figures = self.passes("startup", files, *extra)
-        expected = math.exp(-(0.01e-3 + 1 / 32768) / 20e-6) * 100
-        self.assertAlmostEqual(figures["window_err_pct"][0], expected, delta=0.05)
-        self.assertLess(figures["ready_margin_mv"][0], 0)
+        # ready at 0.51 ms: the first window opens one period later, or two with
+        # an idle period, where the 50 nA branch is still exp(-t/20 us) low; the
+        # 0.1 us grid puts the ready crossing up to 0.1 us late
+        for idle, periods in ((None, 1), (0, 1), (1, 2)):
+            for order in ((0, 1), (1, 0)):
+                with self.subTest(idle=idle, order=order):
+                    files, extra = self.case(0.51e-3, order, slope=0.05, idle=idle)
+                    figures = self.passes("startup", files, *extra)
+                    expected = math.exp(-(0.01e-3 + periods * PERIOD) / 20e-6) * 100
+                    self.assertAlmostEqual(figures["window_err_pct"][0], expected, delta=0.07)
+                    self.assertLess(figures["ready_margin_mv"][0], 0)
+
+    def test_idle_count_out_of_range_fails(self):
+        files, extra = self.case(0.9e-3)
+        for idle in ("-1", "3"):
+            with self.subTest(idle=idle):
+                self.fails("startup", files, *extra, "--idle-periods", idle)
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            run(self.folder, "startup", *extra, "--idle-periods", "one")
 
     def test_floor_outside_band_at_end_is_the_end(self):
-        # one running level 0.5% above where its trace ends: floor at 1.2 V
+        # one settled level 0.5% above where its trace ends: floor at 1.2 V
         for order in ((0, 1), (1, 0)):
-            files, extra = self.case(0.9e-3, order)
-            names, rows = files["running.txt"]
-            k = names.index("i(vb)")
-            rows[k] = [rows[k][0] * 1.005]
-            figures = self.passes("startup", files, *extra)
-            self.assertAlmostEqual(figures["floor_v"][0], 1.2, delta=1e-3)
-            self.assertAlmostEqual(figures["ready_margin_mv"][0], -120.0, delta=1.0)
+            with self.subTest(order=order):
+                files, extra = self.case(0.9e-3, order)
+                names, columns = files["settled.txt"]
+                k = names.index("i(vb)")
+                columns[k] = columns[k] * 1.005
+                figures = self.passes("startup", files, *extra)
+                self.assertAlmostEqual(figures["floor_v"][0], 1.2, delta=1e-3)
+                self.assertAlmostEqual(figures["ready_margin_mv"][0], -120.0, delta=1.0)
+
+    def test_supply_below_the_table_is_outside(self):
+        # every current on its settled level, table from 0.9 V: floor at 0.9 V
+        files, extra = self.case(1.05e-3, bottom=0.9)
+        names, columns = files["startup.txt"]
+        vdd = columns[1]
+        for k, name in enumerate(names[3:], start=3):
+            level = files["running.txt"][1][names.index(name) - 3][0]
+            columns[k] = level + 0 * vdd
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["floor_v"][0], 0.9, delta=1.5e-3)
+
+    def test_window_below_the_table_fails(self):
+        files, extra = self.case(0.8e-3, bottom=1.0)
+        self.fails("startup", files, *extra)
+
+    def test_table_short_of_the_final_supply_fails(self):
+        files, extra = self.case(0.9e-3)
+        names, columns = files["settled.txt"]
+        files["settled.txt"] = (names, [column[1:] for column in columns])
+        self.fails("startup", files, *extra)
+
+    def test_table_top_off_the_running_point_fails(self):
+        for scale in (-1.0, 2.0, 0.5):
+            with self.subTest(scale=scale):
+                files, extra = self.case(0.9e-3)
+                names, columns = files["settled.txt"]
+                columns[1] = columns[1] * scale
+                self.fails("startup", files, *extra)
+
+    def test_repeated_supply_fails(self):
+        files, extra = self.case(0.9e-3)
+        names, columns = files["settled.txt"]
+        columns[0] = columns[0].copy()
+        columns[0][5] = columns[0][4]
+        self.fails("startup", files, *extra)
+
+    def test_missing_settled_table_fails(self):
+        files, extra = self.case(0.9e-3)
+        del files["settled.txt"]
+        self.fails("startup", files, *extra)
+
+    def test_reference_interpolates_within_the_table(self):
+        supplies, levels = np.array([1.10, 1.08, 1.12]), np.array([3.0, 1.0, 4.0])
+        reference = measure.settled_reference(np.array([1.09, 1.11, 1.1205, 1.0795, 1.122, 1.078]), supplies, levels)
+        np.testing.assert_allclose(reference[:4], [2.0, 3.5, 4.0, 1.0])
+        self.assertTrue(np.all(np.isnan(reference[4:])))
 
     def test_ready_that_never_rises_fails(self):
         files, extra = self.case(2e-3)
@@ -325,12 +413,14 @@ class Ready(Folder):
 
     def test_missing_ready_column_fails(self):
         files, extra = self.case(0.9e-3)
-        extra[-1] = "v(rdy)"
+        extra[3] = "v(rdy)"
         self.fails("startup", files, *extra)
 
     def test_window_past_the_trace_fails(self):
-        files, extra = self.case(1.39e-3)
-        self.fails("startup", files, *extra)
+        for idle in (0, 1):
+            with self.subTest(idle=idle):
+                files, extra = self.case(1.4e-3 - (1 + idle) * PERIOD + 15e-6, idle=idle)
+                self.fails("startup", files, *extra)
 
 
 # STABILITY
