@@ -32,8 +32,8 @@ set wr_vecnames
 * 5 us and held 75 us, read at the end of its hold. It gives the settled
 * current at each supply on the way up, as the line bench does, and starts
 * from the top so that the loops are already running. Each supply edge kicks
-* the loops by about 2% and they recover with a slow tail, so a 35 us hold
-* read 0.13% low at typ; 75 us leaves about 0.01%.
+* the loops by about 2%, and they recover with a slow tail. A 35 us hold read
+* 0.14% low at typ, and 75 us leaves about 0.02%.
 let settle_step = 0.02
 let settle_hold = 80u
 let settle_bottom = 0.6
