@@ -582,3 +582,355 @@ Failures on the way:
   not help (-4.9 against -4.5 dB in a schematic run with estimated wire
   loads). Four 4u/8u gates on VBN slow the pair's path, and the peak is now
   -6.8 to -8.0 dB on the extracted core.
+
+SAR idle period and the same-supply floor
+-----------------------------------------
+
+This section covers the SAR's idle period after ``ready`` and the start-up
+bench's measure of the loops at the first window and of the accuracy floor.
+Its runs are single ``signoff sim`` runs at one corner with no mismatch
+(``--samples 0``), on the drawn core's extraction, with the first refloop
+(diode at VSS), unless stated otherwise.
+
+SAR idle period
+~~~~~~~~~~~~~~~
+
+The loops were far from settled one clock period after ``ready`` (31% at typ
+and 47% at slow on the 10 us ramp, row ready_settled), so the SAR now idles
+one more period before its first window. A second flop after the one that
+captures ``ready`` starts the search, and the integrator stays in reset while
+it waits. The reset state is still all zeros and is entered asynchronously
+while ``ready`` is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - ``ready`` captured by one flop, one idle period, then the next rising edge
+     - 2T to 3T
+   * - five windows, 2T each, decision of the last at the falling edge after it
+     - 9T + D*T
+   * - ``ready`` to done, worst clock phase
+     - (12 + D)T
+
+With D = 0.6 done comes at most 12.6T = 384.5 us after ``ready``, so
+``ready`` must come within 15.5 us of VDD reaching 1.08 V. The calib posts
+pass ``--idle-periods 1``, so ``worst_us`` is t_ready - t_1.08 + 12.6T.
+
+The SAR's bench (``make test-sar``) now checks that the first trial code is
+set 1.5 periods after ``ready`` is captured with the integrator still in
+reset, that the first window opens two periods after capture, and that done
+comes 11.5 periods after it, with 12 rising edges from ``ready`` to done. It
+passes 3671 checks with the new RTL. Built against the previous RTL it fails
+138 of them.
+
+Settled current at the same supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the 1 ms ramp the start-up bench used to compare each current with its
+value at the final supply. Line regulation then put the accuracy floor near
+the final supply. Each current is now compared with its settled current at
+the supply of the same instant, as the line bench gives it.
+
+- For a ramp longer than 100 us the bench's first transient, which already
+  gives the running state at the final supply, goes on with a staircase down
+  to 0.6 V in 20 mV steps. Each step takes 5 us and is held for 75 us, and
+  each current is read at the end of its hold into ``settled.txt``. Going
+  down from the running state keeps the loops on their running branch.
+- On the 10 us ramp the table holds the running state alone, because the
+  supply is final well before the first window.
+- The measure interpolates the table linearly in supply. A sample whose
+  supply lies outside the table, or whose settled level is zero or of the
+  other sign, counts as outside the 0.2% band. A first window outside the
+  table, a table short of the final supply, or a top row more than 1% away
+  from the running state fails the run.
+
+Each supply step kicks the loops by about 2% and they recover with a slow
+tail. In a scratch ngspice run of the bench's netlist at typ (20 mV steps from 1.2 V, 100 us holds, down to
+1.12 V and back up) the reading 35 us after a step was still 0.14% below the
+one after 95 us. Up and down readings after 100 us differed by 0.012% at
+most. With the 75 us hold, readings below the top step sit about 0.02% low
+at typ and slow (from their second differences in the runs below). That bias
+makes a current that runs high look up to 0.02% worse, which is 10% of the
+band. With the staircase a whole 1 ms run of the bench took 35 s at typ,
+44 s at slow and 40 s at fast.
+
+Results
+~~~~~~~
+
+All from the startup bench with the idle period (``--idle-periods 1``). The
+1 ms figures are taken against the settled current at the same supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - ``ready`` (V)
+     - Floor (V)
+     - Margin (mV)
+     - Error at first window
+   * - typ
+     - 10 us
+     - 1.20
+     - 1.20
+     - 0
+     - 8.32%
+   * - slow
+     - 10 us
+     - 1.08
+     - 1.08
+     - 0
+     - 15.27%
+   * - fast
+     - 10 us
+     - 1.32
+     - 1.32
+     - 0
+     - 0.64%
+   * - typ
+     - 1 ms
+     - 0.843
+     - 1.20
+     - -357
+     - 1.98%
+   * - slow
+     - 1 ms
+     - 0.998
+     - 1.08
+     - -82
+     - 1.74%
+   * - fast
+     - 1 ms
+     - 0.723
+     - 1.32
+     - -597
+     - 2.87%
+
+On the 10 us ramp IOUT is the worst current at typ and slow. Its error after
+``ready`` from the same typ and slow runs shows what the loops still need:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1T
+     - 2T
+     - 3T
+     - 4T
+   * - typ
+     - -31.3%
+     - -8.3%
+     - -1.8%
+     - -0.36%
+   * - slow
+     - -47.0%
+     - -15.3%
+     - -3.6%
+     - -0.75%
+
+The idle period alone therefore does not close ready_settled. The loops
+must also become faster, which is being worked on apart from this change.
+
+Loops pumped by the 1 ms ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the same-supply reference the floor on the 1 ms ramp is still the final
+supply, for a reason other than line regulation. While the supply rises at
+1.2 V/ms every current runs above its settled level at the same supply, by
+an amount that hardly changes with the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - refloop supply
+     - isrc supply
+     - IOUT
+   * - typ, 0.9 to 1.15 V
+     - +1.3%
+     - +1.9 to +2.0%
+     - +1.7 to +1.8%
+   * - slow, 1.05 V
+     - +1.3%
+     - +1.7%
+     - +1.5%
+   * - fast, 0.9 to 1.3 V
+     - +0.9%
+     - +1.8 to +2.0%
+     - +1.6 to +1.8%
+
+When the ramp stops at 1 ms (typ) the supply currents drop by only 0.1 to
+0.3% at once and IOUT not at all. The rest decays with a time constant of 16
+to 19 us. The loops themselves are therefore pumped by the supply's slew,
+most likely by capacitive injection that refloop's loop gain near 0.73
+multiplies, and the error is not a displacement current in the measured
+branches. A lag behind line regulation would have the other sign and stay
+under 0.1% at typ.
+
+This has two consequences that we have not acted on here:
+
+- ready_floor cannot be met on the 1 ms ramp while the loops run 1 to 2%
+  high during the ramp, whatever the supply at ``ready``. Lower loop gain and
+  faster loops should shrink it.
+- On the 1 ms ramp the search runs while the supply still rises, so IOUT_CAL
+  carries this 1.5 to 1.8% as well. The calibration error budget's line for
+  the supply moving during a search counts only line regulation (0.5%). The
+  calib bench at typ shows it: code 20 and +1.40% on the 10 us ramp, but
+  code 19 and -0.59% on the 1 ms ramp, where the first bits are decided
+  during the ramp. At fast the 1 ms ramp also ends one code lower at both
+  temperatures.
+
+Row over the slow samples
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row ready_settled_samples holds the error at the first window to 0.2% for
+each of the 30 slow samples on the 10 us ramp. It names the same bench,
+corner, ramp and sample count as lv_startup, and signoff keys runs by bench
+and point, so the two rows share their runs and add no simulation. A run of
+``signoff sim`` over the 30 slow samples on the 10 us ramp judged both rows
+from the same 30 runs (6 min 40 s on two jobs). The error at the first
+window ranged from 0.50% to 40.6% (sample 22) with a median of 5.1%, and
+no sample met the row.
+The same samples gave settle_us from 50.1 to 148 us (row lv_startup), and
+the slowest sample to settle is also the worst at the first window.
+
+The same sweep on the 1 ms ramp (9 min on two jobs) checked that the
+staircase runs at every slow sample. All 30 staircases finished. Sample 6
+then stopped with a timestep too small at 0.78 ms in the ramp under test,
+the failure that lv_startup already lists. Over the other 29 samples the
+margin of ``ready`` over the floor was -245 to -53 mV and the error at the
+first window 0.46% to 73.7% (median 1.8%). The 73.7% is sample 24, where
+``ready`` rose at 0.835 V with every loop current near a third of its
+settled level. That is a start-up fault (``ready`` before the loops run),
+which we have left to the start-up work.
+
+What was run
+~~~~~~~~~~~~
+
+- ``make test-sar`` and the unit tests of the measurement scripts.
+- The startup bench at typ, slow and fast on both ramps, as in the tables.
+- The calib bench on the 10 us ramp at typ, slow and fast, each at the
+  corner's temperature and at 27 C (table below, from ``signoff sim`` at
+  each corner).
+- The startup bench over the 30 slow samples on both ramps.
+- The calib bench on the 1 ms ramp at typ, slow and fast (second table).
+- Not run: the other 30-sample rows and the whole ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 10 us ramp
+     - Temperature
+     - Code
+     - Error
+     - Done (us)
+     - Worst phase (us)
+   * - typ
+     - 27 C
+     - 20
+     - 1.40%
+     - 380.1
+     - 386.7
+   * - slow
+     - 0 C
+     - 18
+     - 0.41%
+     - 379.1
+     - 389.5
+   * - slow
+     - 27 C
+     - 18
+     - 0.28%
+     - 379.1
+     - 389.3
+   * - fast
+     - 70 C
+     - 19
+     - 0.86%
+     - 350.4
+     - 381.0
+   * - fast
+     - 27 C
+     - 22
+     - 1.24%
+     - 380.9
+     - 387.0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1 ms ramp
+     - Temperature
+     - Code
+     - Error
+     - Done (us)
+     - Worst phase (us)
+   * - typ
+     - 27 C
+     - 19
+     - -0.59%
+     - 160.3
+     - 187.1
+   * - slow
+     - 0 C
+     - 18
+     - 0.40%
+     - 304.6
+     - 308.5
+   * - slow
+     - 27 C
+     - 18
+     - 0.27%
+     - 274.1
+     - 303.6
+   * - fast
+     - 70 C
+     - 18
+     - -0.77%
+     - 88.7
+     - 115.3
+   * - fast
+     - 27 C
+     - 21
+     - -0.30%
+     - 59.1
+     - 75.6
+
+Rows cal_time and cal_time_worst hold at all three corners on the 10 us
+ramp and on the 1 ms ramp. The tightest is the worst-phase
+time at slow on the 10 us ramp, 389.5 us against 400.
+
+On the 10 us ramp the bench's fixed clock phase captures ``ready`` at the
+first rising edge (7.63 us) at fast and 70 C only. Elsewhere the capture
+comes one period later, which is why done is near 380 us there.
+
+Ramp pumping with the new refloop
+---------------------------------
+
+With the new refloop the loops settle within 20 us of the ramp's end, but
+while the supply rises at 1.2 V/ms they still run high against their
+settled level at the same supply (startup bench at typ, extracted core, read
+at 0.95 ms): refloop's supply current +0.52%, isrc's +1.30% and IOUT +1.07%.
+On a 300 us ramp IOUT runs +3.5%, so the error follows the supply's slew.
+ready_settled on the 1 ms ramp is 1.34, 1.10 and 2.43% at typ, slow and
+fast, and ready_floor stays at the final supply.
+
+We traced it in scratch ngspice runs of the bench's own netlist at typ:
+
+- With every extracted wire capacitance of the core removed, the error at
+  the first window is 0.22% (0.25% on the schematic), against 1.34%.
+- Removing only the wire capacitance from the isrc gate line (VBPI and VBPIG)
+  to VSS, 74 fF, brings IOUT from +1.07% to +0.54%. Removing the wiring on
+  VBC, VBP and VBPG brings refloop from +0.52% to +0.16%.
+- Ideal capacitors of 0.1 to 1 pF from VDD to VBPI or VBP change nothing.
+
+A PMOS gate line must follow VDD during the ramp, and its diode supplies
+C*dV/dt to every capacitance that the line has to ground. The diode's V_SG
+grows with it, and so does every copy, and the loop adds its own gain. At
+1.2 V/ms, 74 fF takes 89 pA from a branch near 20 nA. A capacitor to VDD
+carries no current while the line tracks VDD, so it cannot help. The fix is
+less capacitance from the gate lines to ground, or more current in the
+diodes. Neither is built yet, so ready_floor and ready_settled on the 1 ms
+ramp stay open. This is the first recorded attempt on them.
