@@ -208,6 +208,38 @@ def loop_margin(frequency, rr):
     return 180.0 + float(np.interp(log_fc, log_f[k:k + 2], phase[k:k + 2])), peak_db
 
 
+def operating_error(settled, operating, required, settle_band, band):
+    # largest deviation of the AC operating point from the end of a settled
+    # transient, as a fraction; fails on a transient still moving or a point
+    # outside the band
+    names = [n.lower() for n in settled.names]
+    if sorted(names) != sorted(n.lower() for n in operating.names):
+        raise MeasureError(f"{operating.path}: names {' '.join(operating.names)} differ from {' '.join(settled.names)}")
+    missing = [n for n in required if n.lower() not in names]
+    if missing:
+        raise MeasureError(f"{settled.path}: no column for {' '.join(missing)}")
+    if len(settled.rows) != 2:
+        raise MeasureError(f"{settled.path}: need two rows, an earlier and a final one")
+    if len(operating.rows) != 1:
+        raise MeasureError(f"{operating.path}: need exactly one row")
+
+    worst = 0.0
+    for name in settled.names:
+        early, final = settled.column(name)
+        point = operating.column(name)[0]
+        if final == 0:
+            raise MeasureError(f"{settled.path}: {name} is zero at the end of the transient")
+        drift = abs(final - early) / abs(final)
+        if drift > settle_band:
+            raise MeasureError(f"{settled.path}: {name} still moves by {drift:.3%}, more than {settle_band:.3%}")
+        error = abs(point - final) / abs(final)
+        if error > band:
+            raise MeasureError(f"{operating.path}: {name} is {point:.6g} against {final:.6g} after the transient,"
+                               f" {error:.3%} off, more than {band:.3%}")
+        worst = max(worst, error)
+    return worst
+
+
 def box_drift(temp, current):
     if len(np.unique(temp)) < 3:
         raise MeasureError("fewer than 3 temperatures")
@@ -340,11 +372,17 @@ def command_startup(folder, options):
     return lines
 
 
+OPERATING_NODES = ("v(vb)", "v(vbp)", "v(vbc)", "v(vbpi)", "isupply")
+
+
 def command_stability(folder, options):
+    settled = read_table(os.path.join(folder, "settled.txt"))
+    operating = read_table(os.path.join(folder, "operating.txt"))
+    error = operating_error(settled, operating, OPERATING_NODES, options.settle_pct / 100, options.op_pct / 100)
     paths = sorted(glob.glob(os.path.join(folder, "loop_*.txt")))
     if not paths:
         raise MeasureError(f"{folder}: no loop_*.txt")
-    lines = []
+    lines = [("op_error_pct", error * 100)]
     for path in paths:
         table = read_table(path)
         rr = table.column(options.re) + 1j * table.column(options.im)
@@ -429,6 +467,10 @@ def parser():
         if name == "stability":
             sub.add_argument("--re", default="re", help="column of Re(RR)")
             sub.add_argument("--im", default="im", help="column of Im(RR)")
+            sub.add_argument("--op-pct", type=float, default=1.0,
+                             help="largest deviation of the operating point from the settled transient, in %%")
+            sub.add_argument("--settle-pct", type=float, default=0.1,
+                             help="largest move of the transient over its last 40 us, in %%")
     return top
 
 

@@ -114,8 +114,21 @@ def loop_file(rr):
     return (["frequency", "re", "im"], [FREQUENCY, rr.real, rr.imag])
 
 
+OPERATING_NAMES = ["v(vb)", "v(vbn)", "v(vbp)", "v(vbc)", "v(vbpi)", "isupply"]
+OPERATING_FINAL = [0.534, 0.177, 0.671, 0.513, 0.745, 358e-9]
+
+
+def operating_files(point=OPERATING_FINAL, early=OPERATING_FINAL):
+    return {
+        "settled.txt": (OPERATING_NAMES, [[a, b] for a, b in zip(early, OPERATING_FINAL)]),
+        "operating.txt": (OPERATING_NAMES, [[value] for value in point]),
+    }
+
+
 def stability_case():
-    return {"loop_ref.txt": loop_file(single_pole(FREQUENCY))}, []
+    files = {"loop_ref.txt": loop_file(single_pole(FREQUENCY))}
+    files.update(operating_files())
+    return files, []
 
 
 def drift_case():
@@ -382,7 +395,9 @@ class Stability(Folder):
         quiet, fast = single_pole(FREQUENCY, gain=0.25), two_pole(FREQUENCY)
         for first, second in ((quiet, fast), (fast, quiet)):
             self.clean()
-            figures = self.passes("stability", {"loop_b.txt": loop_file(second), "loop_a.txt": loop_file(first)})
+            files = {"loop_b.txt": loop_file(second), "loop_a.txt": loop_file(first)}
+            files.update(operating_files())
+            figures = self.passes("stability", files)
             for k, rr in enumerate((first, second)):
                 if rr is quiet:
                     self.assertEqual(figures["pm_deg"][k], 180.0)
@@ -394,12 +409,73 @@ class Stability(Folder):
     def test_named_columns(self):
         rr = single_pole(FREQUENCY)
         files = {"loop_ref.txt": (["frequency", "rr_re", "rr_im"], [FREQUENCY, rr.real, rr.imag])}
+        files.update(operating_files())
         figures = self.passes("stability", files, "--re", "rr_re", "--im", "rr_im")
         self.assertAlmostEqual(figures["pm_deg"][0], 90.06, delta=0.05)
         self.fails("stability", files)
 
     def test_no_loop_file_fails(self):
-        self.fails("stability", {})
+        self.fails("stability", operating_files())
+
+
+class OperatingPoint(Folder):
+    # the AC operating point against the end of the settled transient
+    def shifted(self, k, factor):
+        point = list(OPERATING_FINAL)
+        point[k] *= factor
+        return point
+
+    def test_known_deviation(self):
+        files, _ = stability_case()
+        files.update(operating_files(self.shifted(0, 1.005)))
+        figures = self.passes("stability", files)
+        self.assertAlmostEqual(figures["op_error_pct"][0], 0.5, delta=1e-6)
+
+    def test_worst_node_either_end(self):
+        # 0.3% on the first node and 0.8% on the last, then the other way round
+        for first, last, worst in ((1.003, 0.992, 0.8), (1.008, 0.997, 0.8)):
+            point = self.shifted(0, first)
+            point[-1] *= last
+            files, _ = stability_case()
+            files.update(operating_files(point))
+            figures = self.passes("stability", files)
+            self.assertAlmostEqual(figures["op_error_pct"][0], worst, delta=1e-6)
+
+    def test_false_state_fails(self):
+        # 1.5% on one node, V_B doubled, the supply current ten times, a swapped sign
+        cases = [(2, 1.015), (0, 2.0), (5, 10.0), (4, -1.0)]
+        for k, factor in cases:
+            with self.subTest(node=OPERATING_NAMES[k], factor=factor):
+                self.clean()
+                files, _ = stability_case()
+                files.update(operating_files(self.shifted(k, factor)))
+                self.fails("stability", files)
+
+    def test_transient_still_moving_fails(self):
+        early = list(OPERATING_FINAL)
+        early[5] *= 0.99
+        files, _ = stability_case()
+        files.update(operating_files(early=early))
+        self.fails("stability", files)
+
+    def test_band_option(self):
+        files, _ = stability_case()
+        files.update(operating_files(self.shifted(1, 1.015)))
+        figures = self.passes("stability", files, "--op-pct", "2")
+        self.assertAlmostEqual(figures["op_error_pct"][0], 1.5, delta=1e-6)
+
+    def test_required_node_missing_from_both_fails(self):
+        files, _ = stability_case()
+        names = [n for n in OPERATING_NAMES if n != "v(vbc)"]
+        keep = [OPERATING_NAMES.index(n) for n in names]
+        files["settled.txt"] = (names, [files["settled.txt"][1][k] for k in keep])
+        files["operating.txt"] = (names, [files["operating.txt"][1][k] for k in keep])
+        self.fails("stability", files)
+
+    def test_one_row_of_transient_fails(self):
+        files, _ = stability_case()
+        files["settled.txt"] = (OPERATING_NAMES, [[value] for value in OPERATING_FINAL])
+        self.fails("stability", files)
 
 
 # DRIFT, LINE, TRIM
