@@ -32,14 +32,15 @@ XRIP srb sr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u  
 XRIN srb sr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * REFLOOP KICK
-* The kick waits for the supply condition: below it the loop cannot hold, and
-* kicks repeated on a slow ramp stalled the solver at ss. Each kick is a short
-* device, whose high threshold keeps its leakage off the loop nodes, over a long
-* one that caps the kick.
+* The kick waits for both supply conditions. Each kick is a short device,
+* whose high threshold keeps its leakage off the loop nodes, over a long one
+* that caps the kick.
 XKRP1 k1 sr VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ NOR gates drive only kick gates
-XKRP2 kr fb k1 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKRP2 k2 fb k1 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKRP3 kr gb k2 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKRN1 kr sr VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKRN2 kr fb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKRN3 kr gb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKP VBP kr kp VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKPL kp kr kd VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKC VBC kr kc VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -121,15 +122,60 @@ XHT h tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     
 XHP hb h VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XHN hb h VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* READY = NOR(SRB, KI, FB, HB)
+* KICK SUPPLY CONDITION
+* The refloop kick also waits for G, which trips where refloop can hold. The
+* kick pulls VBP down, so the sense reads it as a running loop at once. Fired
+* on F alone at slow (0.72 to 0.86 V on the 1 ms ramp), it was released, the
+* loop decayed and was kicked again up to six times, and 2 of 30 slow samples
+* stalled the solver. G reads a replica of refloop's V_B branch, a long PMOS
+* diode over a copy of the gate diode, against a small trickle copy. It trips
+* at 0.94 V at slow, 0.44 V at typ, 0.28 V at ff and 70 C, 0.66 V at ss and
+* 70 C and 0.24 V at ff and 0 C (DC sweeps of this block alone).
+XGP1 gp1 g VDD VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ four in series, a few nA at the trip
+XGP2 gp2 g gp1 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP3 gp3 g gp2 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP4 g g gp3 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR1 g g gr1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ ten units, as refloop's gate diode
+XGR2 gr1 g gr2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR3 gr2 g gr3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR4 gr3 g gr4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR5 gr4 g gr5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR6 gr5 g gr6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR7 gr6 g gr7 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR8 gr7 g gr8 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR9 gr8 g gr9 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR10 gr9 g VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGM1 gm1 g VDD VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ copy of the diode, one to one
+XGM2 gm2 g gm1 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGM3 gm3 g gm2 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGM4 gc g gm3 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGT gc tn VSS VSS sg13_lv_nmos w=1u l=200u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ one device; ten 1u/20u in series tripped at 0.65 V at slow
+XGIP gb gc VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XGIN gb gc VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* ALL CONDITIONS = NOR(SRB, KI, FB, HB)
 XRP1 o1 srb VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRP2 o2 ki o1 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRP3 o3 fb o2 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRP4 READY hb o3 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRN1 READY srb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRN2 READY ki VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRN3 READY fb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRN4 READY hb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRP4 all hb o3 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN1 all srb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN2 all ki VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN3 all fb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN4 all hb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* READY DELAY
+* READY follows only after every condition has held for 10 to 30 us. On a
+* 10 us ramp at ff and 70 C the trickle and V_B lag the supply, so every
+* condition read as met from 0.54 V on and READY rose there. The timer node
+* starts at VDD through its capacitor, is held there while any condition
+* fails, and is pulled down by a trickle copy, which is weakest on a fast
+* ramp, when the trickle lags.
+XTR tm all VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ resets the timer at once
+XTS tm all ts VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTT ts tn VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ an eighth of the trickle, 4 to 8 nA
+XCT VDD tm cap_cmim w=12.5u l=12.5u                                                      $ 236 fF, about 30 us to mid-rail at slow
+XOP READY tm VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XON READY tm VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WIRE LOAD ESTIMATE
 CWREADY READY VSS 5f
