@@ -127,15 +127,15 @@ XHN hb h VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * kick pulls VBP down, so the sense reads it as a running loop at once. Fired
 * on F alone at slow (0.72 to 0.86 V on the 1 ms ramp), it was released, the
 * loop decayed and was kicked again up to six times, and 2 of 30 slow samples
-* stalled the solver. G reads a replica of refloop's V_B branch, a long PMOS
-* diode over a copy of the gate diode, against a small trickle copy. It trips
+* stalled the solver. G reads a replica of refloop's cascode bias branch, a
+* long PMOS diode over ten units at V_B, against a small trickle copy. It trips
 * at 0.94 V at slow, 0.44 V at typ, 0.28 V at ff and 70 C, 0.66 V at ss and
 * 70 C and 0.24 V at ff and 0 C (DC sweeps of this block alone).
 XGP1 gp1 g VDD VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ four in series, a few nA at the trip
 XGP2 gp2 g gp1 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGP3 gp3 g gp2 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGP4 g g gp3 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XGR1 g g gr1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ ten units, as refloop's gate diode
+XGR1 g g gr1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ ten units at V_B, as in refloop's cascode bias
 XGR2 gr1 g gr2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGR3 gr2 g gr3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGR4 gr3 g gr4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
