@@ -117,6 +117,8 @@ def format_table(rows, root_sum, total, samples):
     lines.append(f"{'root sum of squares':<24} {root_sum:10.4f}")
     if total is not None:
         lines.append(f"{'all devices':<24} {total:10.4f}")
+    lines += ["", "A device with mm_ok = 0 takes no draw, so each group sees other draws than",
+              "the full run: the groups are independent estimates, not paired samples."]
     return "\n".join(lines)
 
 
@@ -130,18 +132,25 @@ def main(argv=None):
     args = options.parse_args(argv)
 
     try:
-        results, counts = {}, set()
         for group in args.groups:
             if group != "all" and group not in NAMES:
                 raise BreakdownError(f"unknown group {group} (have all {' '.join(NAMES)})")
-            folder = os.path.join(ROOT, args.build, group)
-            out = os.path.join(folder, "out")
-            if not args.report:
-                prepare(group, folder)
+
+        # Every group's netlists are written before the first run, so that edits
+        # to spice/ during a long breakdown cannot reach the later groups.
+        if not args.report:
+            for group in args.groups:
+                prepare(group, os.path.join(ROOT, args.build, group))
+            for group in args.groups:
+                out = os.path.join(ROOT, args.build, group, "out")
                 command = ["signoff", "sim", "bench/breakdown.toml", "breakdown", "-D", f"group={group}",
                            "--corner", "slow", "--samples", args.samples, "-j", args.jobs, "--out", out]
                 print(" ".join(command), flush=True)
                 subprocess.run(command, cwd=ROOT, check=False)
+
+        results, counts = {}, set()
+        for group in args.groups:
+            out = os.path.join(ROOT, args.build, group, "out")
             results[group], count = read_sigma(os.path.join(out, "spec", "values.csv"))
             counts.add(count)
         if len(counts) != 1:

@@ -36,9 +36,15 @@ lappend rows [list n VSS [concat \
     [list [dummy 0.15 10 VSS]]]]
 
 # cascode bias diode, ladder, NMOS cascodes
+# The ladder's short device is four chains of four 1u/0.3u units, each chain
+# flipped against its neighbour, so that neighbours meet at a VSR or VSS end.
 lappend rows [list n VSS [concat \
     [chain 0.15 10 VB VBC rf_e VSS 10] \
-    {{2 10 ld_vg ld_vg VSR} {1 0.3 VSR ld_vg VSS}} \
+    {{2 10 ld_vg ld_vg VSR}} \
+    [chain 1 0.3 ld_vg VSR ld_na VSS 4] \
+    [flipped [chain 1 0.3 ld_vg VSR ld_nb VSS 4]] \
+    [chain 1 0.3 ld_vg VSR ld_nc VSS 4] \
+    [flipped [chain 1 0.3 ld_vg VSR ld_nd VSS 4]] \
     {{12 4 VBP VB rf_n2} {12 4 VBPI VB is_m2}}]]
 
 # refloop pair, N1 in the middle of the eight N2 units
