@@ -89,7 +89,7 @@ lappend rows [list p VDDI $switches]
 set unit_groups {
     p1   11 VDDI  VBPIG is_g1c
     p2   11 VDDI  VBPI  is_vbpic
-    base 32 VDDI  VBPIG is_ubase
+    base 38 VDDI  VBPIG is_ubase
     b0    1 VDDI  VBPIG is_u0
     b1    2 VDDI  VBPIG is_u1
     b2    4 VDDI  VBPIG is_u2
@@ -98,7 +98,7 @@ set unit_groups {
     ha    1 VDDI  VBPIG is_h1
     hb    1 is_h1 VBPIG is_uh
 }
-set unit_grid {7 13}
+set unit_grid {9 11}
 set unit_pitch {6.9 9.0}
 
 # GEOMETRY

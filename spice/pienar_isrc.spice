@@ -52,7 +52,7 @@ XWHS wh DONEB uh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * Each leg has a cascode to IOUT_CAL and one to IOUT. Only the gate that sits
 * at VBC conducts, so no switch stands in the output path and IOUT keeps
 * its full compliance.
-XKABASE IOUT_CAL vbca cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ base leg, 32 units
+XKABASE IOUT_CAL vbca cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ base leg, 38 units
 XKOBASE IOUT vbco cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XKA4 IOUT_CAL vbca c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ weak inversion up to 16 units
 XKO4 IOUT vbco c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -105,7 +105,7 @@ XUP2_7 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2
 XUP2_8 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP2_9 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP2_10 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* base, 32 units
+* base, 38 units
 XUBASE_0 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_1 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_2 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -138,6 +138,12 @@ XUBASE_28 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u 
 XUBASE_29 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_30 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_31 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBASE_32 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBASE_33 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBASE_34 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBASE_35 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBASE_36 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBASE_37 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * b0, 1 units
 XUB0_0 u0 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * b1, 2 units
