@@ -86,8 +86,10 @@ build/layout/pienar_core.gds: layout/pienar_core.tcl
 mismatch-breakdown:
 	python3 bench/breakdown.py
 
+# The trim bench's first transient up to code 16, which gives its untrimmed_na
+# sample for sample in about a seventh of the time
 trim-300:
-	signoff sim signoff/pienar.toml trim --corner slow --samples 300 -j 2 --out build/sweeps/trim_300
+	signoff sim bench/untrimmed_300.toml untrimmed --corner slow -j 2 --out build/sweeps/trim_300
 
 crossings: sar
 	signoff sim bench/crossings.toml trim ladder startup calfe --corner ss_cold_high,ff_hot_low,ss_mim_bcs,ff_mim_wcs \

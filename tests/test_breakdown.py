@@ -80,6 +80,15 @@ class Results(unittest.TestCase):
             self.assertAlmostEqual(rows[0][2], 0.64)
             self.assertAlmostEqual(rows[1][2], 0.36)
 
+    def test_printed_table_says_the_groups_are_not_paired(self):
+        rows, root_sum = breakdown.table({"ladder": 0.03, "mr": 0.01})
+        text = breakdown.format_table(rows, root_sum, 0.05, 30)
+        self.assertLess(text.index("ladder"), text.index("mr"))
+        self.assertIn("not paired", text)
+
+    def test_unknown_group_fails_before_any_run(self):
+        self.assertEqual(breakdown.main(["--report", "no_such_group"]), 1)
+
     def test_all_zero_fails(self):
         with self.assertRaises(breakdown.BreakdownError):
             breakdown.table({"a": 0.0, "all": 0.05})
