@@ -15,8 +15,8 @@ XNA vg vg VSR VSS sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   
 * SHORT DEVICE
 * Four chains of four 1u/0.3u units in parallel keep the W/L of one unit and
 * each unit's short-channel threshold, with 16 times the gate area. One 1u/0.3u
-* device (7.1 mV of threshold sigma) held the largest share of the untrimmed
-* spread.
+* device (7.1 mV of threshold sigma) was the largest term of the untrimmed
+* spread outside refloop.
 XNBA1 VSR vg na1 VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNBA2 na1 vg na2 VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNBA3 na2 vg na3 VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
