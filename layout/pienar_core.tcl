@@ -40,9 +40,15 @@ lappend rows [list n VSS [concat \
     [list [dummy 0.15 10 VSS]]]]
 
 # cascode bias diode, ladder, NMOS cascodes
+# The ladder's short device is four chains of four 1u/0.3u units, each chain
+# flipped against its neighbour, so that neighbours meet at a VSR or VSS end.
 lappend rows [list n VSS [concat \
     [chain 0.15 10 VB VBC rf_e VSS 10] \
-    {{2 10 ld_vg ld_vg VSR} {1 0.3 VSR ld_vg VSS}} \
+    {{2 10 ld_vg ld_vg VSR}} \
+    [chain 1 0.3 ld_vg VSR ld_na VSS 4] \
+    [flipped [chain 1 0.3 ld_vg VSR ld_nb VSS 4]] \
+    [chain 1 0.3 ld_vg VSR ld_nc VSS 4] \
+    [flipped [chain 1 0.3 ld_vg VSR ld_nd VSS 4]] \
     {{12 4 VBP VB rf_n2} {12 4 VBPI VB is_m2}}]]
 
 # refloop pair, N1 in the middle of the eight N2 units, VBN capacitors outside
@@ -90,7 +96,7 @@ lappend rows [list p VDDI $switches]
 set unit_groups {
     p1   11 VDDI  VBPIG is_g1c
     p2   11 VDDI  VBPI  is_vbpic
-    base 32 VDDI  VBPIG is_ubase
+    base 38 VDDI  VBPIG is_ubase
     b0    1 VDDI  VBPIG is_u0
     b1    2 VDDI  VBPIG is_u1
     b2    4 VDDI  VBPIG is_u2
@@ -99,7 +105,7 @@ set unit_groups {
     ha    1 VDDI  VBPIG is_h1
     hb    1 is_h1 VBPIG is_uh
 }
-set unit_grid {7 13}
+set unit_grid {9 11}
 set unit_pitch {6.9 9.0}
 
 # GEOMETRY
