@@ -51,6 +51,18 @@ XKCL kc kr kd VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.9
 * solver at slow. The diode holds the kicked nodes above an NMOS threshold.
 XKD kd kd VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* KICK REST LEVEL
+* Between kicks the middle nodes of each kick stack floated, and the edge
+* that ended a kick left them up to 33 mV below VSS. They crept back over
+* milliseconds, and the kick's leakage into VBP and VBC moved isrc by 0.4%
+* for as long (startup bench at slow, 10 us ramp against a 1 us edge). They
+* now rest at VSS. A rest on the trickle diode, near 0.2 V, stalled the
+* solver on the 1 ms ramp at typ and fast.
+XKRIP krb kr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XKRIN krb kr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XKPR kp krb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKCR kc krb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * ISRC SENSE
 XPI1 pi VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ eight output units, about 18 nA
 XPI2 pi VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -79,6 +91,9 @@ XKQN3 kq srb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 XKI VBPI kq kb VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKIL kb kq kv VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKIV kv VB VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ stronger than the limiter once V_B runs
+XKQIP kqb kq VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XKQIN kqb kq VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XKBR kb kqb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ rest at VSS, as the refloop kick
 
 * SUPPLY CONDITION
 * A divider of a short PMOS diode, a long limiter and a short NMOS diode is
