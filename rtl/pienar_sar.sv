@@ -11,7 +11,6 @@ module pienar_sar (
 );
 
   logic       armed;    // ready captured
-  logic       waited;   // one idle period after armed
   logic       opening;  // first half of a window
   logic       ending;   // the edge that ends a window has passed
   logic       started;  // trial code 10000 set
@@ -22,17 +21,13 @@ module pienar_sar (
   // The reset state is all zeros because d_cosim starts every output at zero and
   // no edge reaches the model at time zero. Only armed sees ready leave reset close
   // to a clock edge, since every other flop holds its reset value until armed is set.
-  // The search waits one more period after armed, so that the loops settle before
-  // the first window opens.
   always_ff @(posedge clk or negedge ready) begin
     if (!ready) begin
       armed   <= 1'b0;
-      waited  <= 1'b0;
       opening <= 1'b0;
       ending  <= 1'b0;
     end else begin
       armed   <= 1'b1;
-      waited  <= armed;
       opening <= started && !done && !window;
       ending  <= window;
     end
@@ -49,7 +44,7 @@ module pienar_sar (
     end else begin
       window <= opening;
 
-      if (waited && !started) begin
+      if (armed && !started) begin
         started <= 1'b1;
         trial   <= 5'b10000;
         code    <= 5'b10000;

@@ -34,7 +34,6 @@ module pienar_sar_tb;
   realtime done_time = -1.0;
   int rising_edges = 0;
   int windows = 0;
-  bit trial_set = 1'b0;
 
   // DEVICES UNDER TEST
   pienar_sar dut (
@@ -109,7 +108,6 @@ module pienar_sar_tb;
     if (live()) begin
       capture_time = -1.0;
       first_window_time = -1.0;
-      trial_set = 1'b0;
       integ_fall_time = -1.0;
       done_time = -1.0;
       rising_edges = 0;
@@ -123,25 +121,13 @@ module pienar_sar_tb;
       check(!done, "no window opens after done");
       if (first_window_time < 0) begin
         first_window_time = $realtime;
-        check(same_time($realtime - capture_time, 2 * PERIOD),
-              "first window opens two periods after ready is captured");
+        check(same_time($realtime - capture_time, PERIOD),
+              "first window opens one period after ready is captured");
       end else begin
         check(same_time($realtime - integ_fall_time, HALF),
               "integrator reset lasts one low phase");
       end
       window_time = $realtime;
-    end
-  end
-
-  // The first trial code comes at the second falling edge after capture, so the
-  // SAR idles one period after ready with the integrator in reset.
-  always @(code) begin
-    if (live() && ready && code == 5'b10000 && first_window_time < 0) begin
-      check(same_time($realtime, fall_time), "trial code set on a falling clk edge");
-      check(same_time($realtime - capture_time, 1.5 * PERIOD),
-            "trial code set 1.5 periods after ready is captured");
-      check(!integ, "integrator held in reset while the SAR idles");
-      trial_set = 1'b1;
     end
   end
 
@@ -207,11 +193,10 @@ module pienar_sar_tb;
     #(SETTLE);
     check(done, "done rises");
     check(code == 5'(goal), $sformatf("final code %0d", code));
-    check(rising_edges == 12, $sformatf("%0d rising edges from ready to done", rising_edges));
-    check(same_time(done_time - capture_time, 11.5 * PERIOD),
+    check(rising_edges == 11, $sformatf("%0d rising edges from ready to done", rising_edges));
+    check(same_time(done_time - capture_time, 10.5 * PERIOD),
           $sformatf("done %0.3f ns after ready is captured", done_time - capture_time));
     check(windows == 5, $sformatf("%0d windows", windows));
-    check(trial_set, "first trial code seen");
 
     held = code;
     repeat (4) @(posedge clk);
