@@ -63,7 +63,7 @@ calib: sar
 	python3 bench/plot_calib.py build/signoff/pienar.sim.calib/spec/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
 
 # DRAWN CORE
-.PHONY: layout rules
+.PHONY: layout rules plot-core
 
 # LU.b and wide-metal spacing, the project's own measure of two kit rules
 rules: layout
@@ -71,6 +71,9 @@ rules: layout
 
 
 layout: build/layout/pienar_core.gds
+
+plot-core: layout
+	python3 layout/plot_core.py build/layout/pienar_core.gds doc/pienar_core.png
 
 build/layout/pienar_core.gds: layout/pienar_core.tcl
 	mkdir -p build/layout
@@ -91,6 +94,10 @@ mismatch-breakdown:
 trim-300:
 	signoff sim bench/untrimmed_300.toml untrimmed --corner slow -j 2 --out build/sweeps/trim_300
 
-crossings: sar
-	signoff sim bench/crossings.toml trim ladder startup calfe --corner ss_cold_high,ff_hot_low,ss_mim_bcs,ff_mim_wcs \
-		--samples 0 --at ramp=10u -j 2 --out build/sweeps/crossings
+CROSSINGS := ss_cold_high,ff_hot_low,ss_mim_bcs,ff_mim_wcs
+
+crossings: sar layout
+	signoff sim bench/crossings.toml trim ladder calfe loop --corner $(CROSSINGS) \
+		--samples 0 -j 2 --out build/sweeps/crossings
+	signoff sim bench/crossings.toml startup --corner $(CROSSINGS) \
+		--samples 0 --at ramp=10u -j 2 --out build/sweeps/crossings_startup

@@ -934,3 +934,702 @@ carries no current while the line tracks VDD, so it cannot help. The fix is
 less capacitance from the gate lines to ground, or more current in the
 diodes. Neither is built yet, so ready_floor and ready_settled on the 1 ms
 ramp stay open. This is the first recorded attempt on them.
+
+Mismatch, trim range and drift at fast
+--------------------------------------
+
+This section covers the untrimmed spread at slow, the base count of the output
+mirror and the drift at fast. Figures come from single-corner runs of the
+project's benches (``signoff sim``) on the extracted core unless a line says
+schematic or scratch. Run folders are named after each figure and lie under
+``build/`` of the branch. They are not committed. Its runs used the first
+refloop, with the gate diode at VSS.
+
+Mismatch breakdown by device group
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch-breakdown`` copies the core's blocks with mm_ok = 0 on every
+device outside one group and runs bench/breakdown.sp (the trim bench's first
+transient, stopped after code 16) over 30 slow samples a group, on the
+schematic. The script now writes every group's netlists before the first
+run, so edits to spice/ during the run cannot reach the later groups. It ran
+every group with one ngspice job, 13 runs of about 6 minutes each
+(``build/breakdown``), before the ladder change below.
+
+A device with mm_ok = 0 takes no draw, so the next device receives the draw
+that it would have had. Each group is therefore an independent 30-sample
+estimate with about 13% scatter, not a paired sample of the full run. The
+root sum of squares (0.0744) and the full run (0.0535) differ by more than
+that scatter would suggest, so the shares are a ranking, not a budget.
+
+.. list-table:: Untrimmed sigma/mean of I_OUT at code 16, slow, 30 samples, schematic, 32 base units, one 1u/0.3u ladder device
+   :header-rows: 1
+
+   * - Group
+     - sigma/mean
+     - Share of the summed variance
+   * - refloop mirror (PA, PB, PC and cascodes)
+     - 0.0425
+     - 32.7%
+   * - refloop triode resistor
+     - 0.0329
+     - 19.6%
+   * - ladder
+     - 0.0297
+     - 15.9%
+   * - refloop gate diode and its copy
+     - 0.0275
+     - 13.7%
+   * - refloop pair
+     - 0.0229
+     - 9.5%
+   * - MR
+     - 0.0144
+     - 3.8%
+   * - isrc unit array
+     - 0.0143
+     - 3.7%
+   * - M1 and M2
+     - 0.0079
+     - 1.1%
+   * - refloop, other devices
+     - 0.0003
+     - 0.0%
+   * - isrc cascodes and switches
+     - 0.0001
+     - 0.0%
+   * - start-up
+     - 0.0000
+     - 0.0%
+   * - bench load
+     - 0.0000
+     - 0.0%
+   * - every device
+     - 0.0535
+     -
+
+Refloop's four groups hold about three quarters of the variance. Its
+positive loop gain near 0.73 multiplies each of its errors about 3.7 times,
+and its redesign for a lower loop gain is where most of the spread can go.
+The ladder was the largest term that lies outside refloop.
+
+Ladder short device
+~~~~~~~~~~~~~~~~~~~
+
+The tap device was one 1u/0.3u NMOS with a threshold sigma of 7.1 mV. It is
+now four parallel chains of four 1u/0.3u units. Each unit keeps its
+short-channel threshold, which sets beta, and the group keeps the W/L of
+one unit with 16 times its gate area, so the threshold term falls by 4.
+Without mismatch the tap at slow and 0 C is 85.3 mV on the extracted core,
+against 84.2 mV with the single device on the schematic (scratch transients). The 16 units sit in the ladder's row of the
+drawn core, chains flipped in turn.
+
+Extracted core against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the same seeds the extracted core spreads more than the schematic, and
+we have not found why:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Mismatch on
+     - sigma/mean, 30 slow samples
+   * - schematic, one ladder device, 32 base units
+     - every device
+     - 0.0535
+   * - schematic, 16 ladder units, 32 base units
+     - every device
+     - 0.0515
+   * - extracted, one ladder device, 32 base units
+     - every device
+     - 0.0742 (lv_sigma before this work)
+   * - extracted, 16 ladder units, 32 base units
+     - every device
+     - 0.0948
+   * - extracted, 16 ladder units, 32 base units
+     - refloop only
+     - 0.0742
+   * - extracted, 16 ladder units, 38 base units
+     - every device
+     - 0.0576 (samples 1 to 30 of the 300-sample run)
+
+The extracted runs used the trim bench's deck up to code 16 (scratch
+configuration), which gives the trim bench's untrimmed_na exactly (118.034 nA
+for sample 2 from both). Without mismatch the two netlists give the same
+operating point at slow (V_B 0.5345 V, I_OUT 106.6 and 106.0 nA), and a 5%
+wider refloop mirror device XPA moves I_OUT by 3.9% in both. The extracted
+run's threshold draws are normal with unit sigma when scaled by the kit's
+A_VT (``listing e`` of one sample, 328 devices). The low samples of the extracted run are low
+because of V_B, which ranged from 0.489 to 0.559 V over four samples while
+the drop across MR stayed within 122 to 128 mV. Each change to the drawn
+core reorders the extracted devices and so reassigns every draw, which is
+why the 38-unit core's first 30 samples differ so much from the 32-unit
+core's. Only the 300-sample figure below is a stable estimate.
+
+Trim range and base count
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With I(c) near u (N + 0.5 + c), where N is the base count and u one unit's
+current, a run at 32 units gives each case's reach at any N. At 32 units and
+with the 16-unit ladder (trim bench, three corners and the two crossings of
+``bench/crossings.toml``):
+
+.. list-table:: Estimated reach below and above the target, %
+   :header-rows: 1
+
+   * - Base units
+     - typ
+     - slow
+     - fast
+     - ss MOS, bcs MIM
+     - ff MOS, wcs MIM
+   * - 36
+     - 41.6 / 23.4
+     - 37.2 / 25.9
+     - 39.5 / 24.2
+     - 12.3 / 39.4
+     - 70.4 / 7.5
+   * - 37
+     - 37.8 / 24.5
+     - 33.6 / 27.0
+     - 35.8 / 25.3
+     - 9.3 / 40.2
+     - 65.9 / 8.8
+   * - 38
+     - 34.2 / 25.6
+     - 30.1 / 28.0
+     - 32.3 / 26.4
+     - 6.5 / 41.1
+     - 61.6 / 10.1
+   * - 39
+     - 30.8 / 26.7
+     - 26.8 / 29.1
+     - 29.0 / 27.5
+     - 3.8 / 41.9
+     - 57.6 / 11.4
+   * - 40
+     - 27.6 / 27.7
+     - 23.6 / 30.1
+     - 25.8 / 28.5
+     - 1.2 / 42.8
+     - 53.7 / 12.6
+
+39 units give the widest worst reach at the three corners (26.7%) but leave
+only 3.8% below the target at ss MOS with the bcs MIM. We chose 38 units.
+The worst reach at the three corners is then 25.6%, which covers 400 times
+any lv_sigma up to 0.064, so both goals hold for every core that meets the
+lv_sigma row. The crossings keep 6.5% and 10.1%. No count covers 4 sigma at
+the crossings for a sigma/mean above about 2.3% (37 units), and at 38 units
+they cover 1.6%.
+
+The unit array now holds 93 units on a 9 by 11 grid in common centroid, with
+b0 at the centre and the full ring of dummies outside it. The drawn core is
+281 by 231 um (64,778 um^2). ``signoff run signoff/pienar_core.toml`` passes
+with zero DRC errors and an LVS match, and ``make rules`` finds no violation.
+
+.. list-table:: Trim bench at 38 base units, no samples
+   :header-rows: 1
+
+   * - Case
+     - reach_low
+     - reach_high
+     - step_max
+     - untrimmed
+     - target
+   * - typ
+     - 34.22%
+     - 25.62%
+     - 2.07 nA
+     - 105.5 nA
+     - 99.98 nA
+   * - slow
+     - 30.01%
+     - 28.01%
+     - 2.24 nA
+     - 119.8 nA
+     - 109.95 nA
+   * - fast
+     - 32.09%
+     - 26.48%
+     - 2.33 nA
+     - 96.5 nA
+     - 90.02 nA
+   * - ss MOS, 0 C, 1.08 V, bcs MIM
+     - 6.41%
+     - 41.08%
+     - 2.24 nA
+     - 119.8 nA
+     - 90.00 nA
+   * - ff MOS, 70 C, 1.32 V, wcs MIM
+     - 61.38%
+     - 10.18%
+     - 2.33 nA
+     - 96.5 nA
+     - 109.98 nA
+
+Runs: ``build/work/n38_typ``, ``n38_slow``, ``n38_fast`` and
+``n38_cross``. The estimate of the first table agreed with these within
+0.2% of reach.
+
+Drift at fast
+~~~~~~~~~~~~~
+
+The drift section of the same runs gives 468, 495 and 769 ppm/C at typ, slow
+and fast, against 458, 482 and 772 before. Fast still misses the 700 ppm/C
+aim. Its current rises by about 5 nA between 27 and 70 C, and that rise
+stayed about the same in nA when a scratch copy with a smaller M2 to M1
+ratio (seven units to two) lowered the current by 5%. An added current
+that does not follow the loop is a leak, and so we probed the start-up
+kicks with zero-volt sources (scratch transients of the schematic at fast,
+code 21):
+
+.. list-table:: Off-state leakage of the kick devices, fast
+   :header-rows: 1
+
+   * - Device
+     - Node
+     - 27 C
+     - 70 C
+   * - XKI, 0.15u/0.13u
+     - VBPI
+     - 35 pA
+     - 216 pA
+   * - XKP, 0.15u/0.13u
+     - VBP
+     - 31 pA
+     - 187 pA
+   * - XKC, 0.15u/0.13u
+     - VBC
+     - 29 pA
+     - 174 pA
+
+A leak from VBPI reaches IOUT multiplied by the mirror ratio (about 5), and a
+leak from VBP is multiplied again by refloop's loop gain. In a scratch copy
+with each of the three kicks stacked as two such devices in series, the
+leakage at 70 C fell to 80, 76 and 73 pA and the drift at fast to 574 ppm/C
+(typ 486, slow 497, schematic at a fixed code). The kicks belong to
+pienar_startup, which is being reworked, so this branch leaves them as they
+are. The open output legs were checked as well: lengthening their switches
+or the cascode gate selects changed the fast drift by less than 1%.
+
+The smaller M2 to M1 ratio tilts every corner the wrong way (typ 633, slow
+649, fast 878 ppm/C, schematic), so it was dropped.
+
+Long run at slow
+~~~~~~~~~~~~~~~~
+
+``make trim-300`` now runs bench/untrimmed_300.toml, the trim bench's
+transient up to code 16 over 300 slow samples, with two ngspice jobs. It
+gives the same per-sample figure as the trim bench, in about 16 s a sample
+against 100 to 110 s for the whole trim deck, which would have taken about
+4.5 hours on two jobs.
+
+The run (``build/sweeps/trim_300``, 42 minutes on two jobs, extracted core
+at 38 base units with the 16-unit ladder) gives a sigma/mean of 0.0722 over
+300 samples, with a mean of 120.1 nA. Taken 30 at a time in seed order, the
+ten blocks give 0.0576, 0.0802, 0.0843, 0.0631, 0.0543, 0.0576, 0.0758,
+0.0728, 0.0838 and 0.0896. The trim bench itself gave the same figures for
+samples 1 and 2 (126.541 and 121.357 nA, ``build/work/n38_trim2``).
+
+The lv_sigma row's own 30 seeds are the first block, so the row now reads
+0.0576 and passes, but the 300-sample figure is 0.0722. The core does not
+meet the 6% row in fact, and the pass on the fixed seeds is luck of the
+draw. The goals at the three corners hold with 0.0576 (cover 2.6% above
+and 7.0% below) and would fail with 0.0722 (400 times it is 28.9%).
+Refloop's terms are the ones to size, and the ladder is no longer the
+largest term outside it. We did not rerun the breakdown after the ladder
+change, and we did not run the whole trim bench over 30 slow samples on
+the final core (about 25 minutes on two jobs).
+
+Kicks, ready and the stability operating point, first refloop
+-------------------------------------------------------------
+
+This section covers the start-up block's kicks and ``ready`` at low supply,
+and the operating point of the stability bench. Every figure names the run
+that made it. Runs are ``signoff sim`` on signoff/pienar.toml or
+bench/crossings.toml with the extracted core, unless a scratch deck is named.
+
+Stability bench operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench now keeps both loops closed and probes each one where its diode
+drives its gate line, with a series voltage source and a shunt current source
+that are both zero at DC (Tian's method). The loop gain is
+T = (Tv Ti - 1)/(Tv + Ti + 2), from the voltage injection (Tv) and the current
+injection (Ti). A transient from a 10 us supply ramp runs for 300 us first and
+records V_B, VBN, VBP, VBC, VBPI and the supply current at 260 us and at
+299 us. The AC operating point is then solved by ngspice's transient
+operating point alone (``optran 0 0 0 100n 300u 0``, supply stepped on), and
+bench/measure.py fails the run when any of these figures differs from the
+transient's final value by more than 1%, or when the transient still moved by
+more than 0.1% over its last 40 us.
+
+.. list-table:: Stability bench, no samples, with the start-up block below
+   :header-rows: 1
+
+   * - Corner
+     - V_B
+     - Supply current
+     - Operating point against transient
+     - Refloop peak gain
+     - Isrc peak gain
+     - Phase margin
+   * - typ
+     - 0.4715 V
+     - 431.8 nA
+     - 0.0002%
+     - -2.49 dB
+     - -12.27 dB
+     - 180 deg (no crossing)
+   * - slow
+     - 0.5343 V
+     - 365.3 nA
+     - 0.0005%
+     - -2.41 dB
+     - -15.24 dB
+     - 180 deg
+   * - fast
+     - 0.4272 V
+     - 569.0 nA
+     - 0.0007%
+     - -3.35 dB
+     - -10.66 dB
+     - 180 deg
+
+Typ agrees with the former bench (V_B 0.471 V, refloop -2.5 dB). Before
+the start-up change below, the supply currents were 417.0, 357.8 and
+536.7 nA, and the former bench gave 417 nA at typ.
+Slow is measured for the first time. Row ``loop_gain`` still misses -3 dB at
+typ and slow, which is refloop's own loop gain.
+
+Failures met on the way:
+
+- Nodesets taken from the transient (V_B, VBN, VBP, VBC, VBPI, ``ready``) did
+  not converge at slow, with or without the 1 GH and 1 GF loop breaks.
+  ngspice's gmin and source stepping failed and its fallback transient
+  operating point, with the 1 GH inductors holding each loop open, ended near
+  0 V (V_B 0.035 V). measure.py rejects that point: 93% off on V_B.
+- A transient operating point cannot close a loop that is broken by a 1 GH
+  inductor, which is why the loops now stay closed and are probed by Tian's
+  injection.
+- ``optran`` evaluated the supply's PWL at time zero (0 V). The control
+  section replaces the ramp by a flat PWL at the supply before ``op``.
+
+Each run now simulates 600 us of transient before its AC runs, about 50 s at
+slow (-j 2, typ and slow together took 106 s of wall time).
+
+Kicks and ready at low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sample 6 of the slow 1 ms runs stalled at 779.3 us (0.84 V), at node
+``xcore.xsrc_ubase``. Its rerun with the start-up block's inner nodes saved
+(scratch copy of that run's deck) shows why:
+
+- The supply condition F trips near 0.76 to 0.80 V at slow, and the refloop
+  kick fires.
+- The kick pulls VBP down, so the sense copy reads the kick as a running loop
+  at once, and the kick is released.
+- Refloop cannot hold below about 0.86 V at slow. It decays from 34 nA and is
+  kicked again. The slow samples show up to six kicks between 0.72 and
+  0.86 V (samples 7 and 8), and the stall falls on one of these edges.
+
+At ff, 70 C and 1.08 V on the 10 us ramp, the trickle lags the ramp (its
+12 long devices form an RC of several microseconds), so every comparison
+against it reads as met. V_B lags the kick as well (0.03 V at 5 us), so the
+headroom condition reads as met too, and ``ready`` rose at 0.54 V.
+
+F itself does not track the loops. DC sweeps of the start-up block alone
+(scratch decks, loop ports dead) put its trip at:
+
+.. list-table:: Trip of F, DC sweep of the start-up block alone
+   :header-rows: 1
+
+   * - Corner
+     - Trip
+     - Notes
+   * - ss, 0 C
+     - 0.84 V
+     - no false reading below
+   * - tt, 27 C
+     - 0.44 V
+     - reads as met again below 0.42 V
+   * - ss, 70 C
+     - 0.53 V
+     -
+   * - ff, 70 C
+     - 0.28 V
+     -
+   * - ff, 0 C
+     - 0.23 V
+     -
+
+The divider's current against the trickle's is nearly flat at ff and 70 C
+(0.30 at 0.5 V, 0.41 at 1.08 V), because the 16 limiter devices carry the
+divider there, so no ratio of the two mirrors places the trip well at every
+corner. A divider of two short diodes against one of two long diodes gives
+no usable ratio either: at typ and fast the short pair conducts more.
+
+Kick supply condition
+~~~~~~~~~~~~~~~~~~~~~
+
+The refloop kick now also waits for a second condition, G. G reads a replica
+of refloop's V_B branch, a PMOS diode of four 0.15u/40u units over a copy of
+the ten-unit gate diode, through a one-to-one mirror against a 1u/200u copy
+of the trickle. It trips where the loop can hold at slow and stays at or
+near F elsewhere:
+
+.. list-table:: Trip of G, DC sweep of the start-up block alone
+   :header-rows: 1
+
+   * - Corner
+     - G
+     - F
+   * - ss, 0 C
+     - 0.94 V
+     - 0.84 V
+   * - tt, 27 C
+     - 0.44 V
+     - 0.44 V
+   * - ss, 70 C
+     - 0.66 V
+     - 0.53 V
+   * - ff, 70 C
+     - 0.28 V
+     - 0.28 V
+   * - ff, 0 C
+     - 0.24 V
+     - 0.23 V
+
+- Made of ten 1u/20u units in series, the trickle copy moved G's trip at
+  slow from 0.94 to 0.65 V, so it is one long device.
+- On the samples that stalled or kicked most (2, 6, 7, 8, 19 of the slow
+  1 ms run), each kick now fires once, at 0.959 to 0.980 V (scratch reruns
+  of those decks).
+- A lower trip was tried: 1u/300u puts G at 0.88 V at slow. Sample 10 was
+  then kicked twice (0.907 and 0.929 V), and sample 7 stalled at its one kick
+  (0.84 ms). It was not kept.
+
+Ready delay
+~~~~~~~~~~~
+
+``ready`` follows the four conditions only after they have held for 10 to
+30 us. A timer node starts at VDD through a 236 fF MIM capacitor to VDD, is
+held there while any condition fails, and is pulled down by an eighth of the
+trickle. The trickle is weakest on a fast ramp, so the delay grows when the
+conditions are least reliable. The timer draws no current once ``ready`` is
+high. With 97 fF the delay was about 10 us, and at slow on the 1 ms ramp
+``ready`` then came 50 us after the late kick, with 39% error at the first
+window.
+
+Results
+~~~~~~~
+
+.. list-table:: Startup bench, no samples, after both changes
+   :header-rows: 1
+
+   * - Corner, ramp
+     - settle_us
+     - ready_v
+     - ready after 1.08 V
+     - window_err_pct
+   * - typ, 10 us
+     - 108.6
+     - 1.200 V
+     - 21.5 us
+     - 17.4
+   * - typ, 1 ms
+     - 5.7
+     - 0.882 V
+     - before
+     - 1.49
+   * - slow, 10 us
+     - 132.6
+     - 1.080 V
+     - 37.7 us
+     - 22.3
+   * - slow, 1 ms
+     - 20.7
+     - 1.013 V
+     - before
+     - 16.8
+   * - fast, 10 us
+     - 58.3
+     - 1.320 V
+     - 12.6 us
+     - 3.05
+   * - fast, 1 ms
+     - 3.9
+     - 0.756 V
+     - before
+     - 1.70
+   * - ff, 70 C, 1.08 V, 10 us
+     - 61.2
+     - 1.080 V
+     - 14.7 us
+     - 2.80
+   * - ff, 70 C, 1.08 V, 1 ms
+     - 2.7
+     - 0.737 V
+     - before
+     - 1.37
+
+Before the change, the same bench gave at ff, 70 C and 1.08 V on the 10 us
+ramp 78.8 us, ``ready`` at 0.541 V and 29.8%, and at slow on the 1 ms ramp
+5.1 us, ``ready`` at 0.998 V and 1.50%. The pending list gives 31% (typ) and
+47% (slow) at the first window on the 10 us ramp.
+
+.. list-table:: Row lv_startup, slow, 30 samples a ramp
+   :header-rows: 1
+
+   * - Run
+     - Finished
+     - settle_us, 1 ms
+     - ready_v, 1 ms
+     - window_err_pct, 1 ms
+     - settle_us, 10 us
+   * - before
+     - 29 of 30 (1 ms only run)
+     - 0.5 to 9.3
+     - 0.835 to 1.027 V
+     - 0.28 to 86.9
+     - up to 148 (pending list)
+   * - ready delay alone
+     - 58 of 60 (samples 2 and 19 stalled at 0.69 and 0.72 ms)
+     - 0.3 to 9.4
+     - 0.859 to 1.041 V
+     - 0.97 to 79.4
+     - not read
+   * - G and ready delay
+     - 60 of 60
+     - 0 to 56.4
+     - 0.991 to 1.054 V
+     - 0.85 to 44.2
+     - 66.1 to 150.0
+
+- Every run finishes, and ``ready`` never rises below 0.99 V at slow on the
+  1 ms ramp, nor before the supply is final on any 10 us ramp.
+- The later kick costs settling at slow on the 1 ms ramp. Three samples (10,
+  27, 29) now take 53 to 56 us after the supply is final, against 9.3 us at
+  most before. At the nominal slow corner the first window sees 16.8% error
+  against 1.50% before. On the 10 us ramps the first window improves at
+  every corner.
+- Sample 24 on the 10 us ramp is still 1.2% off at the end of the trace,
+  so its settle_us is the whole trace (150 us).
+
+Supply current and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up block draws 164, 92 and 285 nA after start at typ, slow and
+fast, against 149, 85 and 259 nA before (startup bench decks, supply current
+less both loop supplies, 300 us after a 1 us supply edge). G's replica path
+is the difference. The block was already well over its 60 nA budget before
+this change, and that stays open.
+
+The calib bench at slow on the 1 ms ramp gives 0.40% (0.27% at 27 C), with
+done 274 us after 1.08 V. On the 10 us ramp it gives 0.41%, and
+worst_us of 391.9 us against the 400 us limit, since ``ready`` now comes
+37.7 us after 1.08 V there (startup bench). The planted fault (``ready`` without the headroom
+condition, patch regenerated for the new netlist) no longer moves the typ
+corner (-0.35% on the 1 ms ramp) but still fails row ``function`` at fast on
+the 1 ms ramp (11.4%), so its fault check still has a failing corner.
+
+Other things tried
+~~~~~~~~~~~~~~~~~~
+
+- The kick held until the loop was sensed running and the headroom condition
+  was met, with a half-trickle kick current. On sample 6 the held kick drove
+  refloop to its high-current state (V_B 0.73 V, 370 nA) and never let go.
+- A kick of a sixteenth of the trickle under a sense threshold of a quarter,
+  so that the kick alone cannot read as running. Sample 6 kicked once and
+  finished, but the weak kick moves the loop nodes slowly: at slow the 10 us
+  ramp took 148 us to the 1% band and ``ready`` came 74 us after 1.08 V,
+  against the 46 us that the calibration time allows.
+- The ready delay alone left the kicks as they were. Two slow samples still
+  stalled (table above).
+
+Still open
+~~~~~~~~~~
+
+- The kick still reads itself as a running loop. G keeps it above the loop's
+  holding supply at slow with about 80 mV of margin over the highest kick
+  seen before (0.859 V), not by construction.
+- Below about 0.42 V at typ, F and G read as met, and the kicks may fire
+  there. ``ready`` can pulse there too, below the 0.45 V that the SAR's input
+  bridge reads as high.
+
+Second refloop sizing and the merged circuit
+--------------------------------------------
+
+A closed-loop scratch run of refloop alone at slow (30 samples) gave V_B a
+spread of 13.3 mV with the 2u/4u pair. With mismatch on one group at a time
+the pair gave 8.6 mV, the gate diode 6.8 mV, the resistor 3.8 mV and the PMOS
+mirror 3.3 mV. The pair is now 2u/8u (W/L 1/4, the same diffusion), the gate
+diode two strings of four units and the resistor four strings of four, with
+the same W/L as before. V_B's spread fell to 7.7 mV, V_B moved by less than
+2 mV at each corner, and the pair's longer gates let two of the four VBN
+capacitors go.
+
+The branches of the other two helpers were merged on top of it: the 38-unit
+base leg and the 16-unit ladder device, the stability bench with Tian's
+injection, the start-up block with condition G and the ready delay, and the
+same-supply staircase in the startup bench. Two things changed in the merge:
+
+- The SAR's idle period came out again. With the ready delay, ``ready``
+  comes up to 38 us after 1.08 V at slow, and one period more put the
+  calibration at 409.6 us (calib bench at slow, 10 us ramp). The new refloop
+  is within 0.2% one period after ``ready`` without it.
+- The middle nodes of the kick stacks floated between kicks. The falling
+  edge of a kick left them up to 33 mV below VSS, the kicks leaked more into
+  VBP and VBC until they crept back, and isrc sat 0.4% below its value from a
+  1 us supply edge at slow. They now rest at VSS through a long NMOS while
+  the kick is off. A rest on the trickle diode stalled the solver on the
+  1 ms ramp at typ and fast.
+
+Whole ``signoff run`` of signoff/pienar.toml on the working tree, 24 December
+2026, before the clean-clone CI (29.7 minutes on 8 cores, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+   * - startup, 10 us ramp
+     - 25.1 us
+     - 28.9 us
+     - 26.6 us
+   * - lv_startup, 60 slow runs
+     -
+     - at most 30.1 us, all finish
+     -
+   * - loop_gain, refloop / isrc
+     - -7.4 / -12.2 dB
+     - -7.1 / -15.2 dB
+     - -8.7 / -10.6 dB
+   * - refloop_equilibria, loop bench gain
+     - 1, -7.5 dB
+     - 1, -7.1 dB
+     - 1, -8.9 dB
+   * - ready_settled, 10 us / 1 ms ramp
+     - 0.015 / 1.41%
+     - 0.009 / 1.15%
+     - 0.11 / 2.53%
+   * - drift
+     - 655 ppm/C
+     - 498 ppm/C
+     - 330 ppm/C
+   * - line
+     - 0.75 %/V
+     - 1.44 %/V
+     - 0.36 %/V
+   * - lv_sigma, 30 seeds
+     -
+     - 0.0565
+     -
+   * - trim reach low / high
+     - 27.6 / 29.3%
+     - 26.3 / 30.0%
+     - 27.0 / 29.4%

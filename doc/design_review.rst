@@ -190,9 +190,9 @@ findings C1 to C7 are listed with what the drawn-core round did about each.
      - blocker
      - The gate diode now sits on the loop resistor and takes three times the
        loop current through it, which is negative feedback inside the loop.
-       The loop bench gives one crossing and -8.0, -7.6 and -10.4 dB of
+       The loop bench gives one crossing and -7.5, -7.1 and -8.9 dB of
        large-signal gain at typ, slow and fast. With gate capacitance on VBN
-       the AC peak is -6.9, -6.8 and -8.0 dB on the extracted core, and the
+       the AC peak is -7.4, -7.1 and -8.7 dB on the extracted core, and the
        currents settle with a tau of 1.5 to 3.5 us.
      - loop bench (bench/loop.sp) and project row ``refloop_equilibria``;
        stability bench, rows ``loop_gain`` and ``stability``; startup bench.
@@ -200,43 +200,56 @@ findings C1 to C7 are listed with what the drawn-core round did about each.
      - The first window integrates a current still several percent low,
        because ``ready`` rises while the loops settle.
      - blocker
-     - Not fixed yet; it waits for C1 or for an idle period in the SAR. The
-       extracted core settles more slowly than the schematic (31% error at
-       the first window at typ on the 10 us ramp, against 9%).
-     - project row ``ready_settled``, rows ``startup`` and ``lv_startup``.
-       Open in signoff/pending.
+     - Fixed by C1. The loops settle with a tau of 1.5 to 3.5 us, and
+       ready_settled on the 10 us ramp is 0.015, 0.009 and 0.11% at typ, slow
+       and fast, one period after ready. An idle SAR period was built and then
+       taken out again, because the start-up block's ready delay left no room
+       for a period more under the 400 us limit.
+     - project rows ``ready_settled`` and ``ready_settled_samples`` (at most
+       0.013% over the 30 slow samples), rows ``startup`` (at most 28.9 us) and
+       ``lv_startup`` (at most 30.1 us).
    * - C3
      - The trim range is off centre: reach_low 55 to 61%, reach_high 18 to
        21%.
      - major
-     - Not changed yet. A hand estimate over the three corners and the two
-       MIM/MOS crossings puts the best base count at 38 units (worst reach
-       25.5% at the corners, 6.6% and 9.6% at the crossings).
-     - goals ``trim_cover_low`` and ``trim_cover_high``. Open.
+     - The base leg is 38 units, chosen over the three corners and the two
+       MIM/MOS crossings. Reach is at least 26.3% low and 29.3% high at the
+       corners.
+     - goals ``trim_cover_low`` (+3.7) and ``trim_cover_high`` (+6.7), rows
+       ``trim_reach_low``, ``trim_reach_high``, ``trim_step`` (at most 2.39
+       nA).
    * - C4
      - The main mismatch term was never measured.
      - major
-     - A breakdown by device group (mm_ok = 0 outside the group, 30 slow
-       samples, ``make mismatch-breakdown``) was started. Its first groups
-       put the ladder first (sigma/mean 0.030 of 0.054), not M1/M2 (0.008).
-       The ladder is not resized yet.
-     - ``make mismatch-breakdown``, row ``lv_sigma``. Open.
+     - The breakdown by device group (design notes) put refloop first. The new
+       refloop halves the spread of V_B at slow (7.7 against 13.3 mV in a
+       closed-loop scratch run), and the ladder's short device is 16 units.
+       lv_sigma is 0.0565 on its 30 seeds. The 300-sample run is recorded in
+       the design notes.
+     - ``make mismatch-breakdown``, ``make trim-300``, row ``lv_sigma``.
    * - C5
      - Drift at fast has 2% margin before extraction.
      - major
-     - Not changed. The extracted core is now what the drift row judges.
+     - The drift is 655, 498 and 330 ppm/C at typ, slow and fast on the
+       extracted core. Fast is below 700 now, and every corner is below it. The kick stacks now rest
+       at VSS between kicks.
      - drift bench at every corner on the extracted core.
    * - C6
      - Kicks toggle at low supply, and two slow samples stall the solver.
      - major
-     - Not fixed yet.
-     - row ``lv_startup`` (60 runs). Open.
+     - The refloop kick also waits for a replica of refloop's cascode-bias
+       branch (condition G), ready follows its conditions after a 10 to 30 us
+       delay, and the kick stacks rest at VSS. All 60 lv_startup runs finish.
+     - row ``lv_startup`` (60 runs), ``make crossings`` (ff_hot_low).
    * - C7
      - The stability bench's operating point is a guess.
      - minor
-     - Not fixed yet. The bench still uses node shunts and hints and rejects
-       a point outside its plausibility window.
-     - rows ``stability`` and ``loop_gain``. Open at slow.
+     - The stability bench runs a 300 us transient first and takes the AC
+       operating point from the transient operating point of ngspice, with the
+       loops closed and probed by Tian's injection. measure.py fails a point
+       more than 1% off the transient.
+     - rows ``stability`` and ``loop_gain`` at all three corners (peak -7.1 dB
+       at slow), tests/test_measure.py.
 
 Review of the changed plan
 --------------------------
@@ -254,14 +267,17 @@ Review of the changed plan
      - The accuracy floor, taken against the final supply's current, cannot
        meet the 400 us limit on the 1 ms ramp.
      - blocker
-     - Not changed yet in the startup bench, which still compares with the
-       final supply's current.
-     - project row ``ready_floor``. Open.
+     - The startup bench now reads each current against its settled value at
+       the same supply, from a supply staircase. The floor still lands at the
+       final supply on the 1 ms ramp, because the loops run 0.5 to 1.3% high
+       while the supply rises (ramp pumping, design notes). Not fixed.
+     - project rows ``ready_floor`` and ``ready_settled`` on the 1 ms ramp.
+       Open.
    * - D2
      - A 7 us tau alone does not give 0.2% one period after ``ready``.
      - blocker
-     - As C2.
-     - project row ``ready_settled``. Open.
+     - As C2, by faster loops. The idle SAR period was tried and taken out.
+     - project rows ``ready_settled`` and ``ready_settled_samples``.
    * - D3
      - MR and the devices that set V_B sat in different drawn cells.
      - major
@@ -282,7 +298,6 @@ Review of the changed plan
      - At the MIM/MOS crossings the recentred range covers a sigma/mean of
        only about 2.3%.
      - major
-     - The base count is not changed yet. ``make crossings`` shows 26.7% and
-       35.2% with the ss MOS and the bcs MIM, but only 1.6% above the target
-       with the ff MOS and the wcs MIM.
-     - ``make crossings``, recorded in the design notes. Open.
+     - With 38 base units, ``make crossings`` gives the reach recorded in the
+       design notes.
+     - ``make crossings``, recorded in the design notes.

@@ -29,54 +29,56 @@ to the 0.5 V reference in one period of the 32.768 kHz clock
 The core (refloop, ladder and isrc) is drawn in Magic, and every bench that
 holds it simulates its extraction (Magic, capacitance only); start-up, the
 calibration front end and the SAR's interface cells stay schematic with
-their wire-load estimates. The extracted columns come from `.ci/run` on a
-clean clone on 24 December 2026 (SIGNOFF OPEN for the macro, SIGNOFF PASS for
-the core, 1,352 s of signoff and 1,393 s of CI on 8 cores). The schematic
-column is the worst corner of the first circuit's whole `signoff run`, before
-the core was drawn and while the drawn blocks still had wire-load estimates.
-Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff,
-1.32 V, 70 C). Rows marked open are on the pending list with their reasons.
+their wire-load estimates. The extracted columns come from a whole
+`signoff run signoff/pienar.toml` of the working tree on 24 December 2026
+(29.7 minutes on 8 cores), after refloop's redesign and before the last
+clean-clone `.ci/run`; core_iout16 comes from `signoff run
+signoff/pienar_core.toml` on the same tree. The first-circuit column is the
+worst corner of the extracted core with the first refloop (gate diode at VSS)
+in the clean-clone CI run before this round. Corners are typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open
+are on the pending list with their reasons.
 
-| Row | Limit | Schematic, worst | Extracted typ | slow | fast | Status |
+| Row | Limit | First circuit, worst | Extracted typ | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_typ, 10 us ramp | within 5% | 1.35% | 1.39% | | | met |
-| function, 10 us / 1 ms ramp | within 5% | 1.35% | 1.39 / -0.58% | 0.41 / 0.40% | 0.85 / 1.11% | met |
-| cal_error, at 27 C | within 5% | 1.35% | 1.39% | 0.28% | 1.23% | met |
-| cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 129 us | 349 / 274 us | 320 / 59 us | met |
-| power, calibrated | at most 1.2 uW | 0.51 uW | 0.51 uW | | | met |
-| drift, 0 to 70 C (after the CI run, see below) | at most 800 ppm/C | 784 | 458 | 482 | 772 | met |
-| line, 1.08 to 1.32 V | at most 2 %/V | 1.55 | 0.93 | 1.69 | 0.99 | met |
-| trim_reach_low | at least 0 | 55.1% | 59.3% | 54.8% | 56.6% | met |
-| trim_reach_high | at least 0 | 18.4% | 18.4% | 20.8% | 19.5% | met |
-| trim_step | at most 2.5 nA | 2.25 | 2.05 | 2.23 | 2.27 | met |
-| lv_sigma, 30 samples | at most 0.06 | 0.0606 | | 0.0742 | | open |
-| lv_startup, 30 samples a ramp | at most 50 us | 99 us, 2 of 60 stall | | up to 148 us; 1 of 60 stalls | | open |
-| startup, 10 us / 1 ms ramp | at most 50 us | 70 us | 104 / 6 us | 121 / 5 us | 57 / 4 us | open |
-| stability | at least 45 deg | 180 | 180 | not measured | 180 | open |
-| loop_gain, refloop / isrc | at most -3 dB | -2.49 / -12.1 dB | -2.49 / -11.4 dB | not measured | -3.35 / -10.7 dB | open |
+| function_typ, 10 us ramp | within 5% | 1.39% | 0.69% | | | met |
+| function, 10 us / 1 ms ramp | within 5% | 1.39% | 0.69 / 0.68% | 1.81 / 1.80% | 0.88 / 1.08% | met |
+| cal_error, at 27 C | within 5% | 1.39% | 0.69% | 1.87% | 1.02% | met |
+| cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 189 us | 379 / 305 us | 350 / 59 us | met |
+| power, calibrated | at most 1.2 uW | 0.51 uW | 0.61 uW | | | met |
+| drift, 0 to 70 C | at most 800 ppm/C | 772 | 655 | 498 | 330 | met |
+| line, 1.08 to 1.32 V | at most 2 %/V | 1.69 | 0.75 | 1.44 | 0.36 | met |
+| trim_reach_low | at least 0 | 54.8% | 27.6% | 26.3% | 27.0% | met |
+| trim_reach_high | at least 0 | 18.4% | 29.3% | 30.0% | 29.4% | met |
+| trim_step | at most 2.5 nA | 2.27 | 2.16 | 2.30 | 2.39 | met |
+| lv_sigma, 30 samples | at most 0.06 | 0.0742 | | 0.0565 | | met |
+| lv_startup, 30 samples a ramp | at most 50 us | 148 us; 1 of 60 stalls | | at most 30.1 us; all 60 finish | | met |
+| startup, 10 us / 1 ms ramp | at most 50 us | 121 us | 25.1 / 0.9 us | 28.9 / 0.7 us | 26.6 / 2.5 us | met |
+| stability | at least 45 deg | 180, slow not measured | 180 | 180 | 180 | met |
+| loop_gain, refloop / isrc | at most -3 dB | -2.49 dB, slow not measured | -7.4 / -12.2 dB | -7.1 / -15.2 dB | -8.7 / -10.6 dB | met |
 | model, logic_*, flow_* | | | | | | not built |
-| core_iout16 (core alone, project) | 75 to 135 nA | | 94.1 nA | 106.1 nA | 95.0 nA | met |
+| core_iout16 (core alone, project) | 75 to 135 nA | 106.1 nA | 111.2 nA | 123.3 nA | 107.4 nA | met |
 | r2_trip_r0 / r10k / r100k (project) | within 1 mV | 0.26 mV | 0.26 mV | | | met |
 | cmp_offset, 3 sigma, 30 samples (project) | within 5 mV | 4.59 mV | 4.59 / -3.54 mV | | | met |
-| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.93% | 1.39 / -0.58% | 2.26 / 0.28% | 2.96 / -0.64% | met |
-| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | | 356 / 155 us | 359 / 278 us | 350 / 85 us | met |
-| ladder_beta (project) | at least 10 mV | 78 mV | 110 mV | 139 mV | 78 mV | met |
-| ready_floor, 1 ms ramp (project) | at least 0 mV | -613 mV | -357 mV | -82 mV | -597 mV | open |
-| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 9.3% | 31 / 1.4% | 47 / 1.5% | 4.8 / 3.1% | open |
+| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.96% | 2.76 / 0.69% | 1.87 / -0.18% | 2.89 / 1.02% | met |
+| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | 359 us | 374 / 197 us | 389 / 318 us | 367 / 87 us | met |
+| refloop_equilibria (project) | exactly 1 | | 1 | 1 | 1 | met |
+| ladder_beta (project) | at least 10 mV | 78 mV | 110 mV | 142 mV | 77 mV | met |
+| ready_floor, 1 ms ramp (project) | at least 0 mV | -597 mV | -306 mV | -39 mV | -592 mV | open |
+| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 47% | 0.015 / 1.41% | 0.009 / 1.15% | 0.11 / 2.53% | open |
+| ready_settled_samples, 30 slow samples, 10 us (project) | at most 0.2% | | | at most 0.013% | | met |
 
-The drift row comes from `signoff sim signoff/pienar.toml drift --corner
-typ,slow,fast` after the drift bench was changed to read each temperature
-285 us after the ramp; the CI run, which read at 135 us, gave 475, 531 and
-770 ppm/C. The stretch rows are missed: drift_stretch (772 ppm/C at fast against 400)
-and lv_sigma_stretch (0.0742 against 0.04). The coverage goal
-trim_cover_high is -11.3 and open.
+The goals trim_cover_low and trim_cover_high are +3.7 and +6.7. The stretch
+rows are missed: drift_stretch (655 ppm/C at typ against 400) and
+lv_sigma_stretch (0.0565 against 0.04). ready_floor and ready_settled miss
+on the 1 ms ramp only: while the supply rises, the loops run 0.5 to 1.3%
+above their settled current at the same supply (design notes, ramp pumping).
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS; the project's own rule script finds no LU.b or wide-metal spacing
-violation in it. The core takes 59,696 um^2 (280.4 by 212.9 um). The macro is
-not drawn: the core, the two 6.1 pF MIMs (8,140 um^2) and the schematic-only
-start-up, front end and SAR together need at least 67,836 um^2, because the
-core as drawn does not fit under the MIMs.
+violation in it. The core takes 92,195 um^2 (395.0 by 233.4 um); its long
+V_B row, which holds refloop's gate diode and resistor units beside MR,
+sets the width. The macro is not drawn.
 
 ![The drawn core](doc/pienar_core.png)
 
@@ -84,7 +86,8 @@ core as drawn does not fit under the MIMs.
 
 The plot is from `make calib` (typ, 10 us ramp): each window charges the
 integrator from the output mirror, and the comparator's decision sets or
-clears one bit, ending at code 20.
+clears one bit. The plot was made with the first refloop and the 32-unit
+base leg, which ended at code 20; the design now ends at code 11 at typ.
 
 ## Use
 
@@ -92,6 +95,7 @@ clears one bit, ending at code 20.
 |---|---|
 | `make test` | builds the SAR for d_cosim and the drawn core, runs the project's own tests (Verilator SAR test, measurement and rule-script tests, mirror-array check, rule script on the core), then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core (refloop, ladder, isrc) with layout/pienar_core.tcl in Magic and writes build/layout/pienar_core.gds |
+| `make plot-core` | renders that GDS to doc/pienar_core.png with KLayout (layout/plot_core.py) |
 | `make rules` | the project's own measure of two kit rules on that GDS, LU.b and wide-metal spacing (layout/check_rules.py) |
 | `make mismatch-breakdown`, `make crossings`, `make trim-300` | sweeps outside CI: lv_sigma by device group, each block's bench at the corner crossings, the trim bench over 300 slow samples |
 | `make calib` | the whole macro calibrating at typical on the 10 us ramp; prints the code and I_OUT and writes doc/calib_typ.png (V_INT and the code against time; needs matplotlib) |
