@@ -1633,3 +1633,68 @@ Whole ``signoff run`` of signoff/pienar.toml on the working tree, 24 December
      - 27.6 / 29.3%
      - 26.3 / 30.0%
      - 27.0 / 29.4%
+
+Long run and crossings with the final circuit
+---------------------------------------------
+
+``make trim-300`` (trim bench up to code 16, 300 slow samples, extracted
+core, 27 minutes on five jobs) gave a sigma/mean of 0.0497 over 299 samples,
+with a mean of 123.8 nA. Sample 206 stopped with a timestep too small at
+25.6 us, during start-up, at node ``xcore.xsrc_u4`` (an output leg's unit
+drain), so it gave no figure. Its 30-sample blocks range from 0.0417 to
+0.0565, and the lv_sigma row's own seeds are the block at 0.0565. The stall
+is a failure of the run, recorded here and not taken as a pass.
+
+``make crossings`` (extracted core, no samples, 10 us ramp for the startup
+bench) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - reach_low
+     - reach_high
+     - step
+     - startup
+     - ready_settled
+     - loop gain
+   * - ss, 0 C, 1.32 V, wcs MIM
+     - 25.9%
+     - 30.2%
+     - 2.34 nA
+     - 21.3 us
+     - 0.008%
+     - -7.1 dB
+   * - ff, 70 C, 1.08 V, bcs MIM
+     - 27.4%
+     - 29.3%
+     - 2.10 nA
+     - 29.5 us
+     - 0.074%
+     - -8.9 dB
+   * - ss, 0 C, 1.08 V, bcs MIM
+     - 3.4%
+     - 42.7%
+     - 2.30 nA
+     - 28.9 us
+     - 0.012%
+     - -7.1 dB
+   * - ff, 70 C, 1.32 V, wcs MIM
+     - 55.1%
+     - 13.7%
+     - 2.39 nA
+     - 26.6 us
+     - 0.078%
+     - -8.9 dB
+
+- ``ready`` now rises at the final supply at ff, 70 C and 1.08 V (it rose at
+  0.54 V before the ready delay), and the first window sees 0.074%.
+- Every crossing has one refloop equilibrium, and the comparator's trip
+  point stays within 0.26 mV.
+- The trim range does not cover the MIM/MOS crossings at 400 times the
+  sigma/mean of the long run (19.9%): with the ss MOS and the bcs MIM it
+  reaches only 3.4% below the target (the search ends at code 1), and with
+  the ff MOS and the wcs MIM only 13.7% above it. The range spans about 57%
+  in all, and the two crossings pull the target 20% apart in opposite
+  directions, so no base count serves both. A wider range needs more code
+  bits or a larger step, and the step is already at 2.39 of 2.5 nA.

@@ -73,6 +73,11 @@ rows are missed: drift_stretch (655 ppm/C at typ against 400) and
 lv_sigma_stretch (0.0565 against 0.04). ready_floor and ready_settled miss
 on the 1 ms ramp only: while the supply rises, the loops run 0.5 to 1.3%
 above their settled current at the same supply (design notes, ramp pumping).
+`make trim-300` gives a sigma/mean of 0.0497 over 299 slow samples (one
+sample stalls the solver during start-up), and `make crossings` shows that
+the trim range reaches only 3.4% below the target with the ss MOS and the bcs
+MIM, and 13.7% above it with the ff MOS and the wcs MIM; both are in the
+design notes and on the pending list.
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS; the project's own rule script finds no LU.b or wide-metal spacing
