@@ -1698,3 +1698,6 @@ bench) gave:
   in all, and the two crossings pull the target 20% apart in opposite
   directions, so no base count serves both. A wider range needs more code
   bits or a larger step, and the step is already at 2.39 of 2.5 nA.
+
+The clean-clone ``.ci/run`` of the same commit gave the same table (exit 0,
+1,768 s of signoff and 1,809 s in all on 8 cores).

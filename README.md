@@ -30,10 +30,12 @@ The core (refloop, ladder and isrc) is drawn in Magic, and every bench that
 holds it simulates its extraction (Magic, capacitance only); start-up, the
 calibration front end and the SAR's interface cells stay schematic with
 their wire-load estimates. The extracted columns come from a whole
-`signoff run signoff/pienar.toml` of the working tree on 24 December 2026
-(29.7 minutes on 8 cores), after refloop's redesign and before the last
-clean-clone `.ci/run`; core_iout16 comes from `signoff run
-signoff/pienar_core.toml` on the same tree. The first-circuit column is the
+`signoff run signoff/pienar.toml` of the working tree on 24 December 2026,
+after refloop's redesign; core_iout16 comes from `signoff run
+signoff/pienar_core.toml` on the same tree. `.ci/run` on a clean clone of
+that commit then gave the same table, SIGNOFF OPEN for the macro and
+SIGNOFF PASS for the core, in 1,768 s of signoff and 1,809 s of CI on 8
+cores, just over the 30 minutes aimed at. The first-circuit column is the
 worst corner of the extracted core with the first refloop (gate diode at VSS)
 in the clean-clone CI run before this round. Corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open
