@@ -516,6 +516,11 @@ line, forces 1 pA to 10 uA through a copy of the mirror diode, and reads the
 current that a copy of the diode branch returns. Project row
 ``refloop_equilibria`` counts the crossings.
 
+The "new circuit" figures in this table are those of the first sizing (2u/4u
+pair units, gate diode and resistor of two strings of two units, four VBN
+capacitors). The second sizing, which the design now has, follows in its own
+section below, with its figures from the whole run.
+
 .. list-table::
    :header-rows: 1
 

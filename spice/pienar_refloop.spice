@@ -25,7 +25,7 @@ XPCCC VB VBC pcc VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * schematic). Units 2u wide keep the diffusion small, and 8u long keep the
 * pair's share of V_B's mismatch near 5 mV at slow.
 XN1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ W/L 1/4, weak inversion at 27 nA at ff and 70 C
-XN2A n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ eight units: V(xr) near 70 mV
+XN2A n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ eight units: V(xr) 56 to 74 mV over the corners
 XN2B n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN2C n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN2D n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -37,8 +37,9 @@ XN2H n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * VBN CAPACITANCE
 * The diode's path through V_B lags the pair's path. With 2u/4u pair units
 * the drawn core's AC loop gain rose from -8 dB at DC to a peak near -3 dB at
-* 300 kHz. Gate capacitance on VBN slows the pair's path. The gates sit near V_TH, where
-* they leak little, and their diffusion is at VSS, off the loop nodes.
+* 300 kHz. Gate capacitance on VBN slows the pair's path. The gates sit at
+* VBN, 0.09 to 0.21 V and below V_TH, where they leak little, and their
+* diffusion is at VSS, off the loop nodes.
 XCN1 VSS VBN VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCN2 VSS VBN VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

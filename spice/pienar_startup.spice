@@ -58,9 +58,9 @@ XKD kd kd VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * for as long (startup bench at slow, 10 us ramp against a 1 us edge). They
 * now rest at VSS. A rest on the trickle diode, near 0.2 V, stalled the
 * solver on the 1 ms ramp at typ and fast.
-XKRIP krb kr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XKRIP krb kr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ long inverter, as the sense inverters
 XKRIN krb kr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XKPR kp krb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKPR kp krb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ long, only holds a rest level
 XKCR kc krb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ISRC SENSE
