@@ -1,0 +1,187 @@
+// Real-number model of PIENAR: I_OUT against temperature, supply and code, and its calibration.
+
+package pienar_model_pkg;
+
+  // PARAMETERS
+  // Currents are at the reference point (t_ref, v_ref_supply). The slopes are
+  // relative, because every leg is a copy of the same mirror. A bench sets
+  // them once, from plusargs, before time moves.
+  real i_base;       // A, base leg
+  real i_unit;       // A, one code step
+  real i_half;       // A, half leg, on with done
+  real tc1;          // 1/K
+  real tc2;          // 1/K^2
+  real line;         // 1/V
+  real t_ref;        // C
+  real v_ref_supply; // V
+  real c_int;        // F, integrator with its parasitics
+  real v_offset;     // V, comparator trip above VREF
+
+  // Every parameter must be given; returns the count missing.
+  function automatic int read_params();
+    int missing;
+    missing = 0;
+    if (!$value$plusargs("i_base=%g", i_base)) missing++;
+    if (!$value$plusargs("i_unit=%g", i_unit)) missing++;
+    if (!$value$plusargs("i_half=%g", i_half)) missing++;
+    if (!$value$plusargs("tc1=%g", tc1)) missing++;
+    if (!$value$plusargs("tc2=%g", tc2)) missing++;
+    if (!$value$plusargs("line=%g", line)) missing++;
+    if (!$value$plusargs("t_ref=%g", t_ref)) missing++;
+    if (!$value$plusargs("v_ref_supply=%g", v_ref_supply)) missing++;
+    if (!$value$plusargs("c_int=%g", c_int)) missing++;
+    if (!$value$plusargs("v_offset=%g", v_offset)) missing++;
+    return missing;
+  endfunction
+
+  // OUTPUT CURRENT
+  // I = (I_base + code*I_unit + half*I_half) * (1 + tc1*dT + tc2*dT^2) * (1 + line*dV)
+  function automatic real i_out(int code, bit half, real temp, real vdd);
+    real legs;
+    real dt;
+    legs = i_base + code * i_unit + (half ? i_half : 0.0);
+    dt = temp - t_ref;
+    return legs * (1.0 + tc1 * dt + tc2 * dt * dt) * (1.0 + line * (vdd - v_ref_supply));
+  endfunction
+
+  // INTEGRATOR
+  // V = I*T/C at the end of a window of length T
+  function automatic real v_int(real current, real window);
+    return current * window / c_int;
+  endfunction
+
+  // TARGET
+  // The current that reaches VREF in one window: I = C*V/T
+  function automatic real target(real vref, real period);
+    return c_int * (vref + v_offset) / period;
+  endfunction
+
+  // SEARCH
+  // A bit is kept when V_INT stays below VREF, so the result is the largest
+  // code with I(code) below the target (for a monotonic I(code)).
+  function automatic int search(real temp, real vdd, real vref, real period);
+    int code;
+    int trial;
+    code = 0;
+    for (int b = 4; b >= 0; b--) begin
+      trial = code | (1 << b);
+      if (v_int(i_out(trial, 1'b0, temp, vdd), period) <= vref + v_offset) code = trial;
+    end
+    return code;
+  endfunction
+
+  // CALIBRATED CURRENT
+  function automatic real i_calibrated(real temp, real vdd, real vref, real period);
+    return i_out(search(temp, vdd, vref, period), 1'b1, temp, vdd);
+  endfunction
+
+  // TIMING
+  // ready is captured at the first rising edge after it, the first window opens
+  // one period later, each of the five bits takes two periods, and the last
+  // decision is stored at the falling edge after the last window:
+  // t_done = t_rise1 + 10*T + D*T, at most (11 + D)*T after ready.
+  function automatic real done_time(real t_ready, real t_first_rise, real period, real duty);
+    real t_capture;
+    t_capture = t_first_rise;
+    while (t_capture <= t_ready) t_capture += period;
+    return t_capture + 10.0 * period + duty * period;
+  endfunction
+
+endpackage
+
+// MACRO
+// The analog part of the macro around the SAR: the trimmed source, the
+// integrator on IOUT_CAL with its reset, and the comparator fired once per
+// window. The SAR itself is the RTL.
+module pienar_model_analog
+  import pienar_model_pkg::*;
+(
+  input  real        temp,   // C
+  input  real        vdd,    // V
+  input  real        vref,   // V
+  input  logic [4:0] code,
+  input  logic       done,
+  input  logic       integ,  // 0 holds the integrator at VSS
+  input  logic       fire,
+  output logic       cmp,    // 1 when V_INT > VREF at the last fire
+  output real        v_integ,
+  output real        i_iout  // A into the consumer, zero until done
+);
+
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  real t_last;    // ns, last event
+  real i_last;    // A into the integrator since then
+
+  // INTEGRATOR
+  // The current changes only at events (code, done, reset, temperature or
+  // supply), so V_INT is linear between them and is brought up to date at each.
+  function automatic real v_now();
+    return v_integ + i_last * ($realtime - t_last) * 1.0e-9 / c_int;
+  endfunction
+
+  initial begin
+    v_integ = 0.0;
+    t_last = 0.0;
+    i_last = 0.0;
+    cmp = 1'b0;
+  end
+
+  always @(integ or code or done or temp or vdd) begin
+    v_integ = integ ? v_now() : 0.0;
+    i_last = integ && !done ? i_out(int'(code), 1'b0, temp, vdd) : 0.0;
+    t_last = $realtime;
+  end
+
+  // COMPARATOR
+  always @(posedge fire) cmp = v_now() > vref + v_offset;
+
+  // OUTPUT
+  assign i_iout = done ? i_out(int'(code), 1'b1, temp, vdd) : 0.0;
+
+endmodule
+
+// Whole macro: the analog model with the SAR's RTL.
+module pienar_model
+  import pienar_model_pkg::*;
+(
+  input  real        temp,
+  input  real        vdd,
+  input  real        vref,
+  input  logic       clk,
+  input  logic       ready,
+  output logic [4:0] code,
+  output logic       done,
+  output real        i_iout
+);
+
+  logic integ;
+  logic fire;
+  logic cmp;
+  real  v_integ;
+
+  pienar_sar sar (
+    .clk   (clk),
+    .ready (ready),
+    .cmp   (cmp),
+    .code  (code),
+    .done  (done),
+    .integ (integ),
+    .fire  (fire)
+  );
+
+  pienar_model_analog analog (
+    .temp    (temp),
+    .vdd     (vdd),
+    .vref    (vref),
+    .code    (code),
+    .done    (done),
+    .integ   (integ),
+    .fire    (fire),
+    .cmp     (cmp),
+    .v_integ (v_integ),
+    .i_iout  (i_iout)
+  );
+
+endmodule
