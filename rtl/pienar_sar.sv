@@ -16,12 +16,19 @@ module pienar_sar (
   logic       started;  // trial code 10000 set
   logic       window;   // second half of a window
   logic [4:0] trial;
+  logic       sar_clk;
+
+  // CLOCK GATE
+  // done rises at a falling edge, while clk is low, so the gate cuts no pulse
+  // short. The flops then see no clock until ready falls, which saves the
+  // clock tree's power for as long as the code is held.
+  assign sar_clk = clk & !done;
 
   // RISING EDGES
   // The reset state is all zeros because d_cosim starts every output at zero and
   // no edge reaches the model at time zero. Only armed sees ready leave reset close
   // to a clock edge, since every other flop holds its reset value until armed is set.
-  always_ff @(posedge clk or negedge ready) begin
+  always_ff @(posedge sar_clk or negedge ready) begin
     if (!ready) begin
       armed   <= 1'b0;
       opening <= 1'b0;
@@ -34,7 +41,7 @@ module pienar_sar (
   end
 
   // FALLING EDGES
-  always_ff @(negedge clk or negedge ready) begin
+  always_ff @(negedge sar_clk or negedge ready) begin
     if (!ready) begin
       started <= 1'b0;
       window  <= 1'b0;

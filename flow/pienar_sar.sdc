@@ -1,0 +1,27 @@
+set clk_period 30517.578
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# The SAR works on both edges and the high fraction of CLK may lie anywhere from
+# 0.4 to 0.6, so each half-cycle path may get 0.4 of a period instead of 0.5.
+set_clock_uncertainty -setup [expr {0.1 * $clk_period}] [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+
+# PORTS
+set inputs [list [get_ports ready] [get_ports cmp]]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X $inputs
+set_input_delay -max [expr {0.2 * $clk_period}] -clock clk $inputs
+set_input_delay -min 0 -clock clk $inputs
+set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
+
+# ready is asynchronous to CLK. Its release is bounded for recovery but has no
+# removal check, because only armed can see it near an edge and armed then
+# simply sets one period later.
+set_false_path -hold -from [get_ports ready]
+
+# DERATES
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95

@@ -1,0 +1,14 @@
+// MODEL PARAMETERS
+// Round values of the order of the core's fitted ones, shared by both benches.
+function automatic void set_bench_parameters();
+  i_base = 70.0e-9;
+  i_unit = 2.4e-9;
+  i_half = 1.2e-9;
+  tc1 = 1.0e-4;
+  tc2 = -1.5e-6;
+  line = 0.01;
+  t_ref = 27.0;
+  v_ref_supply = 1.2;
+  c_int = 6.1e-12;
+  v_offset = 2.0e-3;
+endfunction
