@@ -3,7 +3,7 @@
 NGSPICE ?= ngspice
 VERILATOR ?= verilator
 
-.PHONY: sar test-sar
+.PHONY: sar test-sar model
 
 # SAR THROUGH D_COSIM
 # vlnggen names its output after the first source ending in .v, so the wrapper is
@@ -31,21 +31,67 @@ test-sar: $(SAR_RTL) tests/sar/pienar_sar_tb.sv
 		--Mdir $(SAR_TEST_BUILD) -o pienar_sar_tb tests/sar/pienar_sar_tb.sv $(SAR_RTL)
 	$(SAR_TEST_BUILD)/pienar_sar_tb
 
+# SAR THROUGH ORFS
+.PHONY: flow
+
+flow:
+	bash flow/run_flow.sh
+
+# SAR AROUND THE MODEL
+# Verilator bench and Icarus reset test, also run by signoff as the logic bench
+.PHONY: test-logic
+
+test-logic:
+	bash tests/logic/run.sh
+
+# MODEL
+# The model's own top, one calibration and the held code across the box
+MODEL_BUILD := build/model
+MODEL_SOURCES := rtl/pienar_sar.sv model/pienar_model.sv model/pienar_model_run.sv
+
+model: $(MODEL_BUILD)/pienar_model_run
+
+$(MODEL_BUILD)/pienar_model_run: $(MODEL_SOURCES)
+	mkdir -p $(MODEL_BUILD)
+	rm -f $@
+	$(VERILATOR) --binary --timing --timescale 1ns/1ps -Wno-ZERODLY --top-module pienar_model_run \
+		--Mdir $(MODEL_BUILD)/obj -o ../pienar_model_run $(MODEL_SOURCES)
+	test -x $@
+
+# MODEL RECORDS OUTSIDE CI
+# Each runs the model bench at the three corners first and takes the fitted
+# parameters from that run's folders.
+.PHONY: model-fit model-box model-1000
+MODEL_RUN := build/sweeps/model
+
+model-fit: sar model layout
+	signoff sim signoff/pienar.toml model --corner typ,slow,fast --samples 0 -j 2 --out $(MODEL_RUN)
+
+model-box: model-fit
+	python3 bench/model_sweeps.py box $(MODEL_RUN) --out build/sweeps > build/sweeps/model_box.txt; \
+		status=$$?; cat build/sweeps/model_box.txt; exit $$status
+
+model-1000: model-fit
+	python3 bench/model_sweeps.py draws $(MODEL_RUN) --count 1000 --seed 1 --out build/sweeps \
+		> build/sweeps/model_1000.txt; status=$$?; cat build/sweeps/model_1000.txt; \
+		python3 bench/plot_model.py doc/model_1000.png build/sweeps/model_1000_typ.csv \
+		build/sweeps/model_1000_slow.csv build/sweeps/model_1000_fast.csv; exit $$status
+
 # PROJECT TARGETS
 .PHONY: all test test-own signoff pending calib
 
-all: sar
+all: sar model
 
 test: test-own signoff pending
 
-test-own: sar test-sar rules
+test-own: sar model test-sar test-logic rules
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	mkdir -p build
 	sed -n '/ARRAY BEGIN/,/ARRAY END/p' spice/pienar_isrc.spice | sed '1d;$$d' > build/mirror_array.committed.spice
 	python3 spice/mirror_array.py | cmp - build/mirror_array.committed.spice
 
 # Every configuration in signoff/ is run whole; the pending list follows.
-signoff: sar layout
+signoff: sar model layout
 	@start=$$(date +%s); status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
@@ -56,6 +102,15 @@ signoff: sar layout
 pending:
 	@echo "SIGNOFF PENDING LIST (signoff/pending)"
 	@cat signoff/pending
+
+# DATASHEET CURVES
+# From the core benches and the typical calibration of the last make signoff
+.PHONY: plots
+SPEC_RUN := build/signoff/pienar/spec
+
+plots:
+	python3 bench/plot_curves.py --spec $(SPEC_RUN) --out doc
+	python3 bench/plot_calib.py $(SPEC_RUN)/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
 
 # WHOLE MACRO AT TYPICAL
 calib: sar
