@@ -357,6 +357,11 @@ Planted faults
   row ``function`` failed. A ladder fault was dropped, because a change to a
   drawn block's schematic no longer reaches the extracted core.
 - Layout: M1's source drawn to VSS instead of VSR, which LVS catches.
+- Circuit, moving a figure of the model: FIRE in place of RST on the lower
+  reset device of the integrator (see Real-number model), caught by row
+  ``model``.
+- Logic: done set with the fourth decision (see SAR bench around the model),
+  caught by row ``logic_bench``.
 
 Trim bench on the extracted core
 --------------------------------
@@ -1706,3 +1711,377 @@ bench) gave:
 
 The clean-clone ``.ci/run`` of the same commit gave the same table (exit 0,
 1,768 s of signoff and 1,809 s in all on 8 cores).
+
+SAR bench around the model
+--------------------------
+
+The SAR's RTL runs in Verilator with ``pienar_model_analog`` around it (the
+trimmed source, the integrator on IOUT_CAL and the comparator fired by
+``fire``). The expected code and done time come from the model's equations
+(``search()``, ``done_time()``, ``i_calibrated()``), never from the RTL. The
+bench sets its own parameters (70 nA base leg, 2.4 nA step, 1.2 nA half leg,
+6.1 pF, 2 mV comparator offset, small temperature and supply slopes), picks
+each target through VREF, and draws every random choice from one fixed-seed
+generator. ``tests/logic/run.sh`` (``make test-logic`` and the ``logic``
+bench) builds it and the Icarus reset test afresh and fails on a compile
+error, a crash, a run without its figures or a run past 6,000 rising edges.
+
+- Each of the 32 codes with the target 0.01 step below and above that code's
+  current, at random temperature, supply, duty cycle (0.4 to 0.6) and phase of
+  ``ready``, and 16 random targets, some outside the trim range.
+- ``ready`` falling after 1 to 11 rising edges and after done, then rising
+  again, once while the clock is held.
+- The clock held high or low after each rising edge from 2 to 11, as
+  ``ready`` rises, and after done.
+
+Each calibration is checked for its code, its done time against
+``done_time()`` and the (11 + D)T bound, 11 rising edges and 5 windows, IOUT
+off during the search and equal to the calibrated current after it, and
+everything held for four edges after done. While the clock is held nothing
+may change. A window that contains the hold integrates over its real length,
+and the expected code is the model's search with each window's real length,
+so 9 of the 19 held-clock cases end on another code than ``search()`` at one
+period. The Icarus test starts three copies of the SAR from unknown
+``ready``, ``cmp`` and clock and counts X or Z output bits after reset, after
+``ready`` rises, after a spell of unknown ``ready`` mid-search, through a
+whole calibration and after done with the clock stopped (63 samples of 8
+bits).
+
+``signoff sim signoff/pienar.toml logic`` gave 0 failures in 14,259 checks,
+116 cases and 0 reset unknowns, in about 14 s, almost all of it the
+Verilator build. No SAR bug was found. Failures of the bench itself:
+
+- The model and the RTL carry no timescale, so Verilator refused the build.
+  The script passes ``--timescale 1ns/1ps``.
+- The first case expected done one period late, because the bench took time
+  zero as the clock's grid while the first edge comes at T/4.
+- At first only 2 of the 19 held-clock cases changed the code, because a
+  longer window cannot drop a bit that the target drops anyway. The target of
+  a window case now has that bit set.
+
+The planted logic fault (``tests/faults/sar_done_one_bit_early.patch``) sets
+done with the fourth decision. On a copy the bench gave 510 failures. Eight
+other slips tried on copies and not kept gave 328 to 1,420 failures each
+(inverted comparator sense, code or capture flop left out of the reset,
+``integ`` opening at the falling edge, ``fire`` without the window gate, the
+trial bit shifted by two, no done gate on the window, a window closed only
+while ``cmp`` is low), and the code left out of the reset also gave 150
+reset unknowns.
+
+SAR through the stock flow
+--------------------------
+
+``flow/run_flow.sh`` (``make flow`` and the ``flow`` bench) runs the SAR
+through ORFS in ``$FLOW_HOME`` on ihp-sg13g2 with sg13g2_stdcell, with every
+result under build/flow, then opens ``6_final.odb`` with the flow's SPEF in
+one OpenROAD session a corner, each with only that corner's Liberty loaded:
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) for setup, hold and recovery
+slack with derates of 1.05 late and 0.95 early and for slew, capacitance and
+fanout violations, slow for ``check_antennas``, and typical (1.2 V, 25 C)
+for power and area. ``violations`` adds the detailed router's DRC count,
+the antenna nets, and the electrical violations at both corners.
+
+- ``CORNERS = slow fast`` with both Liberty files and a hold margin of
+  0.1 ns, ``CTS_CLUSTER_SIZE = 8`` and ``CTS_BUF_DISTANCE = 100`` for the
+  Liberty fanout limit of 8, tracks at 0.48 by 0.42 um on Metal1 to Metal5 with
+  a layer adjustment of 0.3, fill cells without decaps, 30% utilisation (a
+  97 um square die, most of it the core margin for the rings).
+- CLK runs at 30,517.578 ns. A setup uncertainty of 0.1 T covers half-cycle
+  paths at a high fraction of 0.4 to 0.6, so setup slack is about 6,100 ns
+  and the figures are set by hold. Ports get 0 to 0.2 T of delay and 10 fF
+  of load. ``ready`` keeps its recovery check and has no removal check,
+  because only ``armed`` sees it near an edge and then sets one period later.
+- ``sta::max_fanout_violation_count`` crashed OpenROAD (signal 11) as the
+  first check of a session. The script runs ``report_check_types`` first.
+
+The first routed SAR drew 56 nW after calibration (typical Liberty, CLK
+alone toggling): 27 nW of flip-flop clock-pin power, 14 nW in the clock tree
+and 17 nW of leakage, against 20 nW in the architecture's budget. The SAR now
+gates its own clock with ``done``, which rises at a falling edge while CLK is
+low, so the gate cuts no pulse short and ``ready`` falling opens it again.
+Synthesis maps it to one NAND2B at the root of the tree. OpenSTA carries the
+clock's activity through the gate, so ``power_nw`` is built from the leakage
+of every cell and the gate's own power. The whole-macro calib bench at typ
+gave the same code, error and time after the change (``signoff sim``, 10 us
+ramp).
+
+``make flow`` with the gate gave a slack of 0.373 ns at slow and 0.098 ns at
+fast (both hold), no violation, 1,333.6 um^2 of cells (80 cells, 16 of them
+flip-flops) and 16.4 nW held (71.8 nW during the search at OpenSTA's default
+input activity), in about 62 s on 2 cores. Parasitics are the flow's one
+OpenRCX extraction at both corners. Minimum pulse width is not in the slack
+figures, and no KLayout DRC or LVS of the routed GDS is run.
+
+Real-number model
+-----------------
+
+The model (model/pienar_model.sv) gives I_OUT as a straight line in the code
+with a half leg, times a quadratic in temperature and a linear term in the
+supply about a reference point, and it integrates that current on c_int for
+one clock period and compares the result with VREF plus an offset. The SAR is
+the RTL itself. The bench ``model`` fits its parameters at each corner from
+block runs of that corner, calibrates the model in Verilator
+(model/pienar_model_run.sv, built by ``make model``), runs the whole macro in
+transistors on the calib bench's deck, and prints
+
+    error_pct = (I_model - I_transistor) / I_transistor * 100
+
+against the specification's 3%. Every fitted value comes from the same
+command's own runs, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core
+is the extracted layout. The figures are from the model and from the
+extracted core, with the start-up and the front end as schematics.
+
+The block runs, each from a dead supply:
+
+- the core at all 32 codes with done low into IOUT_CAL held at 0.25 V, the
+  middle of the integrator's swing, and again with done high into the
+  consumer's diode (two 900 us transients, codes read 19 us after each step);
+- the half leg, the mean of done high minus done low over the codes;
+- the code the SAR would pick, from 0 to 70 C in nine 300 us transients
+  (read 285 us after the ramp) and from 1.08 to 1.32 V on the core bench's
+  staircase;
+- the front end's capacitance on INT by AC, reset off and comparator
+  precharged;
+- the core's own capacitance on IOUT_CAL, from a 0.1 V triangle on the held
+  node after the last code (rising and falling currents at the same voltages
+  differ by 2C dV/dt);
+- the comparator's trip point against VREF behind 10 kOhm, on the calfe
+  bench's staircase with one instance.
+
+i_base and i_unit are a least-squares line through the 32 done-low currents,
+tc1 and tc2 a quadratic about the corner temperature, line a straight line
+about the corner supply, and c_int the front end's capacitance plus the
+core's. Each fit's worst residual is printed.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/pienar.toml model --corner C --samples 0 -j 1``, one
+corner at a time, before the SAR's clock gate went in (the gate changes
+nothing before done):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model code, I_OUT
+     - Transistor code, I_OUT
+     - error_pct
+     - Run time
+   * - typ
+     - 11, 100.70 nA
+     - 11, 100.67 nA
+     - 0.031%
+     - 3 min 55 s
+   * - slow
+     - 11, 111.94 nA
+     - 11, 111.94 nA
+     - 0.004%
+     - 4 min 20 s
+   * - fast
+     - 11, 90.93 nA
+     - 11, 90.81 nA
+     - 0.126%
+     - 2 min 53 s
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Corner
+     - i_base
+     - i_unit
+     - i_half
+     - tc1
+     - tc2
+     - line
+     - c_int (front end + core)
+     - v_offset
+     - worst residual
+   * - typ
+     - 77.32 nA
+     - 2.035 nA
+     - 0.999 nA
+     - -622 ppm/K
+     - -4.31 ppm/K^2
+     - 0.56 %/V
+     - 6.144 pF + 43 fF
+     - 0.26 mV
+     - 0.16% (temperature)
+   * - slow
+     - 85.92 nA
+     - 2.263 nA
+     - 1.134 nA
+     - 76 ppm/K
+     - -8.63 ppm/K^2
+     - 1.74 %/V
+     - 6.751 pF + 43 fF
+     - 0.26 mV
+     - 0.20% (temperature)
+   * - fast
+     - 69.95 nA
+     - 1.834 nA
+     - 0.806 nA
+     - 984 ppm/K
+     - 13.0 ppm/K^2
+     - 0.20 %/V
+     - 5.537 pF + 45 fF
+     - 0.25 mV
+     - 0.35% (temperature)
+
+The largest residual of the code line is 0.31% at fast, so the model's
+search can differ from the transistors' by one code only where the target
+falls within about that share of a code's current.
+
+The capacitance on the integrator is 85 to 87 fF above the bare MIM at every
+corner (42 fF in the front end, 43 to 45 fF in the extracted core). That is
+1.4% of the current, above the 0.9% line for 50 fF in the calibration error
+budget. It shows as the mean of the 1,000 draws below.
+
+Box and mismatch records
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-box`` runs the model bench at the three corners (-j 2, 6 min
+15 s of wall time, 10 min of CPU) into build/sweeps/model, then calibrates the
+model at every point of the box (0 to 70 C in 10 C, 1.08 to 1.32 V in 40 mV)
+and holds each code across the whole box. Errors are against C*V/T at the
+corner's bare MIM, as in the calib bench. The target fails, and the failure
+is the record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated in place, worst
+     - Code held across the box, range
+     - Codes
+   * - typ
+     - +2.22% (60 C, 1.32 V)
+     - -2.84 to +6.29%
+     - 11 to 13
+   * - slow
+     - +2.24% (50 C, 1.20 V)
+     - -1.95 to +6.37%
+     - 11 to 13
+   * - fast
+     - +2.51% (0 C, 1.32 V)
+     - -0.92 to +3.04%
+     - 11, 12
+
+Calibrated where it runs, the macro stays within 5% over the box. With the
+code from one power-up held while the temperature moves by 60 to 70 C, the
+current leaves 5% at typ and slow: a code trimmed hot and read cold runs
+6.3% high, because the drift at typ (-622 ppm/K) and slow adds to the 1.4% of
+parasitic capacitance. The drift row's 800 ppm/C allows up to 5.6% over the
+range on its own, so the held case cannot close inside 5% with that budget.
+
+``make model-1000`` draws 1,000 sets (numpy default_rng, seed 1) from the
+same fitted folders. One gain factor with the sigma/mean of 0.0497 from
+make trim-300 scales every leg, and the comparator adds an offset with the
+sigma of 1.53 mV that the cmp_offset row gives at typ (4.59 mV at 3 sigma
+over 30 samples). The model then calibrates each draw at the corner. The
+CSVs are build/sweeps/model_1000_CORNER.csv and the plot doc/model_1000.png.
+These figures come from ``bench/model_sweeps.py draws`` run by hand on the
+same build/sweeps/model folders, because that make run had stopped at
+model-box's failure. ``make model-1000`` now depends on the fit alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed, code 16
+     - Calibrated mean
+     - Sigma
+     - Worst
+     - Beyond 5%
+   * - typ
+     - 110.6 nA, sigma/mean 0.0492
+     - +1.43%
+     - 0.67%
+     - +3.21%
+     - 0
+   * - slow
+     - 122.9 nA, 0.0492
+     - +1.31%
+     - 0.68%
+     - +3.13%
+     - 0
+   * - fast
+     - 99.8 nA, 0.0492
+     - +1.55%
+     - 0.65%
+     - +3.31%
+     - 0
+
+The draws scale every leg alike. Mismatch between the unit legs, which
+widens the steps, is not drawn.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/calfe_reset_on_fire.patch puts FIRE on the gate of the lower
+reset device in pienar_calfe in place of RST. The front end's capacitance and
+trip point, as the block runs read them, do not change, but the integrator
+is never cleared. The whole macro then clears every bit and ends at code 0.
+A run of the patched copy in a scratch clone (``signoff sim`` of the model
+bench, one corner at a time) missed the row at every corner, with the fitted
+parameters identical to those of the clean tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, code 0
+     - Model, code 11
+     - error_pct
+   * - typ
+     - 78.42 nA
+     - 100.70 nA
+     - +28.4%
+   * - slow
+     - 87.06 nA
+     - 111.94 nA
+     - +28.6%
+   * - fast
+     - 71.63 nA
+     - 90.93 nA
+     - +26.9%
+
+Its [[fault]] entry reruns the row at every corner in each ``signoff run``.
+
+Failures met
+~~~~~~~~~~~~
+
+- ngspice loads no OSDI model in a command's folder, since signoff writes no
+  .spiceinit there. The bench writes its own, with the OSDI files that sit
+  beside the kit's model libraries named in the header.
+- The first whole-macro deck included bench/calib.inc after its own control
+  section. calib.inc holds the calib bench's control section as well, so the
+  macro ran twice, and the schematic core behind its include was dropped by
+  ngspice only as a redefinition. The bench now writes a copy of calib.inc
+  without the includes of cells that the netlist holds, with the SAR's
+  d_cosim path made absolute, and any redefinition fails the run.
+- At slow the first fit, with c_int from the front end alone, chose code 10
+  where the transistors chose 11 (error_pct -2.0%). The target fell within
+  0.2% of I(11). V_INT at the last fire was 0.4993 V on the transistors
+  against 0.5009 V predicted, 0.46% apart, which is the 43 fF that the
+  extracted core hangs on IOUT_CAL. The triangle run now adds it, and the
+  trip point is measured too.
+- Icarus left the SAR unknown, because ready sat at 0 from time zero and its
+  asynchronous reset saw no edge. The model's top drives ready from unknown
+  to 0 at time zero. Verilator starts the flops at zero and needed no change.
+
+Run times with the model, logic and flow
+----------------------------------------
+
+The clean-clone ``.ci/run`` of commit 8ba3486 passed in 2,360 s on 8 cores,
+of which 2,284 s were the two ``signoff run`` calls: 1,832 s for the macro's
+rows, 440 s for its three planted faults (the model fault reruns the model
+bench at three corners, the circuit fault the calib bench at six cases), and
+the core's own configuration. That is 8 minutes over the 30 minutes aimed at,
+against about 30 minutes before. The model bench takes 3 to 4.5 minutes of
+one core a corner and the flow about one minute on two. Every figure of the
+analog rows was the same as in the run before. All three macro faults and
+the core's layout fault were caught.
+
+A second clean-clone run, of commit a6f8bf4, gave the same figures and
+verdicts in 2,084 s (2,016 s of signoff).

@@ -1,0 +1,532 @@
+PIENAR datasheet
+================
+
+PIENAR is a 100 nA current reference hard macro on IHP SG13G2 for the
+always-on blocks of micro-power sensor-node SoCs. It trims its own magnitude
+at power-up, so an SoC gets a current within 5% of C*V/T from 1.08 to
+1.32 V and from 0 to 70 C without fuses or a tester step.
+
+A subthreshold threshold-voltage reference loop (refloop) biases a MOS
+resistor MR in deep triode, and a tapped subthreshold ladder puts
+V_DSR = alpha*T + beta across it. The current's temperature coefficient then
+crosses zero near 27 C ("Temperature Compensated Nano-Ampere CMOS Current
+Reference Circuit Using Small Offset Voltage", Section 2). A cascoded PMOS
+mirror of repeated unit legs copies the current to the output. At power-up a
+5-bit SAR adjusts the legs until the output charges a 6.1 pF MIM integrator
+to the 0.5 V reference in one period of the 32.768 kHz clock, which is
+I = C*V/T = 99.94 nA at the typical capacitance, then holds the code and
+switches the current to IOUT.
+
+- 100 nA output, calibrated within 5% of C*V/T at every corner
+- 0.61 uW at 1.2 V and 27 C after calibration
+- calibration done at most 400 us after the supply reaches 1.08 V
+- no trim storage: the code is found again at every power-up
+
+Block diagram
+-------------
+
+::
+
+              VDD
+     +---------+----------+-----------------------------+
+     |         |          |                             |
+   refloop --VB,VBP,VBC-- isrc (M1 M2 MR loop; output mirror: base, 5 binary legs, half leg)
+     |   ^        ^            | IOUT_CAL              IOUT --> consumer
+   startup     ladder <--VSR   v                         ^
+     |  ready             calfe: 6.1 pF integrator, reset, StrongARM, latch
+     |                          ^ VREF, with its own 6.1 pF    ^ rst, fire
+     v                          | cmp                           |
+    SAR <-----------------------+-------------------------------+---- CLK (32.768 kHz)
+     |  code[4:0], done --> isrc
+     +--> DONE, CODE[4:0]
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - Block
+     - Function
+   * - refloop
+     - self-biased threshold-voltage reference loop, gives V_B, VBP and VBC
+   * - startup
+     - kicks both self-biased loops, gives ``ready`` above its supply
+       condition
+   * - ladder
+     - subthreshold ladder, tap V_SR = gamma*T + beta
+   * - isrc
+     - M1, M2 and MR loop, output mirror of 38 base units, legs of 1 to 16
+       units and a half leg, steered to IOUT_CAL or IOUT
+   * - calfe
+     - 6.1 pF integrator with its reset switch, 6.1 pF on VREF, StrongARM
+       comparator with SR latch
+   * - SAR
+     - sequencer and 5-bit successive-approximation register on CLK, reset
+       by ``ready``
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - CLK
+     - input
+     - 32.768 kHz clock, high fraction 40 to 60%, through kit inverters at
+       the pin
+   * - VREF
+     - input
+     - 0.5 V calibration reference, decoupled on the macro by 6.1 pF
+   * - IOUT
+     - output
+     - trimmed current, sourced from VDD into a consumer's NMOS diode at 0.2
+       to 0.7 V, zero until DONE
+   * - DONE
+     - output
+     - high once the code is held
+   * - CODE[4:0]
+     - output
+     - trim code, for test. 0 or 31 means that the target was at or beyond
+       the trim range (VREF absent gives 0).
+
+CLK and VREF must come from sources that need no current from IOUT, because
+IOUT is zero until DONE. Both must be valid before ``ready`` rises inside the
+macro, which on a slow supply ramp happens below 1.08 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Supply ramp from 0 V to VDD
+     - 10
+     -
+     - 1,000
+     - us
+   * - CLK frequency
+     -
+     - 32.768
+     -
+     - kHz
+   * - CLK high fraction
+     - 40
+     - 50
+     - 60
+     - %
+   * - VREF
+     -
+     - 0.5
+     -
+     - V
+   * - VREF source resistance
+     -
+     -
+     - 100
+     - kOhm
+   * - IOUT voltage (consumer's NMOS diode)
+     - 0.2
+     -
+     - 0.7
+     - V
+
+Calibration
+-----------
+
+Each window integrates between two rising edges of CLK, so its length is one
+period whatever the duty cycle. The comparator fires on the rising edge that
+ends the window, the SAR stores the decision at the next falling edge, and the
+integrator is reset in the low phase that follows while the new code
+settles. A bit keeps its trial value when V_INT is still below VREF at the
+end of the window, so the search ends on the largest code whose current is
+below the target. The half-unit leg then switches on with DONE and centres
+the quantisation error.
+
+::
+
+                    r1    f1    r2    f2    r3    f3    r4    f4    r5
+  CLK      ^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^
+  ready    _____/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+  integ    _____________________/^^^^^^^^^^^^^^^^^\_____/^^^^^^^^^^^^^^^^^
+  fire     _________________________________/^^^^^\_______________________
+  CODE     ===============X=======================X==========================
+            00000            10000                   11000 or 01000
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30
+
+   * - Step
+     - Time
+   * - ``ready`` captured (r1), trial 10000 set (f1)
+     - r1 within T of ``ready``
+   * - five windows of one period, one bit every 2T
+     - r2 to r11
+   * - last decision stored, DONE high
+     - f11, at most (11 + D)T = 354 us after ``ready``
+
+T is the clock period and D its high fraction. ``ready`` is internal, from
+the start-up block, and is not a port. It rises once both
+loops run and the supply clears a condition that tracks the loops' headroom,
+so DONE comes at most 400 us after the supply reaches 1.08 V. A fall of
+``ready`` resets the SAR at once, and the search starts again from the next
+rising edge. The SAR holds its state while CLK stops, and a window that
+holds a stop integrates for longer. Once DONE is high the SAR gates its own
+clock off until ``ready`` falls.
+
+Electrical characteristics
+--------------------------
+
+Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM wcs) and fast
+(ff, 1.32 V, 70 C, MIM bcs). Min and max are taken over the three corners
+and, where stated, over the supply ramps or mismatch samples. The runs are
+listed under `Runs`_. A figure marked extracted comes from the drawn and
+extracted core (refloop, ladder, isrc), with start-up, the calibration front
+end and the SAR's interface cells as schematics with estimated wire loads.
+A figure marked model comes from the real-number model, fitted to block runs
+of the same kind at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 7 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Calibration target C*V/T
+     - MIM at the corner
+     - 89.95
+     - 99.94
+     - 109.94
+     - nA
+     - A, extracted
+   * - Calibrated I_OUT against C*V/T
+     - 10 us and 1 ms ramps
+     - 0.68
+     - 0.69
+     - 1.81
+     - %
+     - A, extracted
+   * - Calibrated I_OUT at 27 C against C*V/T
+     - 10 us ramp
+     - 0.69
+     - 0.69
+     - 1.87
+     - %
+     - A, extracted
+   * - Calibrated I_OUT against C*V/T, calibrated at each point
+     - 0 to 70 C, 1.08 to 1.32 V
+     - 2.22
+     - 2.22
+     - 2.51
+     - % worst
+     - F, model
+   * - I_OUT with the power-up code held across the box
+     - 0 to 70 C, 1.08 to 1.32 V
+     - -2.84
+     -
+     - 6.37
+     - %
+     - F, model
+   * - Calibrated error over mismatch, mean / sigma
+     - untrimmed sigma/mean 0.0497, offset sigma 1.53 mV
+     - 1.31 / 0.65
+     - 1.43 / 0.67
+     - 1.55 / 0.68
+     - %
+     - E, model
+   * - Calibrated error over mismatch, worst of 1,000 draws
+     - same
+     - 3.13
+     - 3.21
+     - 3.31
+     - %
+     - E, model
+   * - Model against transistors, calibrated I_OUT
+     - 10 us ramp
+     - 0.00
+     - 0.03
+     - 0.13
+     - %
+     - A, model and extracted
+   * - Calibration error with VREF 5 mV high
+     - 27 C
+     - 1.87
+     - 2.76
+     - 2.89
+     - %
+     - A, extracted
+   * - Calibration error with VREF 5 mV low
+     - 27 C
+     - -0.18
+     - 0.69
+     - 1.02
+     - %
+     - A, extracted
+   * - Calibration done after VDD reaches 1.08 V
+     - 10 us and 1 ms ramps
+     - 59
+     - 350
+     - 379
+     - us
+     - A, extracted
+   * - Same, worst clock phase, 60% high fraction
+     - 10 us and 1 ms ramps
+     - 87
+     - 374
+     - 389
+     - us
+     - A, extracted
+   * - Temperature drift, box method
+     - 0 to 70 C after trim
+     - 330
+     - 655
+     - 655
+     - ppm/C
+     - A, extracted
+   * - Line regulation
+     - 1.08 to 1.32 V after trim
+     - 0.36
+     - 0.75
+     - 1.44
+     - %/V
+     - A, extracted
+   * - Untrimmed I_OUT at code 16
+     - core alone
+     - 107.4
+     - 111.2
+     - 123.3
+     - nA
+     - B, extracted
+   * - Untrimmed sigma/mean at code 16
+     - slow, 300 mismatch samples
+     -
+     - 0.0497
+     -
+     -
+     - C, extracted
+   * - Same, 30 samples
+     - slow, mismatch
+     -
+     - 0.0565
+     -
+     -
+     - A, extracted
+   * - Trim range below the target
+     - C*V/T against I(0)
+     - 26.3
+     - 27.6
+     - 27.6
+     - %
+     - A, extracted
+   * - Trim range above the target
+     - C*V/T against I(31)
+     - 29.3
+     - 29.3
+     - 30.0
+     - %
+     - A, extracted
+   * - Trim step
+     - adjacent codes
+     - 2.16
+     - 2.16
+     - 2.39
+     - nA
+     - A, extracted
+   * - Comparator trip point against VREF
+     - VREF behind 0 to 100 kOhm
+     -
+     - 0.26
+     -
+     - mV
+     - A, extracted
+   * - Comparator offset, 3 sigma
+     - 30 mismatch samples, typ
+     -
+     - 4.59
+     -
+     - mV
+     - A, extracted
+   * - Start-up, I_OUT within 1% after the supply is final
+     - 10 us and 1 ms ramps
+     - 0.7
+     - 25.1
+     - 28.9
+     - us
+     - A, extracted
+   * - Start-up over 30 slow mismatch samples a ramp
+     - 10 us and 1 ms ramps
+     - 0.1
+     -
+     - 30.1
+     - us
+     - A, extracted
+   * - Peak loop gain, refloop / isrc loop
+     - loop broken with its operating point kept
+     - -8.7 / -15.2
+     - -7.4 / -12.2
+     - -7.1 / -10.6
+     - dB
+     - A, extracted
+
+Supply power
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - Power
+     - Conditions
+     - Source
+   * - Analog, calibrated, integrator idle
+     - 0.61 uW
+     - typ, from a transient
+     - A, extracted
+   * - SAR, code held
+     - 0.016 uW
+     - typical Liberty, 1.2 V, 25 C
+     - D, flow
+   * - Sum, code held
+     - 0.62 uW
+     - typ
+     -
+   * - SAR during the search
+     - at most 0.072 uW
+     - default input activity
+     - D, flow
+
+The transient cannot see the SAR, because d_cosim draws no current, so its
+share comes from the flow's power report of the routed SAR. The SAR gates
+its own clock once DONE is high, so in use it draws its leakage and the
+gate's share.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 30
+
+   * - Part
+     - Area
+     - Source
+   * - Drawn core (refloop, ladder, isrc), 395.0 by 233.4 um
+     - 92,195 um^2
+     - Magic layout, layout/pienar_core.tcl
+   * - Two 6.1 pF MIMs, 63.72 by 63.72 um each
+     - 8,120 um^2
+     - device geometry
+   * - SAR, 80 standard cells, routed on a 97 by 97 um die
+     - 1,334 um^2 of cells
+     - D, flow
+   * - Start-up and calibration front end
+     - not drawn
+     -
+
+The macro is not drawn as a whole. The core does not yet fit under the MIMs.
+
+Curves
+------
+
+.. figure:: iout_temp.png
+
+   I_OUT against temperature at each corner's process and supply, at the code
+   chosen at 27 C (run A, drift bench).
+
+.. figure:: iout_supply.png
+
+   I_OUT against supply at each corner's process and temperature (run A, line
+   bench).
+
+.. figure:: iout_code.png
+
+   I_OUT over the 32 codes with the half leg on; dashed lines are each
+   corner's C*V/T (run A, trim bench).
+
+.. figure:: calib_typ.png
+
+   V_INT and the code during calibration at typ on the 10 us ramp
+   (``make calib``).
+
+.. figure:: model_1000.png
+
+   Untrimmed I_OUT at code 16 and calibrated I_OUT over 1,000 draws at each
+   corner, from the model with the measured sigmas (run E).
+
+.. figure:: pienar_core.png
+
+   The drawn core.
+
+Limitations
+-----------
+
+- On the 1 ms supply ramp, ``ready`` rises below the supply at which the
+  loops are within 0.2% of their settled current, and the loops run 0.5 to
+  1.3% high at the first window. Calibration still ends within 1.1% of
+  C*V/T there, but the rows ``ready_floor`` and ``ready_settled`` are open.
+- At the crossings of process and MIM corner, the trim range reaches only
+  3.4% below the target (ss MOS, bcs MIM) and 13.7% above it (ff MOS, wcs
+  MIM).
+- The code is found once, at power-up. A part calibrated at 70 C and read at
+  0 C runs up to 6.4% above C*V/T, because the drift (up to 655 ppm/C at
+  typ) adds to the 1.4% that the integrator's parasitic capacitance gives
+  (run F).
+- The noise of the output current is not characterised.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 20
+
+   * - Run
+     - What
+     - Made by
+   * - A
+     - the whole ``signoff run`` of the clean-clone CI of commit 8ba3486, 24 December 2026
+     - ``signoff run signoff/pienar.toml``
+   * - B
+     - the core alone at the three corners, same run
+     - ``signoff run signoff/pienar_core.toml``
+   * - C
+     - the trim bench up to code 16 over 300 slow samples (299 finish)
+     - ``make trim-300``
+   * - D
+     - the SAR through the stock flow with its clock gate
+     - ``make flow``, also the ``flow`` bench of run A
+   * - F
+     - the model bench at the three corners, then the model calibrated at
+       every point of the box and the code held across it
+     - ``make model-box``
+   * - E
+     - 1,000 draws a corner (seed 1) from the fitted parameters of run F
+     - ``make model-1000``

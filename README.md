@@ -29,17 +29,21 @@ to the 0.5 V reference in one period of the 32.768 kHz clock
 The core (refloop, ladder and isrc) is drawn in Magic, and every bench that
 holds it simulates its extraction (Magic, capacitance only); start-up, the
 calibration front end and the SAR's interface cells stay schematic with
-their wire-load estimates. The extracted columns come from a whole
-`signoff run signoff/pienar.toml` of the working tree on 24 December 2026,
-after refloop's redesign; core_iout16 comes from `signoff run
-signoff/pienar_core.toml` on the same tree. `.ci/run` on a clean clone of
-that commit then gave the same table, SIGNOFF OPEN for the macro and
-SIGNOFF PASS for the core, in 1,768 s of signoff and 1,809 s of CI on 8
-cores, just over the 30 minutes aimed at. The first-circuit column is the
-worst corner of the extracted core with the first refloop (gate diode at VSS)
-in the clean-clone CI run before this round. Corners are typ (tt, 1.2 V,
+their wire-load estimates. The extracted columns, the model, logic and flow
+rows and core_iout16 come from `.ci/run` on a clean clone of commit 8ba3486
+on 24 December 2026, which ran `signoff run` on both configurations:
+SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, in 2,284 s of
+signoff and 2,360 s of CI on 8 cores, over the 30 minutes aimed at. A second
+clean-clone run, of commit a6f8bf4 (the logic benches share their model
+parameters), gave the same figures and verdicts in 2,016 s of signoff and
+2,084 s of CI. The
+analog figures are the same as in the run before the model, logic and flow
+went in. The first-circuit column is the worst corner of the extracted core
+with the first refloop (gate diode at VSS). Corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open
-are on the pending list with their reasons.
+are on the pending list with their reasons. The logic and flow rows are
+judged at typ only, because their benches simulate no corner of the kit;
+the flow times the routed SAR at the slow and fast Liberty corners itself.
 
 | Row | Limit | First circuit, worst | Extracted typ | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +62,9 @@ are on the pending list with their reasons.
 | startup, 10 us / 1 ms ramp | at most 50 us | 121 us | 25.1 / 0.9 us | 28.9 / 0.7 us | 26.6 / 2.5 us | met |
 | stability | at least 45 deg | 180, slow not measured | 180 | 180 | 180 | met |
 | loop_gain, refloop / isrc | at most -3 dB | -2.49 dB, slow not measured | -7.4 / -12.2 dB | -7.1 / -15.2 dB | -8.7 / -10.6 dB | met |
-| model, logic_*, flow_* | | | | | | not built |
+| model, real-number model against transistors | within 3% | | +0.03% | +0.004% | +0.13% | met |
+| logic_bench / logic_cases / logic_reset | 0 / at least 32 / 0 | | 0 / 116 / 0 | | | met |
+| flow_slack_slow / flow_slack_fast / flow_violations | at least 0 / at least 0 / 0 | | 0.373 / 0.098 ns / 0 | | | met |
 | core_iout16 (core alone, project) | 75 to 135 nA | 106.1 nA | 111.2 nA | 123.3 nA | 107.4 nA | met |
 | r2_trip_r0 / r10k / r100k (project) | within 1 mV | 0.26 mV | 0.26 mV | | | met |
 | cmp_offset, 3 sigma, 30 samples (project) | within 5 mV | 4.59 mV | 4.59 / -3.54 mV | | | met |
@@ -81,6 +87,14 @@ the trim range reaches only 3.4% below the target with the ss MOS and the bcs
 MIM, and 13.7% above it with the ff MOS and the wcs MIM; both are in the
 design notes and on the pending list.
 
+The routed SAR takes 1,334 um^2 of cells and draws 16.4 nW once the code is
+held, because it gates its own clock with DONE; the power row's 0.61 uW is
+the analog part alone, since d_cosim draws no current. With the model,
+`make model-box` finds the calibrated error within 2.5% at every point of
+the temperature and supply box, and `make model-1000` finds no draw beyond
+5% (worst +3.3%); a code held from power-up across the box moves the current
+by -2.8 to +6.4%, the drift row's share (design notes, real-number model).
+
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS; the project's own rule script finds no LU.b or wide-metal spacing
 violation in it. The core takes 92,195 um^2 (395.0 by 233.4 um); its long
@@ -91,20 +105,26 @@ sets the width. The macro is not drawn.
 
 ![V_INT and the trim code at typical](doc/calib_typ.png)
 
-The plot is from `make calib` (typ, 10 us ramp): each window charges the
-integrator from the output mirror, and the comparator's decision sets or
-clears one bit. The plot was made with the first refloop and the 32-unit
-base leg, which ended at code 20; the design now ends at code 11 at typ.
+The plot is from the calib bench at typ on the 10 us ramp in that CI run
+(`make plots`): each window charges the integrator from the output mirror,
+and the comparator's decision at the window's end sets or clears one bit.
+The ramps run on past 0.5 V because the integrator is released until the
+falling edge after the comparator fires. The search ends at code 11.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the SAR for d_cosim and the drawn core, runs the project's own tests (Verilator SAR test, measurement and rule-script tests, mirror-array check, rule script on the core), then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | builds the SAR for d_cosim, the model and the drawn core, runs the project's own tests (Verilator SAR tests, the SAR bench around the model and the Icarus reset test, measurement and rule-script tests, mirror-array check, rule script on the core), then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core (refloop, ladder, isrc) with layout/pienar_core.tcl in Magic and writes build/layout/pienar_core.gds |
 | `make plot-core` | renders that GDS to doc/pienar_core.png with KLayout (layout/plot_core.py) |
 | `make rules` | the project's own measure of two kit rules on that GDS, LU.b and wide-metal spacing (layout/check_rules.py) |
 | `make mismatch-breakdown`, `make crossings`, `make trim-300` | sweeps outside CI: lv_sigma by device group, each block's bench at the corner crossings, the trim bench over 300 slow samples |
+| `make model` | builds the real-number model's own top in Verilator (model/pienar_model_run.sv) |
+| `make model-box`, `make model-1000` | records with the model outside CI: the model bench at three corners, then the calibrated and the held-code error over 0 to 70 C and 1.08 to 1.32 V, or 1,000 draws of the untrimmed current and comparator offset (doc/model_1000.png) |
+| `make test-logic` | the SAR's bench around the model (Verilator) and its reset test (Icarus) |
+| `make flow` | the SAR through the stock OpenROAD flow on sg13g2_stdcell, with timing at slow and fast, checks, area and power |
+| `make plots` | the datasheet's curves from the last `make signoff` |
 | `make calib` | the whole macro calibrating at typical on the 10 us ramp; prints the code and I_OUT and writes doc/calib_typ.png (V_INT and the code against time; needs matplotlib) |
 
 `signoff` is a tool that the project needs and does not ship; it is on the
@@ -112,20 +132,13 @@ machines this project runs on. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending, which `make test` prints.
 
-## Ports
+## Datasheet
 
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C |
-| CLK | input | 32.768 kHz clock with a high fraction of 40 to 60%, through kit inverters at the pin |
-| VREF | input | 0.5 V calibration reference, decoupled on the macro by 6.1 pF |
-| IOUT | output | trimmed current, sourced from VDD into a consumer's NMOS diode at 0.2 to 0.7 V; zero until DONE |
-| DONE | output | high once the code is held |
-| CODE[4:0] | output | trim code, for test; 0 or 31 means the target was at or beyond the trim range (VREF absent gives 0) |
-
-CLK and VREF must come from sources that need no current from IOUT, because
-IOUT is zero until DONE, and both must be valid before `ready` rises, which on
-a slow supply ramp can be below 1.08 V.
+The datasheet, doc/datasheet.rst, gives the ports and the rule for CLK and
+VREF before `ready`, the operating conditions, the electrical
+characteristics with the run behind each figure, the calibration timing,
+the supply power with the SAR's share from the flow, the area and the main
+curves.
 
 ## Layout of the repository
 
@@ -134,7 +147,9 @@ a slow supply ramp can be below 1.08 V.
 | spice/ | one block a file (pienar_refloop, pienar_startup, pienar_ladder, pienar_isrc, pienar_calfe), the drawn wiring cell pienar_core, the d_cosim SAR interface pienar_sar and the top pienar |
 | layout/ | the Magic script of the drawn core and the rule script |
 | rtl/ | the SAR and its d_cosim wrapper |
-| bench/ | ngspice decks and the measurement script |
+| model/ | the real-number model (package of equations, analog part around the SAR's RTL) and its own top |
+| flow/ | the SAR's ORFS configuration, constraints and the script that runs the flow and times the routed SAR |
+| bench/ | ngspice decks, the model bench and its sweeps, the measurement and plot scripts |
 | signoff/ | the macro's configuration (kind models), the core's own configuration (kind analog: DRC, LVS, extraction, one row on the core alone), the copy of the locked limits, the pending list |
-| doc/ | design review, design notes, the calibration plot |
-| tests/ | SAR test bench, measurement and rule-script tests, their cases, the planted faults |
+| doc/ | datasheet, design review, design notes, plots |
+| tests/ | SAR test benches and the reset test, measurement, model and rule-script tests, their cases, the planted faults |
