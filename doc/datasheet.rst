@@ -512,7 +512,7 @@ Runs
      - What
      - Made by
    * - A
-     - the whole ``signoff run`` of the clean-clone CI of commit 8ba3486, 24 December 2026
+     - the whole ``signoff run`` of the clean-clone CI of commit 79d4f3e, 25 December 2026
      - ``signoff run signoff/pienar.toml``
    * - B
      - the core alone at the three corners, same run
@@ -523,10 +523,10 @@ Runs
    * - D
      - the SAR through the stock flow with its clock gate
      - ``make flow``, also the ``flow`` bench of run A
+   * - E
+     - 1,000 draws a corner (seed 1) from the fitted parameters of run F
+     - ``make model-1000``
    * - F
      - the model bench at the three corners, then the model calibrated at
        every point of the box and the code held across it
      - ``make model-box``
-   * - E
-     - 1,000 draws a corner (seed 1) from the fitted parameters of run F
-     - ``make model-1000``

@@ -2073,15 +2073,15 @@ Failures met
 Run times with the model, logic and flow
 ----------------------------------------
 
-The clean-clone ``.ci/run`` of commit 8ba3486 passed in 2,360 s on 8 cores,
-of which 2,284 s were the two ``signoff run`` calls: 1,832 s for the macro's
-rows, 440 s for its three planted faults (the model fault reruns the model
-bench at three corners, the circuit fault the calib bench at six cases), and
-the core's own configuration. That is 8 minutes over the 30 minutes aimed at,
-against about 30 minutes before. The model bench takes 3 to 4.5 minutes of
-one core a corner and the flow about one minute on two. Every figure of the
-analog rows was the same as in the run before. All three macro faults and
-the core's layout fault were caught.
-
-A second clean-clone run, of commit a6f8bf4, gave the same figures and
-verdicts in 2,084 s (2,016 s of signoff).
+The clean-clone ``.ci/run`` of commit 79d4f3e, on 25 December 2026, passed
+in 1,629 s on 8 cores, of which 1,581 s were the two ``signoff run`` calls:
+1,320 s for the macro's rows, 251 s for its three planted faults (the model
+fault reruns the model bench at three corners, the circuit fault the calib
+bench at six cases), and about 14 s for the core's own configuration. That
+is within the 30 minutes aimed at. Two earlier clean-clone runs of the same
+work, on a machine since reset and from commits that did not survive it,
+took 2,084 and 2,360 s with the same figures, so the time varies with the
+machine by about a third. In this run the model bench took 2.3 to 3
+minutes of one core a corner and the flow under one minute on two. Every figure of the
+analog rows was the same as in the run before the model, logic and flow
+went in. All three macro faults and the core's layout fault were caught.

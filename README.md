@@ -30,13 +30,10 @@ The core (refloop, ladder and isrc) is drawn in Magic, and every bench that
 holds it simulates its extraction (Magic, capacitance only); start-up, the
 calibration front end and the SAR's interface cells stay schematic with
 their wire-load estimates. The extracted columns, the model, logic and flow
-rows and core_iout16 come from `.ci/run` on a clean clone of commit 8ba3486
-on 24 December 2026, which ran `signoff run` on both configurations:
-SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, in 2,284 s of
-signoff and 2,360 s of CI on 8 cores, over the 30 minutes aimed at. A second
-clean-clone run, of commit a6f8bf4 (the logic benches share their model
-parameters), gave the same figures and verdicts in 2,016 s of signoff and
-2,084 s of CI. The
+rows and core_iout16 come from `.ci/run` on a clean clone of commit 79d4f3e
+on 25 December 2026, which ran `signoff run` on both configurations:
+SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, in 1,581 s of
+signoff and 1,629 s of CI on 8 cores, within the 30 minutes aimed at. The
 analog figures are the same as in the run before the model, logic and flow
 went in. The first-circuit column is the worst corner of the extracted core
 with the first refloop (gate diode at VSS). Corners are typ (tt, 1.2 V,
