@@ -474,7 +474,9 @@ Curves
 .. figure:: calib_typ.png
 
    V_INT and the code during calibration at typ on the 10 us ramp
-   (``make calib``).
+   (``make calib``; this one from run A). The spikes to 24 and 14 are
+   single trace points, less than 10 ps long, where one code pin crosses
+   half supply before the other.
 
 .. figure:: model_1000.png
 

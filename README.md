@@ -106,7 +106,10 @@ The plot is from the calib bench at typ on the 10 us ramp in that CI run
 (`make plots`): each window charges the integrator from the output mirror,
 and the comparator's decision at the window's end sets or clears one bit.
 The ramps run on past 0.5 V because the integrator is released until the
-falling edge after the comparator fires. The search ends at code 11.
+falling edge after the comparator fires. The search ends at code 11. The
+spikes to 24 and 14 at the first and third decisions are single trace
+points where the next bit's pin crosses half supply before the cleared
+bit's does, less than 10 ps apart; the step plot draws each as a line.
 
 ## Use
 
