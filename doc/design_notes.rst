@@ -1715,9 +1715,10 @@ The clean-clone ``.ci/run`` of the same commit gave the same table (exit 0,
 SAR bench around the model
 --------------------------
 
-The SAR's RTL runs in Verilator with ``pienar_model_analog`` around it (the
-trimmed source, the integrator on IOUT_CAL and the comparator fired by
-``fire``). The expected code and done time come from the model's equations
+The SAR's RTL runs in Verilator inside the model's top, ``pienar_model``,
+with ``pienar_model_analog`` around it (the trimmed source, the integrator on
+IOUT_CAL and the comparator fired by ``fire``); the bench reads the inner
+nets. The expected code and done time come from the model's equations
 (``search()``, ``done_time()``, ``i_calibrated()``), never from the RTL. The
 bench sets its own parameters (70 nA base leg, 2.4 nA step, 1.2 nA half leg,
 6.1 pF, 2 mV comparator offset, small temperature and supply slopes), picks

@@ -46,8 +46,7 @@ if {$corner eq "typ"} {
   figure area_um2 $area
 } else {
   # SLACK
-  set_timing_derate -late 1.05
-  set_timing_derate -early 0.95
+  # The 5% derate comes with the SDC.
   report_checks -path_delay max -format full_clock_expanded -digits 3
   report_checks -path_delay min -format full_clock_expanded -digits 3
   set slack [expr {min([worst_slack -max], [worst_slack -min])}]

@@ -34,28 +34,22 @@ module pienar_logic_tb;
   real        i_iout;
 
   // DEVICES UNDER TEST
-  pienar_sar dut (
-    .clk   (clk),
-    .ready (ready),
-    .cmp   (cmp),
-    .code  (code),
-    .done  (done),
-    .integ (integ),
-    .fire  (fire)
+  // The model's own top; the bench reads its inner nets.
+  pienar_model dut (
+    .temp   (temp),
+    .vdd    (vdd),
+    .vref   (vref),
+    .clk    (clk),
+    .ready  (ready),
+    .code   (code),
+    .done   (done),
+    .i_iout (i_iout)
   );
 
-  pienar_model_analog analog (
-    .temp    (temp),
-    .vdd     (vdd),
-    .vref    (vref),
-    .code    (code),
-    .done    (done),
-    .integ   (integ),
-    .fire    (fire),
-    .cmp     (cmp),
-    .v_integ (v_integ),
-    .i_iout  (i_iout)
-  );
+  assign cmp = dut.cmp;
+  assign integ = dut.integ;
+  assign fire = dut.fire;
+  assign v_integ = dut.v_integ;
 
   pienar_sar_cosim wrapper (
     .inputs  ({clk, ready, cmp}),
