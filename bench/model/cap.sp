@@ -9,7 +9,7 @@ VREF vref 0 0.5
 VRST rst 0 0
 VFIRE fire 0 0
 XCAL vdd 0 int vref rst fire cmp pienar_calfe
-CCMP cmp 0 5f
+CCMP cmp 0 5f  $ about one gate input; INT sees it only through the latch
 
 .control
 ac lin 1 1k 1k

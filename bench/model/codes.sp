@@ -26,7 +26,7 @@ VDONEB doneb 0 pwl(0 0 10u {vdd})
 * the node times that slope.
 VCAL ical 0 pwl(0 0.25 895u 0.25 900u 0.35 905u 0.25)
 VOUT iout iout_d 0
-XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ consumer diode, as the calib bench
 
 .csparam vsupply={vdd}
 

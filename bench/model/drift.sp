@@ -15,7 +15,7 @@ VC0 c0b 0 pwl(0 0 10u {level0*vdd})
 * LOADS
 VCAL ical 0 0.25
 VOUT iout iout_d 0
-XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ consumer diode, as the calib bench
 
 .control
 save i(vout)
