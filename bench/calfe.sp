@@ -53,9 +53,9 @@ RI1 stair int_r10k 100k
 RI2 stair int_r100k 100k
 
 * TRIP POINT INSTANCES
-XR0 vdd 0 int_r0 vref_r0 rst0 fire0 cmp_r0 pienar_calfe
-XR10K vdd 0 int_r10k vref_r10k rst1 fire1 cmp_r10k pienar_calfe
-XR100K vdd 0 int_r100k vref_r100k rst2 fire2 cmp_r100k pienar_calfe
+XR0 vdd 0 int_r0 vref_r0 rst0 fire0 cmp_r0 vdd pienar_calfe
+XR10K vdd 0 int_r10k vref_r10k rst1 fire1 cmp_r10k vdd pienar_calfe
+XR100K vdd 0 int_r100k vref_r100k rst2 fire2 cmp_r100k vdd pienar_calfe
 XL0 out_r0 cmp_r0 vdd 0 sg13g2_buf_1
 XL1 out_r10k cmp_r10k vdd 0 sg13g2_buf_1
 XL2 out_r100k cmp_r100k vdd 0 sg13g2_buf_1
@@ -73,7 +73,7 @@ VMPAR ramp mpar 0
 RPAR mpar int_par 1k
 VMMIM ramp mmim 0
 RMIM mmim int_mim 1k
-XPAR vdd 0 int_par vref_r0 rst_par fire_par cmp_par pienar_calfe
+XPAR vdd 0 int_par vref_r0 rst_par fire_par cmp_par vdd pienar_calfe
 XLP out_par cmp_par vdd 0 sg13g2_buf_1
 XMIM int_mim 0 cap_cmim w=63.72u l=63.72u
 

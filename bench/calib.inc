@@ -20,7 +20,14 @@ RREF vrefs vref 10k
 VOUT iout iout_d 0
 XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-XDUT vdd 0 clk vref iout done code4 code3 code2 code1 code0 pienar
+* POWER-DOWN AND RECAL
+* Held low through 1 kOhm, as the SoC's always-on domain drives them.
+VPD pds 0 0
+RPD pds pd 1k
+VRECAL recals 0 0
+RRECAL recals recal 1k
+
+XDUT vdd 0 clk vref pd recal iout done code4 code3 code2 code1 code0 pienar
 
 * TARGET CAPACITANCE
 * Same geometry as the integrator in pienar_calfe, read at the corner's MIM model.

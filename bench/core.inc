@@ -1,8 +1,8 @@
 * Core of PIENAR for the core benches: both loops, start-up, ladder and the
 * trimmed source, with the code on sources VC4 to VC0 and the half leg on.
 .include ../spice/pienar_core.spice
-XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b vdd 0 ical iout pienar_core
-XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
+XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b vdd 0 ical iout vdd pienar_core
+XSTART vdd 0 0 vdd vb vbn vbp vbc vbpi ready porn pienar_startup
 
 * CODE
 * The active-low bit sources count through the 32 codes, one every 20 us from

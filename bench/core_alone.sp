@@ -13,7 +13,7 @@ RKSRC vbpi ksrc 1meg
 XKSRC ksrc kick 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .include ../spice/pienar_core.spice
-XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout pienar_core
+XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout vdd pienar_core
 
 * LOADS
 * Code 16 with the half leg on; IOUT feeds a consumer's NMOS diode.

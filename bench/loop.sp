@@ -1,7 +1,7 @@
 * PIENAR loop-transfer bench: refloop broken at its mirror gate line
 VDD vdd 0 dc {vdd}
 
-XREF vdd 0 vb vbn vbp vbpg vbc pienar_refloop
+XREF vdd 0 vb vbn vbp vbpg vbc vdd pienar_refloop
 
 * FORCED CURRENT
 * A copy of the mirror diode takes the forced current and sets the gate line.

@@ -2,8 +2,8 @@
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 .include ../spice/pienar_core.spice
-XCORE vdd vdd 0 vb vbn vbp vbpg vbc vbpi vbpig 0 vdd vdd vdd vdd vdd 0 ical iout pienar_core
-XSTART vdd 0 vb vbn vbpg vbc vbpig ready pienar_startup
+XCORE vdd vdd 0 vb vbn vbp vbpg vbc vbpi vbpig 0 vdd vdd vdd vdd vdd 0 ical iout vdd pienar_core
+XSTART vdd 0 0 vdd vb vbn vbpg vbc vbpig ready porn pienar_startup
 VCAL ical 0 0
 VOUT iout iout_d 0
 XCON iout_d iout_d 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -8,8 +8,8 @@ VSREF vdd vdd_ref 0
 VSSRC vdd vdd_src 0
 
 .include ../spice/pienar_core.spice
-XCORE vdd_ref vdd_src 0 vb vbn vbp vbp vbc vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout pienar_core
-XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
+XCORE vdd_ref vdd_src 0 vb vbn vbp vbp vbc vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout vdd pienar_core
+XSTART vdd 0 0 vdd vb vbn vbp vbc vbpi ready porn pienar_startup
 
 * LOADS
 * Code 16 with the half leg on, one output leg's drain held at 0.6 V. IOUT_CAL

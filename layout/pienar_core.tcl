@@ -24,7 +24,7 @@ proc flipped {devices} {
 
 proc dummy {w l rail} { return [list $w $l $rail $rail $rail] }
 
-set ports {VDDR VDDI VSS VB VBN VBP VBPG VBC VBPI VBPIG C4B C3B C2B C1B C0B DONE DONEB IOUT_CAL IOUT}
+set ports {VDDR VDDI VSS VB VBN VBP VBPG VBC VBPI VBPIG C4B C3B C2B C1B C0B DONE DONEB IOUT_CAL IOUT PDB}
 
 # V_B row: gate diode, refloop triode strings and MR, one orientation
 set rows {}
@@ -60,20 +60,22 @@ lappend rows [list n VSS [list $cn [dummy 2 8 VSS] $n2 $n2 $n2 $n2 {2 8 VBN VBN 
 set m2 {1 8 is_m2 is_g1 is_x}
 lappend rows [list n VSS [list [dummy 1 8 VSS] $m2 $m2 {1 8 is_g1 is_g1 VSR} $m2 $m2 [dummy 1 8 VSS]]]
 
-# refloop and ladder mirrors
+# refloop and ladder mirrors, the VBP clamp
 lappend rows [list p VDDR [list [dummy 2 10 VDDR] \
     {2 10 rf_pca VBPG VDDR} {2 10 rf_pa VBPG VDDR} {2 10 rf_pcb VBPG VDDR} \
     {2 10 rf_pb VBP VDDR} {2 10 rf_pcc VBPG VDDR} \
-    {2 10 ld_p1 VBPG VDDR} {2 10 ld_p2 VBPG VDDR} [dummy 2 10 VDDR]]]
+    {2 10 ld_p1 VBPG VDDR} {2 10 ld_p2 VBPG VDDR} [dummy 2 10 VDDR] \
+    {0.15 5 VBP PDB VDDR}]]
 
-# their cascodes and the VBC diode stack
+# their cascodes, the VBC diode stack and the VBC clamp
 lappend rows [list p VDDR [concat \
     {{2 10 VB VBC rf_pca} {2 10 VBN VBC rf_pa} {2 10 VB VBC rf_pcb}} \
     {{2 10 VBP VBC rf_pb} {2 10 VB VBC rf_pcc}} \
     {{2 10 ld_vg VBC ld_p1} {2 10 ld_vg VBC ld_p2}} \
-    [chain 0.5 10 VBC VBC rf_d VDDR 4]]]
+    [chain 0.5 10 VBC VBC rf_d VDDR 4] \
+    {{0.15 5 VBC PDB VDDR}}]]
 
-# isrc loop cascodes, cascode gate select, steering cascodes
+# isrc loop cascodes, cascode gate select, steering cascodes, the VBPI clamp
 set steering {{4 1 IOUT_CAL is_vbca is_cbase} {4 1 is_cbase is_vbco IOUT}}
 foreach leg {4 3 2 1 0 h} {
     lappend steering [list 2 1 IOUT_CAL is_vbca is_c$leg] [list 2 1 is_c$leg is_vbco IOUT]
@@ -82,7 +84,7 @@ lappend rows [list p VDDI [concat \
     {{10 2 is_g1 VBC is_g1c} {10 2 VBPI VBC is_vbpic}} \
     {{1 0.13 is_vbca DONE VBC} {1 0.13 is_vbca DONEB VDDI}} \
     {{1 0.13 is_vbco DONEB VBC} {1 0.13 is_vbco DONE VDDI}} \
-    $steering]]
+    $steering {{0.15 5 VBPI PDB VDDI}}]]
 
 # leg switches, two in series
 set switches [chain 0.3 2 VSS is_cbase is_wbase is_ubase 2]

@@ -1,21 +1,25 @@
 * PIENAR top level
-.subckt pienar VDD VSS CLK VREF IOUT DONE CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt pienar VDD VSS CLK VREF PD RECAL IOUT DONE CODE4 CODE3 CODE2 CODE1 CODE0
 
 * ANALOG BLOCKS
 * pienar_core is the drawn cell. The deck includes spice/pienar_core.spice.
-XCORE VDD VDD VSS vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b done_i doneb_i iout_cal IOUT pienar_core
-XSTART VDD VSS vb vbn vbp vbc vbpi ready_a pienar_startup
-XCAL VDD VSS iout_cal VREF rst fire cmp_a pienar_calfe
+XCORE VDD VDD VSS vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b done_i doneb_i iout_cal IOUT pdb_i pienar_core
+XSTART VDD VSS pd_i pdb_i vb vbn vbp vbc vbpi ready_a porn_a pienar_startup
+XCAL VDD VSS iout_cal VREF rst fire cmp_a pdb_i pienar_calfe
 
 * SEQUENCER
 * pienar_sar is the d_cosim SAR. The deck includes spice/pienar_sar.spice.
-XSAR VDD VSS clk_i ready_i cmp_i c4_s c3_s c2_s c1_s c0_s done_s integ_s fire_s pienar_sar
+XSAR VDD VSS clk_i ready_i cmp_i porn_i recal_i c4_s c3_s c2_s c1_s c0_s done_s integ_s fire_s pienar_sar
 
 * INPUT CELLS
 XCLKA clk_b CLK VDD VSS sg13g2_inv_1
 XCLKB clk_i clk_b VDD VSS sg13g2_inv_1
 XRDY ready_i ready_a VDD VSS sg13g2_buf_1
 XCMP cmp_i cmp_a VDD VSS sg13g2_buf_1
+XPORN porn_i porn_a VDD VSS sg13g2_buf_1
+XPDA pdb_i PD VDD VSS sg13g2_inv_1
+XPDB pd_i pdb_i VDD VSS sg13g2_inv_1
+XREC recal_i RECAL VDD VSS sg13g2_buf_1
 
 * OUTPUT CELLS
 XB4 c4b c4_s VDD VSS sg13g2_inv_1

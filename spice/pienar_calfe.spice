@@ -1,4 +1,4 @@
-.subckt pienar_calfe VDD VSS INT VREF RST FIRE CMP
+.subckt pienar_calfe VDD VSS INT VREF RST FIRE CMP PDB
 
 * INTEGRATOR AND REFERENCE CAPACITORS
 XCINT INT VSS cap_cmim w=63.72u l=63.72u         $ 6.1 pF at typ, 4,060 um^2
@@ -16,7 +16,8 @@ XRST1 INT RST MID VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XRST2 MID RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 6.5 kohm for both at ss
 
 * STRONGARM
-XTAIL TAIL FIRE VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ starved, keeps the pair near weak inversion
+XTAIL TAIL FIRE tpd VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ starved, keeps the pair near weak inversion
+XTPD tpd PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ power-down, far stronger than the tail
 XINP P INT TAIL VSS sg13_lv_nmos w=5u l=3u as=1.7p ad=1.7p ps=10.68u pd=10.68u      $ 15 um^2 for offset, narrow for kickback
 XINN Q VREF TAIL VSS sg13_lv_nmos w=5u l=3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XLNP X Y P VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 1 um^2, offset divided by the pair gain

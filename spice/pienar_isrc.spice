@@ -1,5 +1,5 @@
 * PIENAR current-source branch and trimmed output mirror
-.subckt pienar_isrc VDD VSS VB VBC VSR VBPI VBPIG C4B C3B C2B C1B C0B DONE DONEB IOUT_CAL IOUT
+.subckt pienar_isrc VDD VSS VB VBC VSR VBPI VBPIG C4B C3B C2B C1B C0B DONE DONEB IOUT_CAL IOUT PDB
 
 * SELF-BIASED LOOP
 * M1 sits on the ladder tap, so V_DSR = V_SR + V_GS1 - V_GS2 across MR. The
@@ -184,5 +184,10 @@ XUB4_15 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.
 XUH_0 h1 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUH_1 uh VBPIG h1 VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ARRAY END
+
+* POWER-DOWN CLAMP
+* PDB low pulls VBPI, and through the top's tie VBPIG, to VDD, so every leg
+* and both loop branches stop. Sized as refloop's clamps.
+XQI VBPI PDB VDD VDD sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends

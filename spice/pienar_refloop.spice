@@ -1,5 +1,5 @@
 * PIENAR threshold-voltage reference loop
-.subckt pienar_refloop VDD VSS VB VBN VBP VBPG VBC
+.subckt pienar_refloop VDD VSS VB VBN VBP VBPG VBC PDB
 
 * PMOS MIRROR, CASCODED
 * VBPG is the gate line of the copies. The top ties it to the diode VBP; the
@@ -100,5 +100,13 @@ XD7 e6 VB e7 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98
 XD8 e7 VB e8 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD9 e8 VB e9 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD10 e9 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* POWER-DOWN CLAMPS
+* PDB low pulls both PMOS gate lines to VDD, so no branch conducts and the
+* loop's own NMOS diodes take VB and VBN to VSS. No device sits on VB or VBN.
+* A short clamp leaked 550 pA into its line at ff and 70 C; at 0.15u/5u it
+* leaks about 6 pA with the line 0.5 V below VDD.
+XQP VBP PDB VDD VDD sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XQC VBC PDB VDD VDD sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends

@@ -1,5 +1,5 @@
 * PIENAR start-up and ready
-.subckt pienar_startup VDD VSS VB VBN VBP VBC VBPI READY
+.subckt pienar_startup VDD VSS PD PDB VB VBN VBP VBC VBPI READY PORN
 
 * TRICKLE
 * A long PMOS stack sets a current that needs no running loop: about 30 nA

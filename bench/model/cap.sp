@@ -8,7 +8,7 @@ VINT int 0 dc 0.25 ac 1
 VREF vref 0 0.5
 VRST rst 0 0
 VFIRE fire 0 0
-XCAL vdd 0 int vref rst fire cmp pienar_calfe
+XCAL vdd 0 int vref rst fire cmp vdd pienar_calfe
 CCMP cmp 0 5f  $ about one gate input; INT sees it only through the latch
 
 .control

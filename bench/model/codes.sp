@@ -2,8 +2,8 @@ PIENAR model bench: output current over code, done low and high
 * The bench inserts the corner's header and cells here.
 
 VDD vdd 0 pwl(0 0 10u {vdd})
-XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b done doneb ical iout pienar_core
-XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
+XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b done doneb ical iout vdd pienar_core
+XSTART vdd 0 0 vdd vb vbn vbp vbc vbpi ready porn pienar_startup
 
 * CODE
 * The same count as the core bench: one code every 20 us from 250 us on, each

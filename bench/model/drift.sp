@@ -2,8 +2,8 @@ PIENAR model bench: output current over temperature at one code
 * The bench inserts the corner's header and cells, and the code's levels.
 
 VDD vdd 0 pwl(0 0 10u {vdd})
-XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b vdd 0 ical iout pienar_core
-XSTART vdd 0 vb vbn vbp vbc vbpi ready pienar_startup
+XCORE vdd vdd 0 vb vbn vbp vbp vbc vbpi vbpi c4b c3b c2b c1b c0b vdd 0 ical iout vdd pienar_core
+XSTART vdd 0 0 vdd vb vbn vbp vbc vbpi ready porn pienar_startup
 
 * CODE
 VC4 c4b 0 pwl(0 0 10u {level4*vdd})

@@ -32,7 +32,7 @@ RREF vrefs vref 10k
 VSTAIR stair 0 PWL(0 {vref+vfirst} 1 {vref+vfirst})
 RI stair int 100k
 
-XCAL vdd 0 int vref rst fire cmp pienar_calfe
+XCAL vdd 0 int vref rst fire cmp vdd pienar_calfe
 XL out cmp vdd 0 sg13g2_buf_1
 
 .control
