@@ -13,14 +13,16 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from measure import CLOCK_HZ, MeasureError, calib_figures, one_sign, read_table, read_target  # noqa: E402
+from measure import (CLOCK_HZ, MeasureError, calib_figures, check_time, crossing, one_sign, read_table,  # noqa: E402
+                     read_target, ready_time)
 
 DECKS = os.path.join(HERE, "model")
 MODEL_RUN = os.path.join(ROOT, "build", "model", "pienar_model_run")
 VREF = 0.5
 CODES = 32
 
-PARAMETERS = ("i_base", "i_unit", "i_half", "tc1", "tc2", "line", "t_ref", "v_ref_supply", "c_int", "v_offset")
+PARAMETERS = ("i_base", "i_unit", "i_half", "tc1", "tc2", "line", "t_ref", "v_ref_supply", "c_int", "v_offset",
+              "t_ready", "t_wake")
 
 
 # FITS
@@ -111,6 +113,35 @@ def trip_point(level, decision, vref=VREF):
     return float((level[k] + level[k + 1]) / 2 - vref)
 
 
+def ready_delays(time, vdd, ready, pd):
+    # t_ready from the supply's final value to ready, t_wake from PD's fall to
+    # ready, on a trace with one PD pulse in which ready must fall
+    time, vdd, ready, pd = (np.asarray(values, dtype=float) for values in (time, vdd, ready, pd))
+    check_time(time, "ready")
+    if not len(time) == len(vdd) == len(ready) == len(pd):
+        raise MeasureError("ready trace: columns of unequal length")
+    above = pd > 0.5 * vdd[-1]
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    if above[0] or len(edges) != 2:
+        raise MeasureError(f"ready trace: need one PD pulse from low, have {len(edges)} edges")
+    level = 0.5 * vdd[-1]
+    pd_rise = crossing(time, pd, edges[0], level)
+    pd_fall = crossing(time, pd, edges[1], level)
+    final = time[int(np.argmax(np.abs(vdd - vdd[-1]) <= 1e-3 * abs(vdd[-1])))]
+    before = time < pd_rise
+    first = ready_time(time[before], vdd[before], ready[before])
+    asleep = (time > pd_rise) & (time < min(pd_fall, pd_rise + 1 / CLOCK_HZ))
+    if not np.any(ready[asleep] < np.maximum(0.5 * vdd[asleep], 0.45)):
+        raise MeasureError("ready stays high for a clock period after PD rises")
+    if np.interp(pd_fall, time, ready) >= level:
+        raise MeasureError("ready is high as PD falls")
+    after = time > pd_fall
+    wake = ready_time(time[after], vdd[after], ready[after])
+    if first <= final:
+        raise MeasureError(f"ready at {first:.4g} s, before the supply is final at {final:.4g} s")
+    return {"t_ready": float(first - final), "t_wake": float(wake - pd_fall)}
+
+
 def search_code(i_base, i_unit, target):
     # the SAR keeps the largest code whose current stays below the target
     code = math.floor((target - i_base) / i_unit)
@@ -149,7 +180,7 @@ def parse_model(text):
             figures[fields[0]] = float(fields[2])
         elif len(fields) == 4 and fields[0] == "hold":
             hold.append([float(field) for field in fields[1:]])
-    for name in ("code", "i_out_na", "target_na"):
+    for name in ("code", "i_out_na", "target_na", "wake_done_us", "wake_code", "recal_done_us", "recal_code"):
         if name not in figures:
             raise MeasureError(f"model run printed no {name}")
     if not hold:
@@ -310,10 +341,15 @@ def characterise(folder, header, netlist, temp, vdd):
     simulate(folder, write_deck(folder, "line.sp", blocks, code_levels(chosen)))
     line = fit_line(*current_table(os.path.join(folder, "line.txt"), "vdd"), vdd)
 
+    simulate(folder, write_deck(folder, "ready.sp", blocks))
+    trace = read_table(os.path.join(folder, "ready.txt"))
+    delays = ready_delays(*(trace.column(name) for name in ("time", "v(vdd)", "v(ready)", "v(pdpin)")))
+
     parameters = {
         "i_base": codes["i_base"], "i_unit": codes["i_unit"], "i_half": half["i_half"],
         "tc1": temperature["tc1"], "tc2": temperature["tc2"], "line": line["line"],
         "t_ref": temp, "v_ref_supply": vdd, "c_int": results["c_int"], "v_offset": results["v_offset"],
+        "t_ready": delays["t_ready"], "t_wake": delays["t_wake"],
     }
     extra = {"c_front_pf": results["c_front"] * 1e12, "c_core_ff": results["c_core"] * 1e15}
     extra.update({"code_fit_worst_pct": codes["worst"] * 100, "half_fit_worst_pct": half["worst"] * 100,
@@ -367,6 +403,12 @@ def command(folder):
         ("line_pct_per_v", parameters["line"] * 100),
         ("c_int_pf", parameters["c_int"] * 1e12),
         ("v_offset_mv", parameters["v_offset"] * 1e3),
+        ("t_ready_us", parameters["t_ready"] * 1e6),
+        ("t_wake_us", parameters["t_wake"] * 1e6),
+        ("model_wake_done_us", model["wake_done_us"]),
+        ("model_wake_code", model["wake_code"]),
+        ("model_recal_done_us", model["recal_done_us"]),
+        ("model_recal_code", model["recal_code"]),
     ]
     lines += list(extra.items())
     lines.append(("fit_worst_pct", max(abs(value) for name, value in extra.items() if name.endswith("_fit_worst_pct"))))

@@ -8,7 +8,7 @@ set_clock_uncertainty -setup [expr {0.1 * $clk_period}] [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # PORTS
-set inputs [list [get_ports ready] [get_ports cmp]]
+set inputs [list [get_ports ready] [get_ports cmp] [get_ports por_n] [get_ports recal]]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $inputs
 set_input_delay -max [expr {0.2 * $clk_period}] -clock clk $inputs
@@ -17,10 +17,12 @@ set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 
-# ready is asynchronous to CLK. Its release is bounded for recovery but has no
-# removal check, because only armed can see it near an edge and armed then
-# simply sets one period later.
+# ready and por_n are asynchronous to CLK. Their release is bounded for
+# recovery but has no removal check. Only armed and woken see ready near an
+# edge, and each then simply sets one edge later. por_n is released while the
+# held code's flops hold their reset value at their inputs.
 set_false_path -hold -from [get_ports ready]
+set_false_path -hold -from [get_ports por_n]
 
 # DERATES
 set_timing_derate -late 1.05

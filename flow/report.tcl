@@ -34,6 +34,9 @@ if {$corner eq "typ"} {
   set gate [lindex [sta::instance_power $gates [sta::cmd_scene]] 3]
   figure power_nw [expr {($leakage + $gate) * 1e9}]
 
+  # With CLK stopped as well, in power-down, only the leakage is left.
+  figure leakage_nw [expr {$leakage * 1e9}]
+
   # CELL AREA
   set area 0
   foreach inst [[ord::get_db_block] getInsts] {

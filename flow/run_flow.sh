@@ -63,6 +63,7 @@ violations=$(( drc + antennas + electrical_slow + electrical_fast ))
 area=$(value area_um2)
 power=$(value power_nw)
 power_search=$(value power_search_nw)
+leakage=$(value leakage_nw)
 
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
@@ -70,4 +71,5 @@ echo "violations = $violations"
 echo "area_um2 = $area"
 echo "power_nw = $power"
 echo "power_search_nw = $power_search"
+echo "leakage_nw = $leakage"
 echo "flow wall time: $(( $(date +%s) - start )) s" >&2

@@ -16,6 +16,8 @@ package pienar_model_pkg;
   real v_ref_supply; // V
   real c_int;        // F, integrator with its parasitics
   real v_offset;     // V, comparator trip above VREF
+  real t_ready;      // s, supply up to ready at power-up
+  real t_wake;       // s, PD fall to ready
 
   // Every parameter must be given; returns the count missing.
   function automatic int read_params();
@@ -31,8 +33,17 @@ package pienar_model_pkg;
     if (!$value$plusargs("v_ref_supply=%g", v_ref_supply)) missing++;
     if (!$value$plusargs("c_int=%g", c_int)) missing++;
     if (!$value$plusargs("v_offset=%g", v_offset)) missing++;
+    if (!$value$plusargs("t_ready=%g", t_ready)) missing++;
+    if (!$value$plusargs("t_wake=%g", t_wake)) missing++;
     return missing;
   endfunction
+
+  // START-UP LEVELS
+  // ready needs VDD above V_READY, the start-up block's supply condition at its
+  // highest (slow, 4 sigma). Below V_COLLAPSE the model takes the supply as lost
+  // and clears por_n. The latch's own level belongs to the start-up block.
+  localparam real V_READY = 1.03;
+  localparam real V_COLLAPSE = 0.5;
 
   // OUTPUT CURRENT
   // I = (I_base + code*I_unit + half*I_half) * (1 + tc1*dT + tc2*dT^2) * (1 + line*dV)
@@ -87,7 +98,80 @@ package pienar_model_pkg;
     return t_capture + 10.0 * period + duty * period;
   endfunction
 
+  // HELD-CODE WAKE
+  // done at the second falling edge after ready
+  function automatic real wake_done_time(real t_ready_rise, real t_first_rise, real period, real duty);
+    real t_fall;
+    t_fall = t_first_rise + duty * period;
+    while (t_fall <= t_ready_rise) t_fall += period;
+    return t_fall + period;
+  endfunction
+
 endpackage
+
+// START-UP
+// ready and por_n of the start-up block as timing alone. PD pulls ready low at
+// once. ready rises t_ready after the supply meets V_READY, or t_wake after PD
+// falls on a steady supply, and sets por_n. Only a collapse clears por_n.
+module pienar_model_startup
+  import pienar_model_pkg::*;
+(
+  input  real  vdd,    // V
+  input  logic pd,
+  output logic ready,
+  output logic por_n
+);
+
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  logic allowed = 1'b0;  // PD low and the supply condition met
+  bit   from_pd = 1'b0;  // the last release of allowed was PD falling
+  logic pd_before = 1'b0;
+
+  function automatic void update();
+    logic now_allowed;
+    if (vdd < V_COLLAPSE) por_n = 1'b0;
+    now_allowed = pd === 1'b0 && vdd >= V_READY;
+    if (now_allowed && !allowed) from_pd = pd_before !== 1'b0;
+    if (!now_allowed) ready = 1'b0;
+    allowed = now_allowed;
+    pd_before = pd;
+  endfunction
+
+  // Both fall from unknown at time zero, so the SAR's asynchronous resets see an
+  // edge. The zero delay lets every process of the SAR wait on that edge first,
+  // which Icarus does not promise otherwise. A supply set where it is declared
+  // makes no event, so the levels are read once here as well.
+  initial begin
+    #0;
+    ready = 1'b0;
+    por_n = 1'b0;
+    update();
+  end
+
+  always @(vdd or pd) update();
+
+  // READY DELAY
+  initial begin
+    forever begin
+      realtime delay;
+      wait (allowed);
+      delay = (from_pd ? t_wake : t_ready) * 1.0e9;
+      fork
+        #(delay);
+        wait (!allowed);
+      join_any
+      disable fork;
+      if (allowed) begin
+        ready = 1'b1;
+        por_n = 1'b1;
+        wait (!allowed);
+      end
+    end
+  end
+
+endmodule
 
 // MACRO
 // The analog part of the macro around the SAR: the trimmed source, the
@@ -142,7 +226,7 @@ module pienar_model_analog
 
 endmodule
 
-// Whole macro: the analog model with the SAR's RTL.
+// Whole macro: the start-up timing and the analog model with the SAR's RTL.
 module pienar_model
   import pienar_model_pkg::*;
 (
@@ -150,21 +234,33 @@ module pienar_model
   input  real        vdd,
   input  real        vref,
   input  logic       clk,
-  input  logic       ready,
+  input  logic       pd,
+  input  logic       recal,
   output logic [4:0] code,
   output logic       done,
   output real        i_iout
 );
 
+  logic ready;
+  logic por_n;
   logic integ;
   logic fire;
   logic cmp;
   real  v_integ;
 
+  pienar_model_startup startup (
+    .vdd   (vdd),
+    .pd    (pd),
+    .ready (ready),
+    .por_n (por_n)
+  );
+
   pienar_sar sar (
     .clk   (clk),
     .ready (ready),
     .cmp   (cmp),
+    .por_n (por_n),
+    .recal (recal),
     .code  (code),
     .done  (done),
     .integ (integ),

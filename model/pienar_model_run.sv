@@ -1,4 +1,4 @@
-// One calibration of the model at a given temperature and supply, then the held code across the box.
+// One calibration of the model at a given temperature and supply, the held code across the box, and two wakes.
 
 module pienar_model_run
   import pienar_model_pkg::*;
@@ -11,13 +11,16 @@ module pienar_model_run
   localparam realtime HIGH = 15238.8ns;       // high time of the calib bench's clock
   localparam realtime FIRST_RISE = 7630ns;    // as the calib bench's clock
   localparam realtime TIMEOUT = 2ms;
+  localparam realtime SLEEP = 100us;          // each power-down
 
   real        temp;
   real        vdd;
   real        vref;
-  real        ready_us;
+  real        corner_temp;
+  real        corner_vdd;
   logic       clk = 1'b0;
-  logic       ready;
+  logic       pd = 1'b0;
+  logic       recal = 1'b0;
   logic [4:0] code;
   logic       done;
   real        i_iout;
@@ -27,7 +30,8 @@ module pienar_model_run
     .vdd    (vdd),
     .vref   (vref),
     .clk    (clk),
-    .ready  (ready),
+    .pd     (pd),
+    .recal  (recal),
     .code   (code),
     .done   (done),
     .i_iout (i_iout)
@@ -45,26 +49,21 @@ module pienar_model_run
   end
 
   // SETTINGS
-  // ready falls from unknown at time zero, so that the SAR's asynchronous reset sees an edge.
+  // The supply is in range from time zero, so ready comes t_ready later.
   initial begin
     int missing;
-    ready = 1'b0;
     missing = read_params();
     if (!$value$plusargs("temp=%g", temp)) missing++;
     if (!$value$plusargs("vdd=%g", vdd)) missing++;
     if (!$value$plusargs("vref=%g", vref)) vref = 0.5;
-    if (!$value$plusargs("ready_us=%g", ready_us)) ready_us = 20.0;
     if (missing != 0) $fatal(1, "%0d plusargs missing", missing);
     if (c_int <= 0.0 || i_unit <= 0.0) $fatal(1, "c_int and i_unit must be positive");
-
-    #(ready_us * 1us);
-    ready = 1'b1;
+    if (t_ready <= 0.0 || t_wake <= 0.0) $fatal(1, "t_ready and t_wake must be positive");
+    corner_temp = temp;
+    corner_vdd = vdd;
   end
 
-  // RESULT
-  // After done the code is held while the temperature and supply step through the box.
-  initial begin
-    realtime t_done;
+  task automatic wait_done();
     fork
       begin
         wait (done === 1'b1);
@@ -75,6 +74,29 @@ module pienar_model_run
       end
     join_any
     disable fork;
+  endtask
+
+  // One power-down and wake, with done timed from PD's fall
+  task automatic wake(input bit search_again, input string name);
+    realtime t_wake_start;
+    recal = search_again;
+    pd = 1'b1;
+    #(SLEEP);
+    pd = 1'b0;
+    t_wake_start = $realtime;
+    wait_done();
+    $display("%s_done_us = %.4f", name, ($realtime - t_wake_start) * 1.0e-3);
+    #1us;
+    $display("%s_code = %0d", name, code);
+    $display("%s_i_out_na = %.6f", name, i_iout * 1.0e9);
+    recal = 1'b0;
+  endtask
+
+  // RESULT
+  // After done the code is held while the temperature and supply step through the box.
+  initial begin
+    realtime t_done;
+    wait_done();
     t_done = $realtime;
     #1us;
 
@@ -83,7 +105,7 @@ module pienar_model_run
     $display("i_out_na = %.6f", i_iout * 1.0e9);
     $display("target_na = %.6f", c_int * vref / (PERIOD * 1.0e-9) * 1.0e9);
     $display("done_at_us = %.4f", t_done * 1.0e-3);
-    $display("done_time_us = %.4f", done_time(ready_us * 1.0e-6, FIRST_RISE * 1.0e-9, PERIOD * 1.0e-9,
+    $display("done_time_us = %.4f", done_time(t_ready, FIRST_RISE * 1.0e-9, PERIOD * 1.0e-9,
                                                HIGH / PERIOD) * 1.0e6);
 
     for (int t = 0; t <= 70; t += 10) begin
@@ -94,6 +116,13 @@ module pienar_model_run
         $display("hold %0.1f %0.3f %.6f", temp, vdd, i_iout * 1.0e9);
       end
     end
+
+    // WAKES
+    // The held code at the corner, then a new search with RECAL
+    temp = corner_temp;
+    vdd = corner_vdd;
+    wake(1'b0, "wake");
+    wake(1'b1, "recal");
     $finish;
   end
 

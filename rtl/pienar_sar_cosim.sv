@@ -1,14 +1,16 @@
 // Single-vector wrapper of pienar_sar for d_cosim.
 
 module pienar_sar_cosim (
-  input  logic [2:0] inputs,   // clk, ready, cmp
+  input  logic [4:0] inputs,   // clk, ready, cmp, por_n, recal
   output logic [7:0] outputs   // code[4:0], done, integ, fire
 );
 
   pienar_sar sar (
-    .clk   (inputs[2]),
-    .ready (inputs[1]),
-    .cmp   (inputs[0]),
+    .clk   (inputs[4]),
+    .ready (inputs[3]),
+    .cmp   (inputs[2]),
+    .por_n (inputs[1]),
+    .recal (inputs[0]),
     .code  (outputs[7:3]),
     .done  (outputs[2]),
     .integ (outputs[1]),

@@ -14,8 +14,9 @@ from measure import MeasureError  # noqa: E402
 CODES = np.arange(32)
 PARAMETERS = {
     "i_base": 75e-9, "i_unit": 2e-9, "i_half": 1e-9, "tc1": -600e-6, "tc2": -4e-6, "line": 0.0056,
-    "t_ref": 27.0, "v_ref_supply": 1.2, "c_int": 6.1e-12, "v_offset": 0.0,
+    "t_ref": 27.0, "v_ref_supply": 1.2, "c_int": 6.1e-12, "v_offset": 0.0, "t_ready": 20e-6, "t_wake": 45e-6,
 }
+PERIOD = 1 / 32768
 
 
 # FITS
@@ -188,10 +189,58 @@ class Figures(unittest.TestCase):
                 model.capacitance(model.read_table(path))
 
 
+class ReadyDelays(unittest.TestCase):
+    # 10 us ramp, ready at 40 us, PD from 150 to 250 us, ready again at 290 us
+    TIME = np.arange(0, 400.01e-6, 0.5e-6)
+
+    def trace(self, ready_rise=40e-6, ready_fall=150.2e-6, wake=290e-6, pd_rise=150e-6, pd_fall=250e-6):
+        time = self.TIME
+        vdd = np.minimum(time / 10e-6, 1) * 1.2
+        ready = np.where(((time >= ready_rise) & (time < ready_fall)) | (time >= wake), vdd, 0.0)
+        pd = np.where((time >= pd_rise) & (time < pd_fall), 1.2, 0.0)
+        return time, vdd, ready, pd
+
+    def test_known_delays(self):
+        delays = model.ready_delays(*self.trace())
+        self.assertAlmostEqual(delays["t_ready"] / 30e-6, 1, delta=0.02)
+        self.assertAlmostEqual(delays["t_wake"] / 40e-6, 1, delta=0.02)
+
+    def test_unequal_delays_keep_their_order(self):
+        delays = model.ready_delays(*self.trace(ready_rise=70e-6, wake=265e-6))
+        self.assertAlmostEqual(delays["t_ready"] / 60e-6, 1, delta=0.02)
+        self.assertAlmostEqual(delays["t_wake"] / 15e-6, 1, delta=0.05)
+
+    def test_ready_kept_through_pd_fails(self):
+        with self.assertRaises(MeasureError):
+            model.ready_delays(*self.trace(ready_fall=260e-6))
+
+    def test_late_fall_fails(self):
+        with self.assertRaises(MeasureError):
+            model.ready_delays(*self.trace(ready_fall=190e-6))
+
+    def test_no_wake_fails(self):
+        with self.assertRaises(MeasureError):
+            model.ready_delays(*self.trace(wake=1.0))
+
+    def test_no_pd_pulse_fails(self):
+        with self.assertRaises(MeasureError):
+            model.ready_delays(*self.trace(pd_rise=1.0, pd_fall=2.0))
+
+    def test_ready_before_the_supply_is_final_fails(self):
+        with self.assertRaises(MeasureError):
+            model.ready_delays(*self.trace(ready_rise=8e-6))
+
+    def test_short_column_fails(self):
+        time, vdd, ready, pd = self.trace()
+        with self.assertRaises(MeasureError):
+            model.ready_delays(time, vdd, ready[:-1], pd)
+
+
 # MODEL RUNS
 
 class ModelOutput(unittest.TestCase):
-    TEXT = "code = 12\ni_out_na = 100.0\ntarget_na = 99.94\nhold 0.0 1.080 99.6\nhold 0.0 1.120 99.7\n"
+    TEXT = ("code = 12\ni_out_na = 100.0\ntarget_na = 99.94\nhold 0.0 1.080 99.6\nhold 0.0 1.120 99.7\n"
+            "wake_done_us = 87.1\nwake_code = 12\nrecal_done_us = 387.3\nrecal_code = 12\n")
 
     def test_parse(self):
         figures = model.parse_model(self.TEXT)
@@ -204,7 +253,11 @@ class ModelOutput(unittest.TestCase):
 
     def test_missing_hold_fails(self):
         with self.assertRaises(MeasureError):
-            model.parse_model("code = 12\ni_out_na = 100.0\ntarget_na = 99.94\n")
+            model.parse_model(self.TEXT.replace("hold", "held"))
+
+    def test_missing_wake_fails(self):
+        with self.assertRaises(MeasureError):
+            model.parse_model(self.TEXT.replace("wake_done_us", "wake_us"))
 
     def test_missing_parameter_fails(self):
         parameters = dict(PARAMETERS)
@@ -232,6 +285,23 @@ class ModelRun(unittest.TestCase):
     def test_offset_moves_the_code_up(self):
         parameters = dict(PARAMETERS, v_offset=0.01)
         self.assertEqual(model.run_model(parameters, 27, 1.2)["code"], 13)
+
+    def test_wakes(self):
+        figures = model.run_model(PARAMETERS, 27, 1.2)
+        self.assertEqual(figures["wake_code"], 12)
+        self.assertEqual(figures["recal_code"], 12)
+        # done at the second falling edge after ready, and a search of (11 + D)T at most
+        wake = figures["wake_done_us"] * 1e-6 - 45e-6
+        self.assertGreaterEqual(wake, PERIOD)
+        self.assertLessEqual(wake, 2 * PERIOD)
+        recal = figures["recal_done_us"] * 1e-6 - 45e-6
+        self.assertGreater(recal, 10 * PERIOD)
+        self.assertLessEqual(recal, 11.6 * PERIOD)
+
+    def test_wake_follows_t_wake(self):
+        early = model.run_model(PARAMETERS, 27, 1.2)["wake_done_us"]
+        late = model.run_model(dict(PARAMETERS, t_wake=45e-6 + 2 * PERIOD), 27, 1.2)["wake_done_us"]
+        self.assertAlmostEqual(late - early, 2 * PERIOD * 1e6, places=3)
 
     def test_held_code_follows_temperature(self):
         hold = model.run_model(PARAMETERS, 27, 1.2)["hold"]

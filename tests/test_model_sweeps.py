@@ -13,7 +13,7 @@ from measure import MeasureError  # noqa: E402
 
 PARAMETERS = {
     "i_base": 75e-9, "i_unit": 2e-9, "i_half": 1e-9, "tc1": -600e-6, "tc2": 0.0, "line": 0.0,
-    "t_ref": 27.0, "v_ref_supply": 1.2, "c_int": 6.1e-12, "v_offset": 0.0,
+    "t_ref": 27.0, "v_ref_supply": 1.2, "c_int": 6.1e-12, "v_offset": 0.0, "t_ready": 20e-6, "t_wake": 45e-6,
 }
 
 

@@ -1,5 +1,6 @@
 // MODEL PARAMETERS
 // Round values of the order of the core's fitted ones, shared by both benches.
+// t_wake is of the order of the start-up block's recharge and ready delay at slow.
 function automatic void set_bench_parameters();
   i_base = 70.0e-9;
   i_unit = 2.4e-9;
@@ -7,6 +8,8 @@ function automatic void set_bench_parameters();
   tc1 = 1.0e-4;
   tc2 = -1.5e-6;
   line = 0.01;
+  t_ready = 4.0e-6;
+  t_wake = 40.0e-6;
   t_ref = 27.0;
   v_ref_supply = 1.2;
   c_int = 6.1e-12;

@@ -3,12 +3,12 @@ set -euo pipefail
 
 # Every run builds afresh, so a copied tree never links objects of another.
 cd "$(dirname "$0")/../.."
-build=build/logic
+build=build/logic_bench
 rm -rf "$build"
 mkdir -p "$build"
 
 # SAR BENCH
-verilator --binary --timing --no-sched-zero-delay --x-initial-edge --timescale 1ns/1ps --build-jobs 2 -Itests/logic \
+verilator --binary --timing --x-initial-edge --timescale 1ns/1ps --build-jobs 2 -Itests/logic \
 	--top-module pienar_logic_tb --Mdir "$build/bench" -o pienar_logic_tb \
 	model/pienar_model.sv rtl/pienar_sar.sv rtl/pienar_sar_cosim.sv \
 	tests/logic/pienar_logic_tb.sv > "$build/verilator.log" 2>&1 \

@@ -13,6 +13,8 @@ module pienar_sar_tb;
   logic       clk = 1'b0;
   logic       ready = 1'b0;
   logic       cmp = 1'b1;
+  logic       por_n = 1'b0;
+  logic       recal = 1'b1;
   logic [4:0] code;
   logic       done;
   logic       integ;
@@ -23,9 +25,15 @@ module pienar_sar_tb;
   int failed = 0;
   int target = 0;
   bit decision = 1'b0;
+  bit held = 1'b0;              // a code is held
+  logic [4:0] held_code = '0;   // the code that CODE shows outside a search
+  bit resuming = 1'b0;          // this wake keeps the held code
 
   realtime rise_time = -1.0;    // latest rising clk edge
   realtime fall_time = -1.0;    // latest falling clk edge
+  realtime ready_time = -1.0;
+  int falls_since_ready = 0;
+  int done_fall = -1;           // falling edges from ready to done
   realtime capture_time = -1.0; // first rising edge with ready high
   realtime first_window_time = -1.0;
   realtime window_time = -1.0;
@@ -40,6 +48,8 @@ module pienar_sar_tb;
     .clk   (clk),
     .ready (ready),
     .cmp   (cmp),
+    .por_n (por_n),
+    .recal (recal),
     .code  (code),
     .done  (done),
     .integ (integ),
@@ -47,7 +57,7 @@ module pienar_sar_tb;
   );
 
   pienar_sar_cosim wrapper (
-    .inputs  ({clk, ready, cmp}),
+    .inputs  ({clk, ready, cmp, por_n, recal}),
     .outputs (packed_outputs)
   );
 
@@ -101,7 +111,10 @@ module pienar_sar_tb;
   end
 
   always @(negedge clk) begin
-    if (live()) fall_time = $realtime;
+    if (live()) begin
+      fall_time = $realtime;
+      if (ready) falls_since_ready++;
+    end
   end
 
   always @(posedge ready) begin
@@ -110,6 +123,9 @@ module pienar_sar_tb;
       first_window_time = -1.0;
       integ_fall_time = -1.0;
       done_time = -1.0;
+      ready_time = $realtime;
+      falls_since_ready = 0;
+      done_fall = -1;
       rising_edges = 0;
       windows = 0;
     end
@@ -119,6 +135,7 @@ module pienar_sar_tb;
     if (live()) begin
       check(same_time($realtime, rise_time), "integ rises on a rising clk edge");
       check(!done, "no window opens after done");
+      check(!resuming, "no window opens on a held-code wake");
       if (first_window_time < 0) begin
         first_window_time = $realtime;
         check(same_time($realtime - capture_time, PERIOD),
@@ -157,9 +174,14 @@ module pienar_sar_tb;
   always @(posedge done) begin
     if (live()) begin
       done_time = $realtime;
+      done_fall = falls_since_ready;
       check(same_time($realtime, fall_time), "done rises on a falling clk edge");
-      check(same_time($realtime - first_window_time, 9.5 * PERIOD),
-            "fifth decision 9.5 periods after the first window opens");
+      if (resuming)
+        check(done_fall == 2 && $realtime - ready_time >= PERIOD && $realtime - ready_time <= 2 * PERIOD,
+              $sformatf("held-code done at falling edge %0d after ready", done_fall));
+      else
+        check(same_time($realtime - first_window_time, 9.5 * PERIOD),
+              "fifth decision 9.5 periods after the first window opens");
     end
   end
 
@@ -170,7 +192,9 @@ module pienar_sar_tb;
   always @(clk) begin
     #(SETTLE / 2);
     check(packed_outputs == {code, done, integ, fire}, "wrapper matches the core");
-    if (!ready) check({code, done, integ, fire} == '0, "all zero while ready is low");
+    if (!ready) check({code, done, integ, fire} == {held_code, 3'b000}, "held code alone while ready is low");
+    if (ready && !done && !integ && !fire && (!dut.started || resuming))
+      check(code == held_code, "held code before the search starts");
   end
 
   // CALIBRATION RUNS
@@ -186,32 +210,52 @@ module pienar_sar_tb;
     disable fork;
   endtask
 
+  // A search from a wake that ends at 0 or 31 keeps the code held before it.
   task automatic finish_calibration(input int goal);
-    logic [4:0] held;
+    logic [4:0] kept;
 
     wait_done();
     #(SETTLE);
+    if (!held || (goal != 0 && goal != 31)) held_code = 5'(goal);
+    held = 1'b1;
     check(done, "done rises");
-    check(code == 5'(goal), $sformatf("final code %0d", code));
+    check(dut.guess == 5'(goal), $sformatf("search ends on %0d", dut.guess));
+    check(code == held_code, $sformatf("final code %0d, held %0d", code, held_code));
     check(rising_edges == 11, $sformatf("%0d rising edges from ready to done", rising_edges));
     check(same_time(done_time - capture_time, 10.5 * PERIOD),
           $sformatf("done %0.3f ns after ready is captured", done_time - capture_time));
     check(windows == 5, $sformatf("%0d windows", windows));
 
-    held = code;
+    kept = code;
     repeat (4) @(posedge clk);
     #(SETTLE);
-    check(code == held && done && !integ && !fire, "code held after done");
+    check(code == kept && done && !integ && !fire, "code held after done");
+  endtask
+
+  // Held-code wake: no window, done at the second falling edge after ready
+  task automatic finish_wake();
+    wait_done();
+    #(SETTLE);
+    check(done, "done rises on a held-code wake");
+    check(code == held_code, $sformatf("held code %0d after the wake", code));
+    check(rising_edges <= 2, $sformatf("%0d rising edges from ready to done", rising_edges));
+    check(windows == 0, $sformatf("%0d windows on a held-code wake", windows));
+    repeat (4) @(posedge clk);
+    #(SETTLE);
+    check(code == held_code && done && !integ && !fire, "code held after the wake");
+    resuming = 1'b0;
   endtask
 
   task automatic reset_and_release(input int goal, input realtime phase);
     target = goal;
     ready = 1'b0;
     #(SETTLE);
-    check({code, done, integ, fire} == '0, "asynchronous reset");
+    check({code, done, integ, fire} == {held_code, 3'b000}, "asynchronous reset");
     repeat (3) @(posedge clk);
     #(phase);
+    resuming = held && !recal;
     ready = 1'b1;
+    por_n = 1'b1;
   endtask
 
   // SEQUENCE
@@ -221,10 +265,13 @@ module pienar_sar_tb;
     #(SETTLE);
     check({code, done, integ, fire} == '0, "all zero at time zero");
 
-    // Ready before the first clk edge
+    // Ready before the first clk edge, RECAL ignored at power-up
     #(1us);
+    recal = 1'b0;
     ready = 1'b1;
+    por_n = 1'b1;
     finish_calibration(target);
+    recal = 1'b1;
 
     // Every target from each phase of ready
     for (int goal = 0; goal < 32; goal++) begin
@@ -239,11 +286,40 @@ module pienar_sar_tb;
     check(integ || fire || code != '0, "search running before ready falls");
     ready = 1'b0;
     #(SETTLE);
-    check({code, done, integ, fire} == '0, "ready falling mid-search clears the state");
+    check({code, done, integ, fire} == {held_code, 3'b000}, "ready falling mid-search clears the state");
     repeat (2) @(posedge clk);
     #(phases[2]);
     ready = 1'b1;
     finish_calibration(21);
+
+    // Held-code wakes from each phase of ready
+    recal = 1'b0;
+    for (int n = 0; n < 4; n++) begin
+      reset_and_release(n == 0 ? 3 : 28, phases[n]);
+      finish_wake();
+    end
+
+    // A held-code wake lost before done, then a RECAL wake to code 9
+    reset_and_release(9, phases[1]);
+    @(negedge clk);
+    ready = 1'b0;
+    #(SETTLE);
+    check({code, done, integ, fire} == {held_code, 3'b000}, "held code kept when ready falls in a wake");
+    recal = 1'b1;
+    reset_and_release(9, phases[3]);
+    finish_calibration(9);
+
+    // por_n clears the held code, and the next wake searches whatever RECAL says
+    ready = 1'b0;
+    #(SETTLE);
+    por_n = 1'b0;
+    held = 1'b0;
+    held_code = '0;
+    #(SETTLE);
+    check({code, done, integ, fire} == '0, "por_n clears the held code");
+    recal = 1'b0;
+    reset_and_release(31, phases[0]);
+    finish_calibration(31);
 
     $display("%0d passed, %0d failed", passed, failed);
     exit(failed == 0 ? 0 : 1);
