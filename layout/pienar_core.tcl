@@ -75,23 +75,25 @@ lappend rows [list p VDDR [concat \
     [chain 0.5 10 VBC VBC rf_d VDDR 4] \
     {{0.15 5 VBC PDB VDDR}}]]
 
-# isrc loop cascodes, cascode gate select, steering cascodes, the VBPI clamp
-set steering {{4 1 IOUT_CAL is_vbca is_cbase} {4 1 is_cbase is_vbco IOUT}}
-foreach leg {4 3 2 1 0 h} {
-    lappend steering [list 2 1 IOUT_CAL is_vbca is_c$leg] [list 2 1 is_c$leg is_vbco IOUT]
-}
+# output steering, output cascodes, isrc loop cascodes, the VBPI clamp
+# The switches on DONE and DONEB sit at the left end of the row, so that their
+# gate tracks stop short of the VBC risers. At the right end DONE coupled
+# 0.5 fF into VBC, and I_OUT dipped 0.25% after DONE instead of 0.1%.
+set cascodes {{4 1 is_cbase VBC is_cout}}
+foreach leg {4 3 2 1 0} { lappend cascodes [list 2 1 is_c$leg VBC is_cout] }
+lappend cascodes {2 1 is_ch VBC is_chalf}
 lappend rows [list p VDDI [concat \
+    {{1 0.13 IOUT_CAL DONE is_cout} {1 0.13 is_cout DONEB IOUT} {1 0.13 VSS DONE is_chalf} {1 0.13 is_chalf DONEB IOUT}} \
+    [lreverse $cascodes] \
     {{10 2 is_g1 VBC is_g1c} {10 2 VBPI VBC is_vbpic}} \
-    {{1 0.13 is_vbca DONE VBC} {1 0.13 is_vbca DONEB VDDI}} \
-    {{1 0.13 is_vbco DONEB VBC} {1 0.13 is_vbco DONE VDDI}} \
-    $steering {{0.15 5 VBPI PDB VDDI}}]]
+    {{0.15 5 VBPI PDB VDDI}}]]
 
 # leg switches, two in series
 set switches [chain 0.3 2 VSS is_cbase is_wbase is_ubase 2]
 foreach leg {4 3 2 1 0} {
     set switches [concat $switches [chain 0.3 2 C${leg}B is_c$leg is_w$leg is_u$leg 2]]
 }
-set switches [concat $switches [chain 0.3 2 DONEB is_ch is_wh is_uh 2]]
+set switches [concat $switches [chain 0.3 2 VSS is_ch is_wh is_uh 2]]
 lappend rows [list p VDDI $switches]
 
 # Unit array of the output mirror, 1u/5u units: group, count, left, gate, right

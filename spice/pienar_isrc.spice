@@ -27,7 +27,8 @@ XMR6 r5 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.
 * Each leg is switched at its units' drains, near VDD, where a PMOS is strong
 * over the whole output range. An open leg lets its units fall out of
 * saturation, so it draws nothing; the low phase before each window gives it
-* time to settle. The base leg's switch is always on, for the same drop.
+* time to settle. The base and half legs' switches are always on, for the
+* same drop.
 * Each switch is two 0.3u/2u PMOS in series. One short 2u-wide device
 * leaked about 1 nA at ff and 70 C, and an open leg's units, near VDD, kept
 * supplying it: steps fell to 0.7 nA for bit 0 and rose to 5.8 nA at the MSB.
@@ -45,33 +46,34 @@ XW1 c1 C1B w1 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XW1S w1 C1B u1 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XW0 c0 C0B w0 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XW0S w0 C0B u0 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XWH ch DONEB wh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XWHS wh DONEB uh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XWH ch VSS wh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XWHS wh VSS uh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* STEERING CASCODES
-* Each leg has a cascode to IOUT_CAL and one to IOUT. Only the gate that sits
-* at VBC conducts, so no switch stands in the output path and IOUT keeps
-* its full compliance.
-XKABASE IOUT_CAL vbca cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ base leg, 38 units
-XKOBASE IOUT vbco cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XKA4 IOUT_CAL vbca c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ weak inversion up to 16 units
-XKO4 IOUT vbco c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKA3 IOUT_CAL vbca c3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKO3 IOUT vbco c3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKA2 IOUT_CAL vbca c2 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKO2 IOUT vbco c2 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKA1 IOUT_CAL vbca c1 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKO1 IOUT vbco c1 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKA0 IOUT_CAL vbca c0 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKO0 IOUT vbco c0 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKAH IOUT_CAL vbca ch VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKOH IOUT vbco ch VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* OUTPUT CASCODES
+* Every leg keeps one cascode with its gate on VBC at all times, and the
+* output is chosen below it in the drain path. At DONE only cout and chalf
+* move, so no gate charge lands on VBC and no unit drain swings. Switching
+* the cascode gates between VBC and VDD instead kicked VBC by 50 mV and put
+* up to 4% on I_OUT for several microseconds.
+XKBASE cout VBC cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ base leg, 38 units
+XK4 cout VBC c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ weak inversion up to 16 units
+XK3 cout VBC c3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XK2 cout VBC c2 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XK1 cout VBC c1 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XK0 cout VBC c0 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XKH chalf VBC ch VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ half leg, on at all times
 
-* CASCODE GATE SELECT
-XGA1 vbca DONE VBC VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ VBC while calibrating
-XGA2 vbca DONEB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ VDD once done
-XGO1 vbco DONEB VBC VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XGO2 vbco DONE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* OUTPUT STEERING
+* A PMOS with its gate at VSS passes the whole output range: near VSS the
+* cascodes' current lifts cout to the switch's own V_SG, which still leaves
+* them in saturation. Off, its gate is at VDD, above both of its terminals,
+* so it leaks under 10 pA at ff and 70 C.
+* The half leg runs into a dump during calibration instead of being opened,
+* so that its unit drain stays put at DONE.
+XSA IOUT_CAL DONE cout VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ 100 nA with a few mV across
+XSO IOUT DONEB cout VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHD VSS DONE chalf VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ dump while calibrating
+XSHO IOUT DONEB chalf VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * UNIT ARRAY
 * Only P2 takes its gate from the diode VBPI. P1 and the legs hang on VBPIG,
