@@ -108,14 +108,23 @@ pending:
 .PHONY: plots
 SPEC_RUN := build/signoff/pienar/spec
 
+# Both plot targets install matplotlib the way .ci/run does when it is missing.
+MATPLOTLIB = python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib; \
+	python3 -c 'import matplotlib' 2>/dev/null || { echo "$@: matplotlib does not import and pip could not install it" >&2; exit 1; }
+
 plots:
+	@$(MATPLOTLIB)
 	python3 bench/plot_curves.py --spec $(SPEC_RUN) --out doc
 	python3 bench/plot_calib.py $(SPEC_RUN)/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
 
 # WHOLE MACRO AT TYPICAL
-calib: sar
-	signoff sim signoff/pienar.toml calib --corner typ --at ramp=10u
-	python3 bench/plot_calib.py build/signoff/pienar.sim.calib/spec/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
+# The plot stays in build/, so that only `make plots` renews doc/.
+CALIB_RUN := build/calib
+
+calib: sar layout
+	@$(MATPLOTLIB)
+	signoff sim signoff/pienar.toml calib --corner typ --at ramp=10u --out $(CALIB_RUN)
+	python3 bench/plot_calib.py $(CALIB_RUN)/spec/calib/typ_ramp_10u/calib_code.txt $(CALIB_RUN)/calib_typ.png
 
 # DRAWN CORE
 .PHONY: layout rules plot-core
@@ -144,15 +153,14 @@ build/layout/pienar_core.gds: layout/pienar_core.tcl
 mismatch-breakdown:
 	python3 bench/breakdown.py
 
-# The trim bench's first transient up to code 16, which gives its untrimmed_na
-# sample for sample in about a seventh of the time
-trim-300:
+# The trim bench's own deck, which stops at code 16 in a sample
+trim-300: layout
 	signoff sim bench/untrimmed_300.toml untrimmed --corner slow -j 2 --out build/sweeps/trim_300
 
 CROSSINGS := ss_cold_high,ff_hot_low,ss_mim_bcs,ff_mim_wcs
 
 crossings: sar layout
-	signoff sim bench/crossings.toml trim ladder calfe loop --corner $(CROSSINGS) \
+	signoff sim bench/crossings.toml trim drift calfe loop --corner $(CROSSINGS) \
 		--samples 0 -j 2 --out build/sweeps/crossings
 	signoff sim bench/crossings.toml startup --corner $(CROSSINGS) \
 		--samples 0 --at ramp=10u -j 2 --out build/sweeps/crossings_startup

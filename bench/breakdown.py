@@ -71,7 +71,7 @@ def prepare(group, folder):
         text = patch(handle.read(), "bench", keep)
     with open(os.path.join(folder, "bench", "core.inc"), "w") as handle:
         handle.write(text)
-    shutil.copy(os.path.join(ROOT, "bench", "breakdown.sp"), os.path.join(folder, "bench"))
+    shutil.copy(os.path.join(ROOT, "bench", "trim.sp"), os.path.join(folder, "bench"))
 
 
 # RESULTS

@@ -1,4 +1,4 @@
-* PIENAR core bench: trim codes, drift, line and the ladder tap, from power-up
+* PIENAR line bench: I_OUT from 1.08 to 1.32 V at the code chosen at 27 C
 VDD vdd 0 pwl(0 0 10u {vdd})
 .include core.inc
 
@@ -18,21 +18,12 @@ ac lin 1 1k 1k
 let cint = abs(imag(i(vcr)))/(2*pi*1e3)
 let target = cint*0.5*32768
 set targetv = "$&target"
-echo "target" > target.txt
-echo "$&target" >> target.txt
-echo "cint_pf = $&cint"
 
-* TRIM, AT THE CORNER
-tran 1u 900u
+* CORNER TEMPERATURE
+* A transient of one step with the supply still at zero reads it cheaply.
+tran 1u 1u
 let tcorner = v(tnode)[0]
 set tcornerv = "$&tcorner"
-echo "code i(vout)" > trim.txt
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let tsample = 269u + 20u*$code
-  meas tran current find i(vout) at=$&tsample
-  let current = abs(current)
-  echo "$code $&current" >> trim.txt
-end
 
 * CODE AT 27 C
 * The SAR keeps the largest code below the target, then adds the half leg.
@@ -63,22 +54,7 @@ alter @vc2[pulse] = [ $&level2 $&level2 0 1n 1n 1 2 ]
 alter @vc1[pulse] = [ $&level1 $&level1 0 1n 1n 1 2 ]
 alter @vc0[pulse] = [ $&level0 $&level0 0 1n 1n 1 2 ]
 
-* DRIFT AND LADDER TAP
-* Read 285 us after the ramp, because the extracted core at slow is still
-* about 1% off 120 us after it.
-echo "temp i(vout)" > drift.txt
-echo "temp v(vsr)" > ladder.txt
-foreach degrees 0 10 20 27 30 40 50 60 70
-  option temp=$degrees
-  tran 1u 300u
-  meas tran current find i(vout) at=295u
-  meas tran tap find v(xcore.vsr) at=295u
-  let current = abs(current)
-  echo "$degrees $&current" >> drift.txt
-  echo "$degrees $&tap" >> ladder.txt
-end
-
-* LINE, AT THE CORNER TEMPERATURE
+* SUPPLY STEPS, AT THE CORNER TEMPERATURE
 * The supply steps from 1.08 to 1.32 V in 40 mV, each over 5 us and held
 * for 95 us, several loop time constants, after 190 us at 1.08 V for the
 * start-up; each point is read at the end of its hold. Faster steps stalled
