@@ -208,6 +208,109 @@ def check_running(running, nominal):
             raise MeasureError(f"running current {abs(value):.4g} A is not within a factor of 2 of {expected:.4g} A")
 
 
+SLOW_RAMP = 100e-6  # the deck gives a longer ramp its staircase, in corner runs only
+PD_READ = 100e-6
+PD_MARGIN = 1e-6  # the ramp under test ends this long before PD rises
+SET_LEAD = 1e-6
+
+
+def logic_margin(signal, vdd):
+    # above zero where the SAR would read the signal as high, as for ready
+    return signal - np.maximum(0.5 * vdd, 0.45)
+
+
+def edges(time, margin):
+    # times of the rising and of the falling zero crossings
+    rising = np.flatnonzero((margin[:-1] < 0) & (margin[1:] >= 0))
+    falling = np.flatnonzero((margin[:-1] >= 0) & (margin[1:] < 0))
+    return ([crossing(time, margin, k, 0.0) for k in rising],
+            [crossing(time, margin, k, 0.0) for k in falling])
+
+
+def window_mean(time, values, start, end):
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"no trace from {start * 1e6:.4g} to {end * 1e6:.4g} us")
+    grid = np.linspace(start, end, 201)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def standing_current(time, current):
+    # the block's own supply current over the last 10 us of the ramp under test
+    return window_mean(time, current, time[-1] - 10e-6, time[-1])
+
+
+def headroom_margin(time, vdd, ready, headroom_fail):
+    # supply at ready less the supply at which the headroom condition last
+    # became met; its output is high while the condition fails
+    t_ready = ready_time(time, vdd, ready)
+    margin = logic_margin(headroom_fail, vdd)
+    if margin[-1] >= 0:
+        raise MeasureError("the headroom condition fails at the end of the trace")
+    _, falls = edges(time, margin)
+    if not falls:
+        raise MeasureError("the headroom condition never reads as met after failing")
+    return (np.interp(t_ready, time, vdd) - np.interp(falls[-1], time, vdd)) * 1e3
+
+
+def power_down_times(time, pd, final):
+    # PD rises, falls, rises again; the second fall comes with the collapse
+    rises, falls = edges(time, pd - 0.5 * final)
+    if len(rises) < 2 or not falls or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError("power-down sequence: need PD to rise, fall and rise again")
+    if falls[0] - rises[0] <= PD_READ:
+        raise MeasureError(f"PD falls {(falls[0] - rises[0]) * 1e6:.4g} us after it rises, before the reading")
+    return rises[0], falls[0], rises[1]
+
+
+def power_down_figures(time, vdd, pd, ready, porn, block, core):
+    # block is the start-up block's supply current, core the core's supplies
+    final = vdd[-1]
+    t_pd, t_wake, t_pd2 = power_down_times(time, pd, final)
+    pd_current = np.interp(t_pd + PD_READ, time, block + sum(core))
+
+    awake = (time >= t_wake) & (time <= t_pd2)
+    try:
+        t_ready = ready_time(time[awake], vdd[awake], ready[awake])
+    except MeasureError as error:
+        raise MeasureError(f"after PD falls: {error}") from None
+
+    return {
+        "pd_blocks_na": pd_current * 1e9,
+        "wake_us": (t_ready - t_wake) * 1e6,
+        "por_reset": float(por_reset(time, vdd, ready, porn, t_pd, t_pd2)),
+    }
+
+
+def por_reset(time, vdd, ready, porn, t_pd, t_pd2):
+    # low until the first ready, high from PD until the supply collapses, low
+    # from the collapse until ready rises again, and set again at the end
+    final = vdd[-1]
+    high = logic_margin(porn, vdd) >= 0
+    ready_rises, _ = edges(time, logic_margin(ready, vdd))
+    collapse = np.flatnonzero((time > t_pd2) & (vdd <= 0.05 * final))
+    if collapse.size == 0:
+        raise MeasureError("no supply collapse after PD rises again")
+    t_zero = time[collapse[-1]]
+    t_drop = time[np.flatnonzero((time > t_pd2) & (vdd < 0.95 * final))[0]]
+
+    # ready sets the latch on its way up, so por_n may cross up to SET_LEAD
+    # before ready itself does
+    first = [t for t in ready_rises if t < t_pd]
+    again = [t for t in ready_rises if t > t_zero]
+    first_set = first[0] - SET_LEAD if first else t_pd
+    again_set = again[0] - SET_LEAD if again else time[-1]
+    checks = {
+        "low until the first ready": bool(first) and not np.any(high[time < first_set]),
+        "high from PD until the collapse": bool(np.all(high[(time >= t_pd) & (time < t_drop)])),
+        "low after the collapse until ready": bool(again) and not np.any(high[(time > t_zero) & (time < again_set)]),
+        "high at the end": bool(high[-1]),
+    }
+    for name, good in checks.items():
+        if not good:
+            print(f"note: por_n is not {name}", file=sys.stderr)
+    return all(checks.values())
+
+
 def loop_margin(frequency, rr):
     if len(frequency) < 2:
         raise MeasureError("fewer than 2 frequencies")
@@ -313,6 +416,13 @@ def line_regulation(vdd, current):
     if len(vdd) < 2 or span <= 0:
         raise MeasureError("need at least 2 supplies")
     return (current.max() - current.min()) / (current.mean() * span) * 100
+
+
+def untrimmed(code, current):
+    # a sample's table holds code 16 alone
+    if not np.array_equal(code, [16]):
+        raise MeasureError(f"a sample reads code 16 alone, not codes {' '.join(str(c) for c in code)}")
+    return current[0] * 1e9
 
 
 def trim_figures(code, current, target):
@@ -421,32 +531,62 @@ def read_settled(folder, names, final, running):
 def command_startup(folder, options):
     trace = read_table(os.path.join(folder, "startup.txt"))
     running = read_table(os.path.join(folder, "running.txt"))
+    sample = read_sample(folder)
     time = trace.column("time")
     vdd = trace.column("v(vdd)")
     ready_name = options.ready
-    names = trace.others("time", "v(vdd)", *([ready_name] if ready_name else []))
+    core_names = options.core.split(",") if options.core else []
+    signals = [name for name in (ready_name, options.pd, options.porn, options.block, options.headroom) if name]
+    names = trace.others("time", "v(vdd)", *signals)
     if not names:
         raise MeasureError(f"{trace.path}: no current column")
     if sorted(n.lower() for n in running.others()) != sorted(n.lower() for n in names):
         raise MeasureError(f"{running.path}: names {' '.join(running.names)} differ from {' '.join(names)}")
     if len(running.rows) != 1:
         raise MeasureError(f"{running.path}: need exactly one row")
+    if options.pd and not (ready_name and options.porn and options.block and core_names):
+        raise MeasureError("--pd needs --ready, --porn, --block and --core")
+
+    # the ramp under test ends 1 us before PD first rises, in a corner run
+    columns = {name: trace.column(name) for name in names + signals}
+    end = time.size
+    if options.pd and not sample:
+        t_pd, _, _ = power_down_times(time, columns[options.pd], vdd[-1])
+        end = int(np.searchsorted(time, t_pd - PD_MARGIN, side="right"))
+    ramp = {name: values[:end] for name, values in columns.items()}
+    ramp_time, ramp_vdd = time[:end], vdd[:end]
 
     levels = [float(running.column(name)[0]) for name in names]
     check_running(levels, parse_nominal(options.nominal, len(names)))
-    settle = [settle_time(time, vdd, trace.column(name), level) for name, level in zip(names, levels)]
+    settle = [settle_time(ramp_time, ramp_vdd, ramp[name], level) for name, level in zip(names, levels)]
 
     lines = [("settle_us", max(settle) * 1e6)]
     for name, level in zip(names, levels):
         lines.append((f"# current = {name}", None))
         lines.append(("i_run_na", abs(level) * 1e9))
     if ready_name:
-        currents = [trace.column(name) for name in names]
+        final = int(np.argmax(np.abs(ramp_vdd - ramp_vdd[-1]) <= 1e-3 * abs(ramp_vdd[-1])))
         if not 0 <= options.idle_periods <= 2:
             raise MeasureError(f"--idle-periods {options.idle_periods}: expected 0 to 2")
-        supplies, settled = read_settled(folder, names, vdd[-1], levels)
-        window = (1 + options.idle_periods) / CLOCK_HZ
-        figures = ready_figures(time, vdd, trace.column(ready_name), currents, supplies, settled, window)
+        if sample and ramp_time[final] > SLOW_RAMP:
+            print("note: a sample on a slow ramp has no staircase, so it gives no ready figures", file=sys.stderr)
+        else:
+            supplies, settled = read_settled(folder, names, ramp_vdd[-1], levels)
+            window = (1 + options.idle_periods) / CLOCK_HZ
+            currents = [ramp[name] for name in names]
+            figures = ready_figures(ramp_time, ramp_vdd, ramp[ready_name], currents, supplies, settled, window)
+            lines += list(figures.items())
+        if options.headroom and ramp_time[final] > SLOW_RAMP and not sample:
+            lines.append(("ready_headroom_mv", headroom_margin(ramp_time, ramp_vdd, ramp[ready_name], ramp[options.headroom])))
+        elif options.headroom and not sample:
+            print("note: on a fast ramp the headroom condition is met before the SAR can read it; no ready_headroom_mv",
+                  file=sys.stderr)
+    if options.block:
+        lines.append(("standing_na", standing_current(ramp_time, ramp[options.block]) * 1e9))
+    if options.pd and not sample:
+        core = [trace.column(name) for name in core_names]
+        figures = power_down_figures(time, vdd, columns[options.pd], columns[ready_name], columns[options.porn],
+                                     columns[options.block], core)
         lines += list(figures.items())
     return lines
 
@@ -484,7 +624,10 @@ def command_drift(folder, options):
     table = read_table(os.path.join(folder, "drift.txt"))
     temp = table.column("temp")
     current = current_column(table, "temp")
-    return [("tc_ppm", box_drift(temp, current)), ("i_mean_na", current.mean() * 1e9)]
+    lines = [("tc_ppm", box_drift(temp, current)), ("i_mean_na", current.mean() * 1e9)]
+    ladder = read_table(os.path.join(folder, "ladder.txt"))
+    figures = ladder_fit(ladder.column("temp"), ladder.column("v(vsr)"))
+    return lines + [("ladder_" + name, value) for name, value in figures.items()]
 
 
 def command_line(folder, options):
@@ -494,12 +637,22 @@ def command_line(folder, options):
     return [("reg_pct_per_v", line_regulation(vdd, current)), ("i_mean_na", current.mean() * 1e9)]
 
 
+def read_sample(folder):
+    table = read_table(os.path.join(folder, "mismatch.txt"))
+    sample = table.column("sample")
+    if len(sample) != 1 or sample[0] not in (0, 1):
+        raise MeasureError(f"{table.path}: need one flag, 0 for a corner run or 1 for a sample")
+    return bool(sample[0])
+
+
 def command_trim(folder, options):
     table = read_table(os.path.join(folder, "trim.txt"))
     code = table.column("code")
     if np.any(code != np.round(code)):
         raise MeasureError(f"{table.path}: code is not an integer")
     current = current_column(table, "code")
+    if read_sample(folder):
+        return [("untrimmed_na", untrimmed(code.astype(int), current))]
     figures = trim_figures(code.astype(int), current, read_target(folder))
     return list(figures.items())
 
@@ -514,12 +667,6 @@ def command_calib(folder, options):
     return list(figures.items())
 
 
-def command_ladder(folder, options):
-    table = read_table(os.path.join(folder, "ladder.txt"))
-    figures = ladder_fit(table.column("temp"), table.column("v(vsr)"))
-    return list(figures.items())
-
-
 COMMANDS = {
     "startup": command_startup,
     "stability": command_stability,
@@ -528,7 +675,6 @@ COMMANDS = {
     "line": command_line,
     "trim": command_trim,
     "calib": command_calib,
-    "ladder": command_ladder,
 }
 
 
@@ -544,6 +690,11 @@ def parser():
             sub.add_argument("--ready", help="column of the ready signal, for the ready figures")
             sub.add_argument("--idle-periods", type=int, default=0,
                              help="periods that the SAR idles after ready")
+            sub.add_argument("--pd", help="column of the PD pin, for the power-down figures of a corner run")
+            sub.add_argument("--porn", help="column of por_n")
+            sub.add_argument("--block", help="column of the start-up block's own supply current")
+            sub.add_argument("--core", help="columns of the core's supply currents, comma separated")
+            sub.add_argument("--headroom", help="column of the headroom condition, high while it fails")
         if name == "calib":
             sub.add_argument("--ready", help="column of the ready signal, for the worst-phase time")
             sub.add_argument("--high-fraction", type=float, default=0.6,

@@ -266,31 +266,44 @@ def cell_names(netlist):
 
 def calib_copy(folder, netlist):
     # The calib bench's own include chain, with the cells that this run's
-    # netlist holds dropped as signoff drops them from a plain deck, and the
-    # SAR's d_cosim path made absolute.
+    # netlist holds dropped as signoff drops them from a plain deck, the
+    # bench-local includes copied in their place, and the SAR's d_cosim path
+    # made absolute.
     cells = cell_names(netlist)
     lines = []
     with open(os.path.join(ROOT, "bench", "calib.inc")) as handle:
         for line in handle.read().splitlines():
-            match = re.match(r"\.include\s+\.\./spice/(\S+)\.spice\s*$", line)
-            if not match:
+            local = re.match(r"\.include\s+(\w+\.inc)\s*$", line)
+            if local:
+                with open(os.path.join(ROOT, "bench", local.group(1))) as included:
+                    lines.extend(included.read().splitlines())
+            else:
                 lines.append(line)
-                continue
-            name = match.group(1)
-            if name in cells:
-                continue
-            with open(os.path.join(ROOT, "spice", f"{name}.spice")) as source:
-                text = source.read().replace("$ROOT", ROOT)
-            copy = os.path.abspath(os.path.join(folder, f"{name}.spice"))
-            with open(copy, "w") as target:
-                target.write(text)
-            lines.append(f".include {copy}")
+    lines = [copied_cell(line, cells, folder) for line in lines]
+    lines = [line for line in lines if line is not None]
     if not any(line.startswith(".control") for line in lines):
         raise MeasureError("bench/calib.inc has no control section")
     path = os.path.abspath(os.path.join(folder, "calib.inc"))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path
+
+
+def copied_cell(line, cells, folder):
+    # .include ../spice/NAME.spice becomes a copy in the run folder, or goes
+    # where this run's netlist holds the cell
+    match = re.match(r"\.include\s+\.\./spice/(\S+)\.spice\s*$", line)
+    if not match:
+        return line
+    name = match.group(1)
+    if name in cells:
+        return None
+    with open(os.path.join(ROOT, "spice", f"{name}.spice")) as source:
+        text = source.read().replace("$ROOT", ROOT)
+    copy = os.path.abspath(os.path.join(folder, f"{name}.spice"))
+    with open(copy, "w") as target:
+        target.write(text)
+    return f".include {copy}"
 
 
 def code_levels(code):

@@ -1,22 +1,39 @@
-* PIENAR startup bench: both loops from a supply ramp
+* PIENAR startup bench: both loops from a supply ramp, then power-down
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 
 * BLOCK SUPPLIES
-* Separate 0 V sources give refloop with the ladder, and isrc with its
-* output legs, their own supply currents.
+* Separate 0 V sources give refloop with the ladder, isrc with its output
+* legs, and the start-up block their own supply currents.
 VSREF vdd vdd_ref 0
 VSSRC vdd vdd_src 0
+VSSTART vdd vdd_start 0
 
 .include ../spice/pienar_core.spice
-XCORE vdd_ref vdd_src 0 vb vbn vbp vbp vbc vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout vdd pienar_core
-XSTART vdd 0 0 vdd vb vbn vbp vbc vbpi ready porn pienar_startup
+XCORE vdd_ref vdd_src 0 vb vbn vbp vbp vbc vbpi vbpi 0 vdd vdd vdd vdd vdd 0 ical iout pdb pienar_core
+XSTART vdd_start 0 pd_i pdb vb vbn vbp vbc vbpi ready porn pienar_startup
+
+* POWER-DOWN INPUT
+* PD follows the supply, as an always-on driver would, through 1 kOhm with
+* 20 ns edges, and reaches the blocks through two kit inverters as in the top.
+VPDN pdn 0 pwl(0 0 1 0)
+BPD pds 0 V=v(pdn)*v(vdd)
+RPD pds pd 1k
+XPDA pdb pd vdd 0 sg13g2_inv_1
+XPDB pd_i pdb vdd 0 sg13g2_inv_1
 
 * LOADS
 * Code 16 with the half leg on, one output leg's drain held at 0.6 V. IOUT_CAL
 * is held by the integrator's reset switch in the macro; here it is grounded.
 VCAL ical 0 0
-VOUT iout 0 0.6
+VOUT iout 0 pwl(0 0.6 1 0.6)
 XREADY ready_b ready vdd 0 sg13g2_inv_1
+XPORN porn_b porn vdd 0 sg13g2_buf_1
+
+* MISMATCH PROBE
+* The kit's mismatch models draw every device's width, so this device reads
+* exactly 1 um only in a corner run. It comes last, so that its draw follows
+* every other draw and leaves them as they were.
+XPROBE 0 0 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .csparam vsupply={vdd}
 .csparam tramp={ramp}
@@ -25,6 +42,13 @@ XREADY ready_b ready vdd 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* CORNER RUN OR SAMPLE
+* A sample serves settle_us on both ramps and window_err_pct on the 10 us
+* ramp, so it skips the staircase and the power-down sequence.
+let sample = abs(@n.xprobe.nsg13_lv_nmos[w] - 1e-6) gt 1e-18
+echo "sample" > mismatch.txt
+echo "$&sample" >> mismatch.txt
 
 * RUNNING STATE AND SETTLED CURRENTS
 * Solved apart from the ramp under test: a 1 us supply edge, read 300 us on.
@@ -39,7 +63,9 @@ let settle_hold = 80u
 let settle_bottom = 0.6
 let steps = 0
 if tramp > 100u
-  let steps = floor((vsupply - settle_bottom)/settle_step + 1e-6)
+  if sample eq 0
+    let steps = floor((vsupply - settle_bottom)/settle_step + 1e-6)
+  end
 end
 let stair = vector(4*steps + 6)
 let stair[0] = 0
@@ -80,10 +106,77 @@ while k le steps
   let k = k + 1
 end
 
-* RAMP UNDER TEST
-alter @vdd[pwl] = [ 0 0 $&tramp $&vsupply ]
-save v(vdd) v(ready) i(vsref) i(vssrc) i(vout)
-tran 100n $&tstop 0 1u
-wrdata startup.txt v(vdd) v(ready) i(vsref) i(vssrc) i(vout)
+* RAMP UNDER TEST, THEN POWER-DOWN
+* A corner run goes on once the ramp has settled: PD rises and the currents
+* are read 100 us later, PD falls and READY comes back, then PD rises again
+* and the supply collapses to 0 V for 100 us and comes back in 10 us with PD
+* low.
+let tlast = tstop
+let pd = vector(4)
+let pd[0] = 0
+let pd[1] = 0
+let pd[2] = tstop
+let pd[3] = 0
+let supply = vector(4)
+let supply[0] = 0
+let supply[1] = 0
+let supply[2] = tramp
+let supply[3] = vsupply
+if sample eq 0
+  let wake = 80u
+  let tfall = tstop + 105u
+  let tdrop = tfall + wake + 5u
+  let tback = tdrop + 101u
+  let pd = vector(18)
+  let pd[0] = 0
+  let pd[1] = 0
+  let pd[2] = tstop
+  let pd[3] = 0
+  let pd[4] = tstop + 20n
+  let pd[5] = 1
+  let pd[6] = tfall
+  let pd[7] = 1
+  let pd[8] = tfall + 20n
+  let pd[9] = 0
+  let pd[10] = tdrop - 5u
+  let pd[11] = 0
+  let pd[12] = tdrop - 5u + 20n
+  let pd[13] = 1
+  let pd[14] = tdrop + 50u
+  let pd[15] = 1
+  let pd[16] = tdrop + 50u + 20n
+  let pd[17] = 0
+  let supply = vector(12)
+  let supply[0] = 0
+  let supply[1] = 0
+  let supply[2] = tramp
+  let supply[3] = vsupply
+  let supply[4] = tdrop
+  let supply[5] = vsupply
+  let supply[6] = tdrop + 1u
+  let supply[7] = 0
+  let supply[8] = tback
+  let supply[9] = 0
+  let supply[10] = tback + 10u
+  let supply[11] = vsupply
+  let tlast = tback + 10u + 80u
+  let drain = vector(10)
+  let drain[0] = 0
+  let drain[1] = 0.6
+  let drain[2] = tdrop
+  let drain[3] = 0.6
+  let drain[4] = tdrop + 1u
+  let drain[5] = 0
+  let drain[6] = tback
+  let drain[7] = 0
+  let drain[8] = tback + 10u
+  let drain[9] = 0.6
+  alter @vout[pwl] = drain
+end
+alter @vdd[pwl] = supply
+alter @vpdn[pwl] = pd
+save v(vdd) v(ready) v(pd) v(porn) v(xstart.hb) i(vsref) i(vssrc) i(vout) i(vsstart)
+tran 100n $&tlast 0 1u
+wrdata startup.txt v(vdd) v(ready) v(pd) v(porn) v(xstart.hb) i(vsstart) i(vsref) i(vssrc) i(vout)
 .endc
 .end

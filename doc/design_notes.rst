@@ -2086,3 +2086,508 @@ machine by about a third. In this run the model bench took 2.3 to 3
 minutes of one core a corner and the flow under one minute on two. Every figure of the
 analog rows was the same as in the run before the model, logic and flow
 went in. All three macro faults and the core's layout fault were caught.
+
+Held code and wakes in the SAR
+------------------------------
+
+The SAR keeps its search flops on the reset of ``ready``, so PD, which pulls
+``ready`` low, clears every search at once. The result of a search lives in a
+register of its own, ``held_code`` with a flag ``held``, loaded at the falling
+edge that stores the fifth decision and cleared only by ``por_n`` low. The
+rules of a wake are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Behaviour
+   * - Power-up (``held`` clear)
+     - A search, whatever RECAL says. A result of 0 or 31 is held as before.
+   * - Wake, RECAL low at the capture edge
+     - No window. The held code drives the legs with the integrator in reset
+       and DONE low, and DONE rises at the second falling CLK edge after
+       ``ready``, one to two periods after it.
+   * - Wake, RECAL high at the capture edge
+     - A search. A result of 0 or 31 (VREF not back) leaves the held code
+       in place, and DONE rises with it at the usual time.
+   * - ``ready`` low (PD or a supply dip)
+     - DONE, INTEG and FIRE low, CODE shows the held code.
+   * - Supply collapse (``por_n`` low)
+     - The held code and its flag clear, so the next wake searches.
+
+RECAL is read once, at the capture edge, the first rising CLK edge after
+``ready`` rises, and a change after that edge does nothing. CODE shows the
+trial code only between the edge that sets 10000 and DONE. The held-code
+DONE comes at a falling edge, while CLK is low, so the clock gate cuts no
+pulse. The flop ``woken`` marks the first falling edge after ``ready`` and,
+like ``armed``, sees ``ready`` near an edge, which only moves DONE by one
+period. The trial bit is now the lowest set bit of the trial code, so the
+one-hot trial register is gone.
+
+The model carries the same rules. ``pienar_model_startup`` pulls ``ready``
+low at once with PD, raises it t_ready after the supply meets 1.03 V or t_wake
+after PD falls on a steady supply, sets ``por_n`` with it and clears
+``por_n`` below 0.5 V. The model bench fits both delays from its own
+core and start-up run (a 10 us ramp and PD high from 150 to 250 us, t_ready
+from the end of the ramp), and the model then wakes once on the held code
+and once with RECAL. ``signoff sim signoff/pienar.toml model`` at the three
+corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_pct
+     - t_ready
+     - t_wake
+     - Model, PD fall to DONE, held code
+     - Model, PD fall to DONE, RECAL
+   * - typ
+     - 0.031%
+     - 16.4 us
+     - 18.9 us
+     - 56.6 us
+     - 356.8 us
+   * - slow
+     - 0.380%
+     - 30.0 us
+     - 38.5 us
+     - 87.1 us
+     - 387.3 us
+   * - fast
+     - 0.121%
+     - 10.1 us
+     - 14.3 us
+     - 56.6 us
+     - 356.8 us
+
+Both wakes ended on code 11 at every corner. These runs used the start-up
+block as it stood in the working tree, with its PD gates and ``por_n`` latch
+not yet committed. A scratch copy of the top with ``por_n`` from a source
+calibrated at typ to code 11 (DONE at 358.6 us, 100.66 nA), then woke on the
+held code 52.2 us after PD fell at 100.70 nA, and with RECAL high searched
+again to code 11, 360.5 us after PD fell.
+
+The logic bench now drives PD, RECAL and the supply of the model's top. Its
+new cases are PD in both phases after each rising edge of a search, PD after
+each edge of a held-code wake, PD pulses of 0.3 T and 0.05 T, PD with the
+clock held and a PD pulse with ``ready`` inside one hold, RECAL changed after
+the capture edge, RECAL wakes with VREF absent and above the range, a supply
+dip, a collapse during PD and a power-up with PD held high. Half of the
+code sweep starts from a power-up and half from a RECAL wake. Every held-code
+wake checks its DONE against the edge record and ``wake_done_time()``, and
+every falling edge of the gated clock must come with CLK's own.
+``signoff sim signoff/pienar.toml logic`` gave 0 failures in 24,781 checks,
+173 cases, and 0 unknowns in 254 samples of the Icarus test, which starts one
+side with PD low and one with PD high, each with three clocks.
+
+The planted fault tests/faults/sar_held_cleared_by_ready.patch gives the held
+code the reset of the search flops. On a copy the bench gave 3,207 failures.
+The older fault, done with the fourth decision, gave 3,814 with the new RTL.
+Other slips tried on copies and not kept: the held code loaded on every
+search (233 failures), the held flag never set (1,621), DONE of a held-code
+wake at the first falling edge after the capture edge (67) and RECAL read at
+every rising edge (83).
+
+``make flow`` on the new RTL gave slacks of 0.377 ns at slow and 0.098 ns
+at fast (hold), no violation, 1,778 um^2 of cells with 19 flip-flops, 21.2 nW
+with the code held, 20.7 nW of leakage with CLK stopped (the SAR's part in
+power-down, about 17 nA at 1.2 V) and 102 nW during the search at OpenSTA's
+default activity.
+
+Failures met:
+
+- The Icarus test left the held code unknown, because ``por_n`` fell from
+  unknown at time zero before the SAR's processes waited on it. The start-up
+  model now sets its levels after a zero delay, and the Verilator logic bench
+  is built without ``--no-sched-zero-delay``.
+- RECAL read at every rising edge first passed the bench, because a
+  held-code wake with ``ready`` in the high phase raises DONE before the
+  second rising edge. The RECAL cases now put ``ready`` in the low phase.
+- The bench's own expected held code went stale when PD came after DONE. It
+  now takes the search's result before PD rises.
+- The first routed SAR with the held code leaked 26.9 nW (24 flip-flops, 12
+  port buffers and buf_4 clock buffers). Without the trial register it was
+  23.5 nW, and with ``DONT_BUFFER_PORTS`` and a clock tree of buf_1 it is
+  20.7 nW. ``ABC_AREA`` gave 22.6 nW and was dropped. The Blocks table's
+  20 nW is still missed by 1.2 nW.
+- The logic script wiped build/logic, where signoff's own run folders had
+  been put, so it now builds in build/logic_bench.
+
+CI run time
+-----------
+
+The clean-clone ``.ci/run`` of the landed main before this change took
+13,344 s of CPU (2,099 s of wall time on 8 cores). CI has 7,200 s and a later
+machine may have two cores, so the CPU of the whole run must stay under
+7,000 s. Most of it went to benches that simulated more than their rows read:
+
+- The trim, drift, line and ladder benches shared one deck, which ran the
+  code sweep, the code choice at 27 C, the temperature sweep and the supply
+  steps every time. Each figure was simulated four times at each corner, and
+  each of the 30 slow samples for lv_sigma ran all four transients to read
+  code 16.
+- The calfe bench stepped three front ends and the parasitic instance through
+  41 decisions in each of the 30 typical samples, of which cmp_offset reads
+  one trip point.
+- The planted reset fault failed the model row, so every ``signoff run``
+  reran the model bench at three corners for it.
+
+Each core bench now has its own deck around bench/core.inc:
+
+- bench/trim.sp reads the target and the 32 codes. In a mismatch sample it
+  reads code 16 and stops at 595 us, since lv_sigma and lv_sigma_stretch take
+  nothing else. A probe device (1 um by 1 um, all terminals at VSS) tells a
+  sample from a corner run, because the kit's mismatch model draws every
+  device's width and the probe reads exactly 1 um only in a corner run. It is
+  the last instance of the deck, so the core's draws are unchanged. The trim
+  script prints untrimmed_na alone for a sample and still fails on a missing
+  code in a corner run. ``make trim-300`` and ``make mismatch-breakdown`` run
+  the same deck.
+- bench/drift.sp chooses the code at 27 C and sweeps 0 to 70 C. It also
+  writes the ladder tap, so the ladder bench is gone and ladder_beta reads
+  ``drift.ladder_beta_mv``.
+- bench/line.sp chooses the code at 27 C and steps the supply.
+
+bench/calfe_trip.sp holds one front end with VREF driven directly. A coarse
+pass of 2 mV steps from 10 mV below VREF brackets the trip point, and a fine
+pass of 0.5 mV steps climbs the bracket from its low end with the step and
+fire timing of the calfe bench. It meets the same levels after the same
+history as the 41-step staircase, with 16 decisions. cmp_offset reads its
+``trip_mv``. The calfe bench keeps its three instances and the parasitic
+charge, and runs at typ only, for the r2_trip rows.
+
+The trip deck also checks the integrator's reset. After the fine pass RST
+rises with FIRE low, the stack holds INT against the 100 kOhm feed, and the
+deck prints the stack's on resistance. Row int_reset holds it to 100 kOhm,
+which clears 6.7 pF from 1.32 V to 10 uV within 8 us, inside the SAR's
+shortest reset of about 12 us. The planted fault calfe_reset_on_fire (FIRE in
+place of RST on the lower device) is now aimed at that row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reset_kohm, clean
+     - reset_kohm, fault
+   * - typ
+     - 4.95
+     - 5.0e10 (the deck's 1 nV floor on the feed's drop)
+   * - slow
+     - 6.68
+     - 5.0e10
+   * - fast
+     - 4.60
+     - 5.0e10
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both decks ran on one frozen copy of spice/ and of the drawn core's GDS,
+because the start-up block changed while the runs were made (the same copy
+gives drift 335 ppm/C and line 0.50 %/V at fast, against 324 and 0.36 before
+that change). The old figures come from the shared deck, the new ones from
+the split decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, old / new
+     - slow, old / new
+     - fast, old / new
+   * - trim.untrimmed_na
+     - 110.95 / 110.95
+     - 123.28 / 123.28
+     - 100.41 / 100.41
+   * - trim.reach_low_pct
+     - 27.650 / 27.650
+     - 26.330 / 26.330
+     - 26.950 / 26.953
+   * - trim.reach_high_pct
+     - 29.263 / 29.264
+     - 30.047 / 30.047
+     - 29.363 / 29.363
+   * - trim.step_max_na
+     - 2.167 / 2.164
+     - 2.307 / 2.307
+     - 2.392 / 2.392
+   * - drift.tc_ppm
+     - 655.24 / 655.24
+     - 498.20 / 498.19
+     - 334.80 / 334.80
+   * - ladder_beta, mV
+     - 110.25 / 110.25
+     - 141.82 / 141.82
+     - 76.67 / 76.67
+   * - line.reg_pct_per_v
+     - 0.7299 / 0.7299
+     - 1.4224 / 1.4224
+     - 0.5004 / 0.5004
+   * - calfe.trip_mv_r0 / calfe_trip.trip_mv
+     - 0.2582 / 0.2540
+     - not run
+     - not run
+
+The trim deck's currents differ from the old deck's by 4e-5 to 6e-5 of their
+value at every code, from the probe's presence in the solver, which moves the
+typical step by 0.14%. Drift, ladder and line are the same to the printed
+digits. Over the 27 slow samples that both decks finished, code 16 agrees
+sample for sample within 1 pA and the sigma/mean is 0.04856 in both.
+
+cmp_offset moved from 4.29 to 4.48 mV (3 sigma above the mean, sigma 1.33 and
+1.36 mV, 30 typical samples). The trip deck holds one front end and three kit
+cells where the calfe bench held four front ends and twelve, so each sample's
+front end takes other values from the seed's sequence. That is a new set of 30 draws,
+not a change of the circuit, and a 30-sample sigma scatters by about 13%.
+
+Stalled slow samples
+~~~~~~~~~~~~~~~~~~~~
+
+On today's netlist some slow samples stop with a timestep too small between
+25 and 27 us, during start-up, at node xcore.xsrc_u4 (an output unit's
+drain): sample 11 in the old deck before the start-up change, samples 29 and
+30 in the old deck and sample 8 in the new one on the frozen copy. Which
+sample stalls moves with the solver's time points, so the split did not
+cause it and cannot cure it. lv_sigma is not measured while one sample
+stalls, and the start-up must be made robust there.
+
+Run times
+~~~~~~~~~
+
+Each figure is the user and system time of ``/usr/bin/time signoff sim``
+over the runs that it made, on the frozen copy with two runs at a time while
+other simulations shared the machine. Note that ``signoff sim`` with several
+corners runs a bench's samples at each of them, so samples were run at their
+row's corner alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU a run
+     - CPU in all
+   * - trim, corners
+     - 3
+     - 39 s
+     - 116 s
+   * - trim, slow samples
+     - 30
+     - 31 s
+     - 930 s
+   * - drift
+     - 3
+     - 127 s
+     - 381 s
+   * - line
+     - 3
+     - 39 s
+     - 118 s
+   * - calfe
+     - 1
+     - 46 s
+     - 46 s
+   * - calfe_trip
+     - 33
+     - 5.3 s
+     - 176 s
+   * - calfe_reset_on_fire fault
+     - 3
+     - 6.4 s
+     - 19 s
+   * - stability
+     - 3
+     - 132 s
+     - 397 s
+   * - loop
+     - 3
+     - 1.7 s
+     - 5 s
+   * - ``make calib`` (SAR and core built, two calib runs at typ)
+     - 2
+     - 72 s
+     - 144 s
+
+The commands were ``signoff sim build/cpu/frozen.toml trim --corner typ,fast
+--samples 0``, ``... trim --corner slow``, ``... drift`` and ``... line
+--corner typ,slow,fast --samples 0`` with ``-j 2`` (a scratch configuration
+with this tree's bench entries over the frozen copy),
+``signoff sim signoff/pienar.toml calfe --corner typ``,
+``signoff sim signoff/pienar.toml loop --corner typ,slow,fast --samples 0``
+and the same for stability,
+``signoff sim`` of calfe_trip at the three corners with its samples (93 runs
+in 495 s), the same on a patched copy for the fault, and ``make calib`` in a
+copy of the tree with no build folder and an empty HOME.
+
+On the same copy the old shared deck took 680 s for its three corner runs
+(227 s a run), and its first transient alone 1,180 s for the 30 slow
+samples. The old trim, drift, line and ladder benches therefore cost about
+2,040 s at the corners, and the trim samples several times their first
+transient. The changed benches now take about 1,790 s in all, with the
+fault. The startup, wake and model benches and the whole CI run were not
+measured here. ``.ci/run`` prints its wall time and its total CPU time (the
+children's user and system time from bash's ``times``) at the end, whether
+it passes or fails.
+
+Power-down
+----------
+
+PD reaches the blocks as PD and PDB from two kit inverters at the pin. We
+clamp every PMOS gate line to VDD and add nothing on VB or VBN:
+
+- refloop: XQP on VBP and XQC on VBC, isrc: XQI on VBPI (VBPG and VBPIG join
+  them at the top), each 0.15u/5u with its gate on PDB;
+- calfe: XTPD, 0.5u/0.13u under the comparator's tail, gate PDB;
+- start-up: the trickle's and the divider's top devices take PD on their
+  gates, the refloop and isrc sense nodes and F are pulled to "failed", and
+  the H and G replicas open, so no kick can fire and READY falls with the
+  timer reset;
+- the SAR sees PD only as ``ready`` low, and PD also stops CLK at the pin
+  (a kit NOR2 in place of the first clock inverter).
+
+A short clamp (0.3u/0.13u) leaked 550 pA into its line at ff and 70 C with
+the line 0.52 V below VDD, and 0.3u/2u still 23 pA. At 0.15u/5u each clamp
+leaks 6.2 pA while running at fast: a schematic transient of the core and
+start-up at ff, 70 C and 1.32 V gave VBP 0.884 V, VBC 0.868 V and VBPI
+0.919 V after 200 us, and each clamp biased at those voltages in a DC run
+leaks 6.19, 6.20 and 6.18 pA into its line, within the 10 pA a line that the
+drift and line rows allow.
+
+Kit cells on their own supply
+-----------------------------
+
+The 25 kit cells of the top (pin cells, the SAR's input and output cells)
+leak far more than the analog blocks in power-down. A DC run of single cells
+with the input at either rail gives 0.87 to 2.8 nA for sg13g2_inv_1 and 3.1
+to 3.6 nA for sg13g2_buf_1 at ff, 70 C and 1.32 V, against 36 to 96 pA at
+typ and under 6 pA at slow. Read on one supply pin, the analog part's
+power-down current could not be told from them. The cells now sit on a pin
+of their own, VDDD, which the SoC ties to VDD; the benches feed both from one
+source and read the analog blocks' current through a 0 V source on VDD. The
+wake bench prints both, and the datasheet states the cells' share beside the
+SAR's.
+
+Before PD stopped the clock at the pin, the two clock inverters' switching
+added about 3.8 nA at typ to the supply current in power-down (wake bench at
+typ, mean over one period 100 us after PD, 7.6 nA against 3.8 nA between
+edges).
+
+Start-up block in power-down
+----------------------------
+
+The start-up block takes PD on the gates of the trickle's and the divider's
+top devices, pulls the refloop and isrc sense nodes and F to "failed" (so no
+kick fires and ALL falls, which resets the ready timer), and opens the H and
+G replicas with PDB. The por_n latch is a skewed pair of inverters with a
+97 fF MIM on each node (PORN to VSS, its complement to VDD), set by READY
+through a short NMOS so that a READY pulse at low supply cannot set it.
+
+Results from the startup bench's power-down sequence (``signoff sim`` of the
+startup bench with the new rows in a scratch configuration, typ and fast on
+both ramps, slow with its 30 samples, schematic start-up with the extracted
+core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - standing current after ready, nA (60)
+     - 168
+     - 93
+     - 322
+   * - core and start-up 100 us after PD, nA (5)
+     - 8.1
+     - 2.0
+     - 73
+   * - PD fall to ready, us
+     - 21.0
+     - 42.6
+     - 14.9
+   * - por_reset
+     - 1
+     - 1
+     - 1
+   * - supply at ready above the headroom trip, 1 ms ramp, mV
+     - 38.0
+     - 36.5
+     - 36.4
+
+All 60 slow runs finish. A first version also dropped the trickle to a
+keep-alive level once READY was high (nine 0.15u/40u PMOS bypassed until
+READY), held F met and switched G off after READY, and replaced several
+0.5u/0.5u NMOS by short devices to cut their leakage at ff and 70 C. It gave
+34, 18 and 104 nA of standing current and 7.4, 1.8 and 68 nA in power-down,
+but 9 of the 30 slow samples on the 1 ms ramp stopped with a timestep too
+small at 0.92 to 0.95 ms, at the kick, and the typ and slow corner runs on
+the 1 ms ramp stalled in the staircase. Removing G's pull-ups cured one
+sample but not the rest. Since lv_startup is a locked row, that version was
+taken out; the block keeps only its power-down devices and the latch, and
+startup_current stays open.
+
+At ff and 70 C the leakage comes from long NMOS whose gates sit at VDD
+(gate tunnelling of about 7 nA per um^2) and NMOS of 0.5 to 2 um that are
+off (2.5 to 4 nA each): about 5.4 nA for each 10 um rest device and 1.3 to
+2.6 nA for each sense inverter. Shorter devices there moved the kicks and
+stalled the solver at slow on the 1 ms ramp. The core alone draws about
+8 nA in power-down at fast, so the 5 nA budget of the analog part cannot be
+met at fast by the start-up block alone.
+
+Trim bench solver stall
+-----------------------
+
+With the clamps in, one of eight slow samples of the trim deck (seed 5)
+stopped at 25.8 us with a timestep too small, during the start-up kicks.
+The same sample runs to the end with steps held to 0.5 us (28.7 s against
+13 s to the stall), and so the trim deck now sets that limit. All 30 slow
+samples then finish: lv_sigma 0.0540 on the present circuit
+(``signoff sim signoff/pienar.toml trim --corner slow --samples 30``). The
+circuit starts in that sample, so only the solver stalled.
+
+Refloop current at fast
+-----------------------
+
+Refloop's branches carry 5.06 times the loop current (the VBN and VBP
+branches, three copies into the gate diode and a 1/16 cascode bias branch),
+and the ladder two copies more. At ff and 70 C the loop current is about
+31 nA (refloop and ladder draw 219 nA together in a schematic transient), so
+refloop alone draws about 157 nA, 5% over its 150 nA budget. The three
+copies into the gate diode set refloop's loop gain of about -7 dB, which
+keeps loop_gain and refloop_equilibria met, and the loop current is set by
+the pair ratio and the triode resistor, which drift and the trim range
+depend on. The supply power is judged at typ, where the macro draws half its
+limit, so we keep refloop as it is.
+
+DONE steering
+-------------
+
+The output was steered by moving the gates of two sets of cascodes between
+VBC and VDD. At DONE the IOUT-side gates fell from VDD to VBC and dumped
+their charge into VBC, whose only holder is the weak cascode bias diode, so
+VBC jumped by 50 mV and the isrc loop's cascodes moved their sources
+unequally. On the extracted core I_OUT was off by +2.6, +3.4 and -4.3%
+1 to 3 us after DONE (typ, slow, fast) and by up to 0.18% one period later,
+and the whole macro showed +3.8% at typ at every DONE, at power-up and at a
+held-code wake (wake bench, 2.3% at DONE against the 0.5% of wake_error).
+Three changes that kept the gate select did not help: a matched dummy PMOS
+(16u/1u, gate on VBC, source and drain on DONEB) cut the VBC bump to 8 mV but
+left I_OUT 2 to 3.5% high; a separate bias line for the steering cascodes
+left VBC still but let the leg nodes swing and kick VBPIG (+7%); weak
+pull-ups to VDD in the select changed nothing.
+
+Every leg now keeps one cascode with its gate on VBC, and 1u/0.13u PMOS
+switches below the cascodes choose IOUT_CAL or IOUT. The half leg runs into a
+dump at VSS while calibrating instead of being opened. At DONE only the two
+output-side nodes move. The error 1 to 3 us after DONE fell to -0.09, -0.14
+and -0.04%, and under 0.001% one period later (DONE-step deck on the
+extracted core). With the switches first drawn at the right end of their
+row, DONE coupled 0.52 fF into VBC and I_OUT dipped by 0.24%; at the row's
+left end the coupling is 0.02 fF. The old select devices (short PMOS at
+V_SG = 0) each leaked 1.3 nA into VBC at ff and 70 C; without them the fast
+line figure moved from 0.36 to 0.42 %/V and the fast drift from 330 to
+334 ppm/C. The switches cost 1.9 mV at 157 nA with IOUT at 0.7 V, and the
+open one leaks 8.5 pA into IOUT while calibrating (70 pA before) and 7 pA
+into IOUT_CAL once done (114 pA before), at fast.

@@ -55,8 +55,8 @@ Findings of the first review
      - The ladder's lower device is short, so the reverse short-channel effect
        gives it a higher threshold than the long diode above it. Beta comes
        from that offset.
-     - ladder bench: ``gamma_uv_per_k`` and ``beta_mv`` from a 0 to 70 C fit,
-       project row ``ladder_beta``.
+     - drift bench: ``ladder_gamma_uv_per_k`` and ``ladder_beta_mv`` from a
+       0 to 70 C fit, project row ``ladder_beta``.
    * - R5
      - If M1 and M2 take forced currents from refloop, V_DSR floats and the
        output inherits the loop's positive TC.
@@ -301,3 +301,68 @@ Review of the changed plan
      - With 38 base units, ``make crossings`` gives the reach recorded in the
        design notes.
      - ``make crossings``, recorded in the design notes.
+
+Review of the power-down plan
+-----------------------------
+
+The power-down pin, the held code and RECAL were reviewed as a plan before
+they were built, against the start-up block, refloop, isrc, the top and the
+SAR as they stood. The plan carried each fix below into the circuit and the
+RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A wake flag set by PD and cleared by ``ready`` has no power-up value.
+       It is unknown in Icarus and random in silicon, and it blocks the only
+       reset, so a DONE that powers up high gates the clock for good.
+     - blocker
+     - No flag. The held code has its own register, cleared only by
+       ``por_n``, a start-up latch set by the first ``ready`` whose output
+       has a MIM to VSS, so it powers up low.
+     - the Icarus reset test with PD at 0 and at 1 from power-up and a supply
+       collapse during PD (``logic_reset``); project row ``por_reset`` on the
+       startup bench.
+   * - P2
+     - PD inside the MSB window froze the search, and the frozen window fired
+       at the wake on a charge integrated since the loops restarted. With
+       RECAL after a finished search, DONE kept the clock gated.
+     - blocker
+     - PD pulls ``ready`` low, which resets every search flop. RECAL is taken
+       at the first rising CLK edge after ``ready`` and chooses the held code
+       or a new search.
+     - logic bench cases with PD at every phase of a search and of a wake, a
+       PD pulse shorter than a period, PD with CLK stopped; wake bench rows
+       ``recal_time`` and ``recal_error``.
+   * - P3
+     - A DONE raised with ``ready`` puts a current on IOUT that is still
+       settling.
+     - major
+     - A held-code wake keeps the current on IOUT_CAL with the integrator in
+       reset and raises DONE at the second falling CLK edge after
+       ``ready`` (moved there from a rising edge by M5, so that the clock
+       gate cuts no pulse).
+     - wake bench row ``wake_error`` at DONE and one period later;
+       ``wake_time``; logic bench check of the DONE edge and the gated clock.
+   * - P4
+     - A long NMOS clamp on VB or VBN leaks about 150 pA at ff and 70 C, which
+       refloop turns into percent of I_OUT and about 240 ppm/C of drift.
+     - major
+     - No device on VB or VBN. PMOS clamps (0.15u/5u) pull VBP, VBC and VBPI
+       to VDD, and the loops' own diodes take VB and VBN to VSS.
+     - drift, line and model rows with the clamps in; the clamps' leakage at
+       fast in the design notes.
+   * - P5
+     - A RECAL wake with VREF not yet back ends at code 0, or with a wrong
+       MSB, and overwrites a good held code.
+     - major
+     - A search started by a wake that ends at 0 or 31 keeps the held code.
+       The datasheet gives the deadline for VREF after PD falls.
+     - logic bench case with VREF absent at a RECAL wake; datasheet.

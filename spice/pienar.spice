@@ -1,5 +1,5 @@
 * PIENAR top level
-.subckt pienar VDD VSS CLK VREF PD RECAL IOUT DONE CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt pienar VDD VDDD VSS CLK VREF PD RECAL IOUT DONE CODE4 CODE3 CODE2 CODE1 CODE0
 
 * ANALOG BLOCKS
 * pienar_core is the drawn cell. The deck includes spice/pienar_core.spice.
@@ -9,34 +9,37 @@ XCAL VDD VSS iout_cal VREF rst fire cmp_a pdb_i pienar_calfe
 
 * SEQUENCER
 * pienar_sar is the d_cosim SAR. The deck includes spice/pienar_sar.spice.
-XSAR VDD VSS clk_i ready_i cmp_i porn_i recal_i c4_s c3_s c2_s c1_s c0_s done_s integ_s fire_s pienar_sar
+XSAR VDDD VSS clk_i ready_i cmp_i porn_i recal_i c4_s c3_s c2_s c1_s c0_s done_s integ_s fire_s pienar_sar
 
 * INPUT CELLS
-XCLKA clk_b CLK VDD VSS sg13g2_inv_1
-XCLKB clk_i clk_b VDD VSS sg13g2_inv_1
-XRDY ready_i ready_a VDD VSS sg13g2_buf_1
-XCMP cmp_i cmp_a VDD VSS sg13g2_buf_1
-XPORN porn_i porn_a VDD VSS sg13g2_buf_1
-XPDA pdb_i PD VDD VSS sg13g2_inv_1
-XPDB pd_i pdb_i VDD VSS sg13g2_inv_1
-XREC recal_i RECAL VDD VSS sg13g2_buf_1
+* Every kit cell sits on VDDD, so that the analog blocks' current reads apart
+* on VDD. PD stops the clock at the pin, which leaves the SAR and its input
+* cells static in power-down.
+XCLKA clk_b CLK pd_i VDDD VSS sg13g2_nor2_1
+XCLKB clk_i clk_b VDDD VSS sg13g2_inv_1
+XRDY ready_i ready_a VDDD VSS sg13g2_buf_1
+XCMP cmp_i cmp_a VDDD VSS sg13g2_buf_1
+XPORN porn_i porn_a VDDD VSS sg13g2_buf_1
+XPDA pdb_i PD VDDD VSS sg13g2_inv_1
+XPDB pd_i pdb_i VDDD VSS sg13g2_inv_1
+XREC recal_i RECAL VDDD VSS sg13g2_buf_1
 
 * OUTPUT CELLS
-XB4 c4b c4_s VDD VSS sg13g2_inv_1
-XB3 c3b c3_s VDD VSS sg13g2_inv_1
-XB2 c2b c2_s VDD VSS sg13g2_inv_1
-XB1 c1b c1_s VDD VSS sg13g2_inv_1
-XB0 c0b c0_s VDD VSS sg13g2_inv_1
-XBD done_i done_s VDD VSS sg13g2_buf_1
-XBDN doneb_i done_i VDD VSS sg13g2_inv_1
-XBRST rst integ_s VDD VSS sg13g2_inv_1
-XBFIRE fire fire_s VDD VSS sg13g2_buf_1
+XB4 c4b c4_s VDDD VSS sg13g2_inv_1
+XB3 c3b c3_s VDDD VSS sg13g2_inv_1
+XB2 c2b c2_s VDDD VSS sg13g2_inv_1
+XB1 c1b c1_s VDDD VSS sg13g2_inv_1
+XB0 c0b c0_s VDDD VSS sg13g2_inv_1
+XBD done_i done_s VDDD VSS sg13g2_buf_1
+XBDN doneb_i done_i VDDD VSS sg13g2_inv_1
+XBRST rst integ_s VDDD VSS sg13g2_inv_1
+XBFIRE fire fire_s VDDD VSS sg13g2_buf_1
 
 * PINS
-XP4 CODE4 c4_s VDD VSS sg13g2_buf_1
-XP3 CODE3 c3_s VDD VSS sg13g2_buf_1
-XP2 CODE2 c2_s VDD VSS sg13g2_buf_1
-XP1 CODE1 c1_s VDD VSS sg13g2_buf_1
-XP0 CODE0 c0_s VDD VSS sg13g2_buf_1
-XPD DONE done_i VDD VSS sg13g2_buf_1
+XP4 CODE4 c4_s VDDD VSS sg13g2_buf_1
+XP3 CODE3 c3_s VDDD VSS sg13g2_buf_1
+XP2 CODE2 c2_s VDDD VSS sg13g2_buf_1
+XP1 CODE1 c1_s VDDD VSS sg13g2_buf_1
+XP0 CODE0 c0_s VDDD VSS sg13g2_buf_1
+XPD DONE done_i VDDD VSS sg13g2_buf_1
 .ends

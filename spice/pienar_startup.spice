@@ -5,7 +5,7 @@
 * A long PMOS stack sets a current that needs no running loop: about 30 nA
 * at slow, 60 nA at typ and 80 nA at fast (scratch DC sweeps). Its NMOS diode
 * gives the pull-downs that every sense node is judged against.
-XPT1 pt1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPT1 pt1 PD VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u           $ gate on PD: no trickle in power-down
 XPT2 pt2 VSS pt1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT3 pt3 VSS pt2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPT4 pt4 VSS pt3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -28,6 +28,7 @@ XNT tn tn VSS VSS sg13_lv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    
 XRS rs VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSC sr VBC rs VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the branch's cascode, or it overreads a stuck VBC
 XRT sr tn VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ an eighth of the trickle, wide enough to track NT
+XRD sr PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ power-down: refloop reads as stopped
 XRIP srb sr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ long inverter, little crowbar at mid-rail
 XRIN srb sr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -74,6 +75,7 @@ XPI7 pi VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPI8 pi VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPIC si VBC pi VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIT si tn VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ a sixteenth of the trickle
+XID si PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ power-down: isrc reads as stopped
 XIP ki si VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XIN ki si VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -101,7 +103,7 @@ XKBR kb kqb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0
 * trickle falls faster than the two-diode divider, so F reads as met there
 * (startup bench at typ). READY therefore also needs the headroom condition.
 XPE e1 e1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPL1 pl1 VSS e1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPL1 pl1 PD e1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ gate on PD: the divider stops in power-down
 XPL2 pl2 VSS pl1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPL3 pl3 VSS pl2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPL4 pl4 VSS pl3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -118,8 +120,10 @@ XPL14 pl14 VSS pl13 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u 
 XPL15 pl15 VSS pl14 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPL16 e VSS pl15 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNE e e VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPEC f e1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u        $ eight times the divider
+XPEC f e1 pec VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u        $ eight times the divider
+XPES pec PD VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ power-down: the short copy leaked 3 nA into F at ff and 70 C
 XFT f tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ half the trickle, holds F low below threshold
+XFD f PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ power-down: F fails, which blocks both kicks
 XFP fb f VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XFN fb f VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -133,7 +137,8 @@ XFN fb f VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * V_B at fast, growing with VDD, and refloop's loop gain turned that into
 * 9%/V of line error.
 XHV h VB VDD VDD sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ small gate: its tunnelling current loads V_B
-XHT h tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ half the trickle
+XHT h tn hs VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ half the trickle
+XHS hs PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u           $ power-down: H stays met, and this long copy leaked 3 nA
 XHP hb h VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XHN hb h VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -159,12 +164,14 @@ XGR6 gr5 g gr6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.
 XGR7 gr6 g gr7 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGR8 gr7 g gr8 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGR9 gr8 g gr9 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XGR10 gr9 g VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGR10 gr9 g gs VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGS gs PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u           $ opens in power-down
 XGM1 gm1 g VDD VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ copy of the diode, one to one
 XGM2 gm2 g gm1 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGM3 gm3 g gm2 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGM4 gc g gm3 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGT gc tn VSS VSS sg13_lv_nmos w=1u l=200u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ one device; ten 1u/20u in series tripped at 0.65 V at slow
+XGD gc PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ G stopped: it reads as failed at once, since a slow fall drew crowbar current
 XGIP gb gc VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XGIN gb gc VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -192,6 +199,19 @@ XCT VDD tm cap_cmim w=12.5u l=12.5u                                             
 XOP READY tm VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XON READY tm VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* POWER-ON LATCH
+* PORN is set by the first READY and cleared only when the supply collapses.
+* The MIMs hold PORN at VSS and its complement at VDD while the supply
+* ramps, and the latch is skewed the same way, so that it powers up low on a
+* slow ramp as well, where the capacitors carry less than the leakage.
+XLP1 PORN pornb VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ weak pull-up
+XLN1 PORN pornb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLP2 pornb PORN VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLN2 pornb PORN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ short: stays off while PORN holds a residue
+XLS pornb READY VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ set, several times XLP2; short, so a READY pulse at low supply cannot set it
+XLC1 PORN VSS cap_cmim w=8u l=8u                                                             $ 97 fF
+XLC2 VDD pornb cap_cmim w=8u l=8u
 * WIRE LOAD ESTIMATE
 CWREADY READY VSS 5f
+CWPORN PORN VSS 5f
 .ends

@@ -94,6 +94,7 @@ def startup_case(order=(0, 1)):
     files = {
         "startup.txt": (["time", "v(vdd)"] + names, [time, ramp_supply(time, 10e-6)] + traces),
         "running.txt": (names, [[level] for _, level, _ in currents]),
+        "mismatch.txt": (["sample"], [[0]]),
     }
     nominal = ",".join(f"{abs(level):g}" for _, level, _ in currents)
     return files, ["--nominal", nominal]
@@ -131,9 +132,18 @@ def stability_case():
     return files, []
 
 
+def ladder_file():
+    temp = np.array([0.0, 35.0, 70.0])
+    vsr = 50e-6 * (temp + 273.15) + 7.2e-3 + 1e-6 * np.array([1.0, -2.0, 1.0])
+    return ["temp", "v(vsr)"], [temp, vsr]
+
+
 def drift_case():
     temp = np.arange(0.0, 71.0, 10.0)
-    return {"drift.txt": (["temp", "i(vout)"], [temp, -100e-9 * (1 + 500e-6 * (temp - 27))])}, []
+    return {
+        "drift.txt": (["temp", "i(vout)"], [temp, -100e-9 * (1 + 500e-6 * (temp - 27))]),
+        "ladder.txt": ladder_file(),
+    }, []
 
 
 def line_case():
@@ -152,6 +162,14 @@ def trim_case(jump_at=20):
     return {
         "trim.txt": (["code", "i(vout)"], [code, -current]),
         "target.txt": (["target"], [[99.94e-9]]),
+        "mismatch.txt": (["sample"], [[0]]),
+    }, []
+
+
+def trim_sample_case():
+    return {
+        "trim.txt": (["code", "i(vout)"], [[16], [-trim_currents()[16]]]),
+        "mismatch.txt": (["sample"], [[1]]),
     }, []
 
 
@@ -179,21 +197,17 @@ def calib_case():
     }, []
 
 
-def ladder_case():
-    temp = np.array([0.0, 35.0, 70.0])
-    vsr = 50e-6 * (temp + 273.15) + 7.2e-3 + 1e-6 * np.array([1.0, -2.0, 1.0])
-    return {"ladder.txt": (["temp", "v(vsr)"], [temp, vsr])}, []
-
-
-BUILDERS = {
-    "startup": lambda: ready_case(0.9e-3, slope=0.05, idle=1),
-    "stability": stability_case,
-    "drift": drift_case,
-    "line": line_case,
-    "trim": trim_case,
-    "calib": calib_case,
-    "ladder": ladder_case,
-}
+BUILDERS = [
+    ("startup", lambda: ready_case(0.9e-3, slope=0.05, idle=1)),
+    ("startup", lambda: power_down_case()),
+    ("startup", lambda: power_down_case(sample=True)),
+    ("stability", stability_case),
+    ("drift", drift_case),
+    ("line", line_case),
+    ("trim", trim_case),
+    ("trim", trim_sample_case),
+    ("calib", calib_case),
+]
 
 
 # STARTUP
@@ -284,6 +298,7 @@ def ready_case(t_ready, order=(0, 1), slope=0.0, bottom=0.6, idle=None):
         "startup.txt": (["time", "v(vdd)", "v(ready)"] + names, [time, vdd, ready] + [c[1] for c in currents]),
         "running.txt": (names, [[c[3]] for c in currents]),
         "settled.txt": (["v(vdd)"] + names, [supplies] + [c[2] for c in currents]),
+        "mismatch.txt": (["sample"], [[0]]),
     }
     nominal = ",".join(f"{c[3]:g}" for c in currents)
     extra = ["--nominal", nominal, "--ready", "v(ready)"]
@@ -434,6 +449,225 @@ class Ready(Folder):
             with self.subTest(idle=idle):
                 files, extra = self.case(1.4e-3 - (1 + idle) * PERIOD + 15e-6, idle=idle)
                 self.fails("startup", files, *extra)
+
+
+
+# POWER-DOWN SEQUENCE
+
+PD_OPTIONS = ["--ready", "v(ready)", "--pd", "v(pd)", "--porn", "v(porn)", "--block", "i(vsstart)",
+              "--core", "i(vsref),i(vssrc)", "--headroom", "v(hb)"]
+
+
+def power_down_trace(ramp=10e-6, sample=False, core_order=(0, 1)):
+    # 1.2 V after a ramp; ready at ramp + 20 us; PD high at ramp + 150 us for
+    # 105 us, ready back 25 us after PD falls, PD high again 85 us after it
+    # falls, supply at 0 V from 1 us after that for 100 us and back in 10 us,
+    # ready 30 us after the supply is back
+    t_pd = ramp + 150e-6
+    t_wake = t_pd + 105e-6
+    t_pd2 = t_wake + 85e-6
+    t_back = t_pd2 + 101e-6
+    end = t_back + 90e-6 if not sample else t_pd - 1e-6
+    time = np.unique(np.concatenate((np.arange(0, end + 1e-9, 0.1e-6), [end])))
+    vdd = np.interp(time, [0, ramp, t_pd2, t_pd2 + 1e-6, t_back, t_back + 10e-6, 1.0],
+                    [0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    t_ready = ramp + 20e-6
+    ready_high = (time >= t_ready) & (time < t_pd)
+    ready_high |= (time >= t_wake + 25e-6) & (time < t_pd2)
+    ready_high |= time >= t_back + 40e-6
+    ready = np.where(ready_high, vdd, 0.0)
+    pd = np.zeros_like(time)
+    if not sample:
+        pd = np.where(((time >= t_pd) & (time < t_wake)) | ((time >= t_pd2) & (time < t_pd2 + 50e-6)), vdd, 0.0)
+    porn = np.where(((time >= t_ready) & (time < t_pd2 + 1e-6)) | (time >= t_back + 40e-6), vdd, 0.0)
+    # hb falls where the supply reaches 0.85 of its final value, 20 us later on the fast ramp
+    headroom_met = time >= min(0.85 * ramp, ramp - 1e-6)
+    hb = np.where(headroom_met, 0.0, vdd)
+
+    # block: 30 nA once settled, 400 nA before ready, a 2 uA spike at each PD edge;
+    # in PD the block draws 1 nA + 8 nA e^(-t/50 us) and the core 2 nA + 8 nA e^(-t/50 us)
+    after = np.maximum(time - t_pd, 0)
+    in_pd = (time >= t_pd) & (time < t_wake)
+    block = np.where(time < t_ready, 400e-9, 30e-9)
+    block = np.where(in_pd, 1e-9 + 8e-9 * np.exp(-after / 50e-6), block)
+    block = np.where(np.abs(time - t_pd) < 0.2e-6, 2e-6, block)
+    refloop = np.where(in_pd, 1.5e-9 + 5e-9 * np.exp(-after / 50e-6), 186e-9)
+    isrc = np.where(in_pd, 0.5e-9 + 3e-9 * np.exp(-after / 50e-6), 156e-9)
+    iout = np.where(in_pd, 1e-12, 111e-9)
+    core = [("i(vsref)", refloop, 186e-9), ("i(vssrc)", isrc, 156e-9)]
+    core = [core[k] for k in core_order]
+    names = ["time", "v(vdd)", "v(ready)", "v(pd)", "v(porn)", "v(hb)", "i(vsstart)"] + [c[0] for c in core] + ["i(vout)"]
+    columns = [time, vdd, ready, pd, porn, hb, block] + [c[1] for c in core] + [iout]
+    return names, columns
+
+
+def power_down_case(ramp=10e-6, sample=False, core_order=(0, 1)):
+    names, columns = power_down_trace(ramp, sample, core_order)
+    levels = {"i(vsref)": 186e-9, "i(vssrc)": 156e-9, "i(vout)": 111e-9}
+    currents = [n for n in names if n in levels]
+    files = {
+        "startup.txt": (names, columns),
+        "running.txt": (currents, [[levels[n]] for n in currents]),
+        "settled.txt": (["v(vdd)"] + currents, [[1.2]] + [[levels[n]] for n in currents]),
+        "mismatch.txt": (["sample"], [[1 if sample else 0]]),
+    }
+    nominal = ",".join(f"{levels[n]:g}" for n in currents)
+    return files, ["--nominal", nominal] + PD_OPTIONS
+
+
+
+class PowerDown(Folder):
+    def column(self, files, name):
+        names, columns = files["startup.txt"]
+        return columns[names.index(name)]
+
+    def set_column(self, files, name, values):
+        names, columns = files["startup.txt"]
+        columns[names.index(name)] = values
+
+    def test_known_figures(self):
+        # PD read at 100 us: 3 nA + 16 nA e^-2 over block and core
+        for order in ((0, 1), (1, 0)):
+            with self.subTest(order=order):
+                files, extra = power_down_case(core_order=order)
+                figures = self.passes("startup", files, *extra)
+                self.assertAlmostEqual(figures["pd_blocks_na"][0], 3.0 + 16.0 * math.exp(-2), delta=0.01)
+                self.assertAlmostEqual(figures["wake_us"][0], 25.0, delta=0.05)
+                self.assertEqual(figures["por_reset"], [1.0])
+                self.assertAlmostEqual(figures["standing_na"][0], 30.0, delta=1e-6)
+                self.assertAlmostEqual(figures["settle_us"][0], 0.0, delta=1e-9)
+
+    def test_ramp_under_test_ends_before_pd(self):
+        # the ready figures and settle_us see nothing of the sequence after PD rises
+        files, extra = power_down_case()
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["ready_v"][0], 1.2, delta=1e-6)
+        self.assertLess(figures["window_err_pct"][0], 1e-9)
+
+    def test_sample_has_no_power_down_figures(self):
+        files, extra = power_down_case(sample=True)
+        figures = self.passes("startup", files, *extra)
+        self.assertNotIn("pd_blocks_na", figures)
+        self.assertNotIn("por_reset", figures)
+        self.assertAlmostEqual(figures["standing_na"][0], 30.0, delta=1e-6)
+        self.assertIn("window_err_pct", figures)
+
+    def test_sample_on_a_slow_ramp_has_no_ready_figures(self):
+        files, extra = power_down_case(ramp=1e-3, sample=True)
+        figures = self.passes("startup", files, *extra)
+        self.assertNotIn("window_err_pct", figures)
+        self.assertIn("settle_us", figures)
+        self.assertNotIn("ready_headroom_mv", figures)
+
+    def test_corner_run_without_the_sequence_fails(self):
+        files, extra = power_down_case(sample=True)
+        files["mismatch.txt"] = (["sample"], [[0]])
+        self.fails("startup", files, *extra)
+
+    def test_pd_options_need_each_other(self):
+        files, extra = power_down_case()
+        self.fails("startup", files, *extra[:extra.index("--core")])
+
+    def test_reading_at_100_us_after_pd(self):
+        # a current that falls 10x at 100 us after PD reads its later value
+        files, extra = power_down_case()
+        time = self.column(files, "time")
+        block = self.column(files, "i(vsstart)")
+        t_pd = 160e-6
+        late = (time >= t_pd + 99e-6) & (time < 265e-6)
+        self.set_column(files, "i(vsstart)", np.where(late, 0.1 * block, block))
+        figures = self.passes("startup", files, *extra)
+        expected = 2.0 + 8.0 * math.exp(-2) + 0.1 * (1.0 + 8.0 * math.exp(-2))
+        self.assertAlmostEqual(figures["pd_blocks_na"][0], expected, delta=0.02)
+
+    def test_wake_without_ready_fails(self):
+        files, extra = power_down_case()
+        time = self.column(files, "time")
+        ready = self.column(files, "v(ready)")
+        self.set_column(files, "v(ready)", np.where((time > 265e-6) & (time < 350e-6), 0.0, ready))
+        self.fails("startup", files, *extra)
+
+    def por_with(self, files, extra, porn):
+        self.set_column(files, "v(porn)", porn)
+        return self.passes("startup", files, *extra)["por_reset"][0]
+
+    def test_por_reset_each_clause(self):
+        for name, start, end, level in (
+                ("high before the first ready", 20e-6, 21e-6, 1.0),
+                ("low during power-down", 200e-6, 201e-6, 0.0),
+                ("low during the wake", 300e-6, 301e-6, 0.0),
+                ("high after the collapse", 470e-6, 471e-6, 1.0),
+                ("low at the end", 500e-6, 1.0, 0.0)):
+            with self.subTest(case=name):
+                files, extra = power_down_case()
+                time = self.column(files, "time")
+                vdd = self.column(files, "v(vdd)")
+                porn = self.column(files, "v(porn)")
+                window = (time >= start) & (time < end)
+                self.assertEqual(self.por_with(files, extra, np.where(window, level * vdd, porn)), 0.0)
+
+    def test_por_set_with_ready_counts(self):
+        # por_n may cross just before ready does, as the latch sets on ready's rise;
+        # 10 us early it fails (each clause's case above)
+        files, extra = power_down_case()
+        time = self.column(files, "time")
+        vdd = self.column(files, "v(vdd)")
+        porn = self.column(files, "v(porn)")
+        early = ((time >= 29.5e-6) & (time < 30e-6)) | ((time >= 490.5e-6) & (time < 491e-6))
+        self.assertEqual(self.por_with(files, extra, np.where(early, vdd, porn)), 1.0)
+
+    def test_no_collapse_fails(self):
+        files, extra = power_down_case()
+        vdd = self.column(files, "v(vdd)")
+        self.set_column(files, "v(vdd)", np.maximum(vdd, 0.5))
+        self.fails("startup", files, *extra)
+
+    def test_pd_that_never_falls_fails(self):
+        files, extra = power_down_case()
+        time = self.column(files, "time")
+        vdd = self.column(files, "v(vdd)")
+        self.set_column(files, "v(pd)", np.where(time >= 160e-6, vdd, 0.0))
+        self.fails("startup", files, *extra)
+
+
+class Headroom(Folder):
+    def test_known_margin(self):
+        # 1 ms ramp: headroom met at 0.85 ms (1.02 V), ready at 1.02 ms (1.2 V)
+        files, extra = power_down_case(ramp=1e-3)
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["ready_headroom_mv"][0], 1200.0 - 1020.0, delta=0.5)
+
+    def test_ready_before_headroom_is_negative(self):
+        files, extra = power_down_case(ramp=1e-3)
+        # settled levels down to 0.5 V, so that the early ready has its window
+        names, rows = files["settled.txt"]
+        supplies = np.round(np.arange(1.2, 0.49, -0.02), 3)
+        files["settled.txt"] = (names, [list(supplies)] + [list(np.full(len(supplies), row[0])) for row in rows[1:]])
+        names, columns = files["startup.txt"]
+        time, vdd = columns[0], columns[1]
+        columns[names.index("v(ready)")] = np.where((time >= 0.5e-3) & (time < 1.15e-3), vdd, columns[names.index("v(ready)")])
+        columns[names.index("v(hb)")] = np.where(time >= 0.9e-3, 0.0, vdd)
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["ready_headroom_mv"][0], 600.0 - 1080.0, delta=0.5)
+
+    def test_last_time_met_counts(self):
+        # met at 0.6 ms, fails from 0.8 to 0.9 ms, met for good from then
+        files, extra = power_down_case(ramp=1e-3)
+        names, columns = files["startup.txt"]
+        time, vdd = columns[0], columns[1]
+        columns[names.index("v(hb)")] = np.where((time < 0.6e-3) | ((time >= 0.8e-3) & (time < 0.9e-3)), vdd, 0.0)
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["ready_headroom_mv"][0], 1200.0 - 1080.0, delta=0.5)
+
+    def test_headroom_never_met_fails(self):
+        files, extra = power_down_case(ramp=1e-3)
+        names, columns = files["startup.txt"]
+        columns[names.index("v(hb)")] = columns[1].copy()
+        self.fails("startup", files, *extra)
+
+    def test_fast_ramp_gives_no_margin(self):
+        files, extra = power_down_case()
+        self.assertNotIn("ready_headroom_mv", self.passes("startup", files, *extra))
 
 
 # STABILITY
@@ -694,6 +928,38 @@ class Trim(Folder):
         files["trim.txt"] = (["code", "i(vout)"], [code, trim_currents()])
         self.fails("trim", files)
 
+    def test_sample_gives_code_16_alone(self):
+        figures = self.passes("trim", trim_sample_case()[0])
+        self.assertEqual(sorted(figures), ["untrimmed_na"])
+        self.assertAlmostEqual(figures["untrimmed_na"][0], 108.0, delta=1e-3)
+
+    def test_sample_of_another_code_fails(self):
+        files, _ = trim_sample_case()
+        files["trim.txt"] = (["code", "i(vout)"], [[15], [-trim_currents()[15]]])
+        self.fails("trim", files)
+
+    def test_sample_with_every_code_fails(self):
+        files, _ = trim_case()
+        files["mismatch.txt"] = (["sample"], [[1]])
+        self.fails("trim", files)
+
+    def test_corner_run_missing_a_code_fails(self):
+        files, _ = trim_case()
+        files["mismatch.txt"] = (["sample"], [[0]])
+        files["trim.txt"] = (["code", "i(vout)"], [[16], [-trim_currents()[16]]])
+        self.fails("trim", files)
+        code = np.arange(31)
+        files["trim.txt"] = (["code", "i(vout)"], [code, -trim_currents()[code]])
+        self.fails("trim", files)
+
+    def test_garbled_flag_fails(self):
+        for flag in ([0.5], [2], [0, 1]):
+            with self.subTest(flag=flag):
+                self.clean()
+                files, _ = trim_sample_case()
+                files["mismatch.txt"] = (["sample"], [flag])
+                self.fails("trim", files)
+
 
 # CALIB, LADDER
 
@@ -772,10 +1038,10 @@ class WorstPhase(Folder):
 
 class Ladder(Folder):
     def test_fit_in_kelvin(self):
-        figures = self.passes("ladder", ladder_case()[0])
-        self.assertAlmostEqual(figures["gamma_uv_per_k"][0], 50.0, delta=1e-4)
-        self.assertAlmostEqual(figures["beta_mv"][0], 7.2, delta=1e-4)
-        self.assertAlmostEqual(figures["fit_rms_uv"][0], math.sqrt(2), delta=1e-4)
+        figures = self.passes("drift", drift_case()[0])
+        self.assertAlmostEqual(figures["ladder_gamma_uv_per_k"][0], 50.0, delta=1e-4)
+        self.assertAlmostEqual(figures["ladder_beta_mv"][0], 7.2, delta=1e-4)
+        self.assertAlmostEqual(figures["ladder_fit_rms_uv"][0], math.sqrt(2), delta=1e-4)
 
     def test_two_points_fail(self):
         with self.assertRaises(measure.MeasureError):
@@ -786,14 +1052,14 @@ class Ladder(Folder):
 
 class BadInput(Folder):
     def test_good_cases_pass(self):
-        for command, builder in BUILDERS.items():
+        for command, builder in BUILDERS:
             with self.subTest(command=command):
                 self.clean()
                 files, extra = builder()
                 self.passes(command, files, *extra)
 
     def test_missing_file(self):
-        for command, builder in BUILDERS.items():
+        for command, builder in BUILDERS:
             files, extra = builder()
             for name in files:
                 with self.subTest(command=command, file=name):
@@ -801,7 +1067,7 @@ class BadInput(Folder):
                     self.fails(command, {k: v for k, v in files.items() if k != name}, *extra)
 
     def test_missing_column(self):
-        for command, builder in BUILDERS.items():
+        for command, builder in BUILDERS:
             files, extra = builder()
             for name, (names, columns) in files.items():
                 for k in range(len(names)):
@@ -812,7 +1078,7 @@ class BadInput(Folder):
                         self.fails(command, changed, *extra)
 
     def test_garbled_line(self):
-        for command, builder in BUILDERS.items():
+        for command, builder in BUILDERS:
             files, extra = builder()
             for name in files:
                 for garble in ("1.0e-0x", "", "nan"):
