@@ -12,6 +12,10 @@ class MeasureError(Exception):
     pass
 
 
+class OutsideTable(MeasureError):
+    pass
+
+
 CLOCK_HZ = 32768.0
 
 
@@ -189,7 +193,7 @@ def ready_figures(time, vdd, ready, currents, supplies, settled, window):
         floors.append(accuracy_floor(time, deviation(current, settled_reference(vdd, supplies, levels)), 0.002))
         level = settled_reference(np.array([v_window]), supplies, levels)[0]
         if np.isnan(level):
-            raise MeasureError(f"the supply at the first window, {v_window:.4g} V, is outside the settled table")
+            raise OutsideTable(f"the supply at the first window, {v_window:.4g} V, is outside the settled table")
         errors.append(abs(deviation(np.interp(t_window, time, current), level)) * 100)
 
     ready_v = float(np.interp(t_ready, time, vdd))
@@ -574,8 +578,13 @@ def command_startup(folder, options):
             supplies, settled = read_settled(folder, names, ramp_vdd[-1], levels)
             window = (1 + options.idle_periods) / CLOCK_HZ
             currents = [ramp[name] for name in names]
-            figures = ready_figures(ramp_time, ramp_vdd, ramp[ready_name], currents, supplies, settled, window)
-            lines += list(figures.items())
+            try:
+                figures = ready_figures(ramp_time, ramp_vdd, ramp[ready_name], currents, supplies, settled, window)
+                lines += list(figures.items())
+            except OutsideTable as error:
+                # no settled level there, so the ready figures are not printed
+                # and their rows fail as not measured
+                print(f"note: {error}; no ready figures", file=sys.stderr)
         if options.headroom and ramp_time[final] > SLOW_RAMP and not sample:
             lines.append(("ready_headroom_mv", headroom_margin(ramp_time, ramp_vdd, ramp[ready_name], ramp[options.headroom])))
         elif options.headroom and not sample:

@@ -58,9 +58,16 @@ echo "$&sample" >> mismatch.txt
 * from the top so that the loops are already running. Each supply edge kicks
 * the loops by about 2%, and they recover with a slow tail. A 35 us hold read
 * 0.14% low at typ, and 75 us leaves about 0.02%.
+* A sample reads its running state 200 us on, which leaves the 1% band of
+* settle_us and the 0.2% of window_err_pct far apart from the tail.
 let settle_step = 0.02
 let settle_hold = 80u
 let settle_bottom = 0.6
+let trun = 300u
+if sample
+  let trun = 200u
+end
+let tread0 = trun - 1u
 let steps = 0
 if tramp > 100u
   if sample eq 0
@@ -72,32 +79,32 @@ let stair[0] = 0
 let stair[1] = 0
 let stair[2] = 1u
 let stair[3] = vsupply
-let stair[4] = 300u
+let stair[4] = trun
 let stair[5] = vsupply
 let k = 1
 while k le steps
   let n = 4*k + 2
-  let stair[n] = 300u + settle_hold*(k - 1) + 5u
+  let stair[n] = trun + settle_hold*(k - 1) + 5u
   let stair[n+1] = vsupply - settle_step*k
-  let stair[n+2] = 300u + settle_hold*k
+  let stair[n+2] = trun + settle_hold*k
   let stair[n+3] = vsupply - settle_step*k
   let k = k + 1
 end
-let tend = 300u + settle_hold*steps
+let tend = trun + settle_hold*steps
 alter @vdd[pwl] = stair
 save v(vdd) i(vsref) i(vssrc) i(vout)
 tran 100n $&tend 0 1u
 
-meas tran iref find i(vsref) at=299u
-meas tran isrc find i(vssrc) at=299u
-meas tran iout find i(vout) at=299u
+meas tran iref find i(vsref) at=$&tread0
+meas tran isrc find i(vssrc) at=$&tread0
+meas tran iout find i(vout) at=$&tread0
 echo "i(vsref) i(vssrc) i(vout)" > running.txt
 echo "$&iref $&isrc $&iout" >> running.txt
 
 echo "v(vdd) i(vsref) i(vssrc) i(vout)" > settled.txt
 let k = 0
 while k le steps
-  let tread = 299u + settle_hold*k
+  let tread = tread0 + settle_hold*k
   meas tran vread find v(vdd) at=$&tread
   meas tran iref find i(vsref) at=$&tread
   meas tran isrc find i(vssrc) at=$&tread

@@ -75,7 +75,12 @@ Ports
      - Description
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, analog blocks
+   * - VDDD
+     - supply
+     - the kit cells at the pins and of the SAR's interface; tied to VDD on
+       the SoC, a pin of its own so that the analog blocks' current can be
+       read apart
    * - CLK
      - input
      - 32.768 kHz clock, high fraction 40 to 60%, through kit inverters at
@@ -83,17 +88,27 @@ Ports
    * - VREF
      - input
      - 0.5 V calibration reference, decoupled on the macro by 6.1 pF
+   * - PD
+     - input
+     - high: power-down. CMOS level from the always-on domain, through a kit
+       inverter at the pin; it must be driven, never left floating
+   * - RECAL
+     - input
+     - sampled at the first rising CLK edge after a wake's ``ready``: high
+       searches again, low keeps the held code. No effect at power-up, which
+       always searches
    * - IOUT
      - output
      - trimmed current, sourced from VDD into a consumer's NMOS diode at 0.2
        to 0.7 V, zero until DONE
    * - DONE
      - output
-     - high once the code is held
+     - high once the code is held and I_OUT is on IOUT; low in power-down
    * - CODE[4:0]
      - output
-     - trim code, for test. 0 or 31 means that the target was at or beyond
-       the trim range (VREF absent gives 0).
+     - trim code, for test: the trial code during a search, the held code
+       otherwise, also in power-down. 0 or 31 after a power-up means that the
+       target was at or beyond the trim range (VREF absent gives 0).
 
 CLK and VREF must come from sources that need no current from IOUT, because
 IOUT is zero until DONE. Both must be valid before ``ready`` rises inside the
@@ -195,6 +210,101 @@ so DONE comes at most 400 us after the supply reaches 1.08 V. A fall of
 rising edge. The SAR holds its state while CLK stops, and a window that
 holds a stop integrates for longer. Once DONE is high the SAR gates its own
 clock off until ``ready`` falls.
+
+Power-down and wake-up
+----------------------
+
+PD high stops every branch of the macro within one clock period. Clamps pull
+every PMOS gate line of refloop, the ladder and isrc to VDD, so no loop
+branch conducts and the loops' own diodes take VB and VBN to VSS. The
+start-up block's trickle and conditions stop, its ``ready`` falls, and the
+comparator's tail opens. ``ready`` low resets the SAR's search, so DONE falls,
+IOUT carries no current and the integrator is held in reset. PD also stops
+CLK at the pin, so the SAR and its cells are static. The trim code is kept in
+the SAR's held-code register, which only a supply collapse clears (through
+``por_n``, a start-up latch that powers up low and is set by the first
+``ready``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 12 32
+
+   * - Mode
+     - Entered by
+     - DONE
+     - IOUT
+     - CODE[4:0]
+   * - Power-up
+     - supply ramp, PD low
+     - low
+     - zero
+     - 0 until the search starts, then the trial code
+   * - Run
+     - end of a search
+     - high
+     - I_OUT
+     - held code
+   * - Power-down
+     - PD high
+     - low within one period
+     - zero
+     - held code
+   * - Wake with the held code
+     - PD low, RECAL low
+     - high at the second falling CLK edge after ``ready``
+     - zero, then I_OUT at DONE
+     - held code
+   * - Wake with RECAL
+     - PD low, RECAL high
+     - high when the new search ends
+     - zero until DONE
+     - trial code, then the new code; a search that ends at 0 or 31 keeps the
+       held code
+   * - Supply loss
+     - VDD below about 0.5 V, in PD or not
+     - low
+     - zero
+     - 0; the next power-up or wake searches
+
+A wake with the held code follows PD's fall as below. The start-up block
+restarts as at power-up from a steady supply (kicks, conditions, ready
+delay). The loops' current flows to IOUT_CAL, where the integrator is held
+in reset, until the second falling CLK edge after ``ready`` (f2), where DONE
+rises and switches it to IOUT. DONE rises at a falling edge, so the SAR's
+clock gate cuts no pulse.
+
+::
+
+              PD falls          ready
+  PD       ^^^^\__________________________________________________________
+  ready    ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+  CLK      __/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____
+                                       r1    f1          f2
+  IOUT_CAL 0 _______________________/^^^^^^^^^^^^^^^^^^^^^\_______________
+  DONE     _____________________________________________/^^^^^^^^^^^^^^^^
+  IOUT     0 ___________________________________________/^^^^^ I_OUT ^^^^^
+  CODE     ===================== held code ================================
+
+A wake with RECAL high searches as at power-up, and DONE rises when the
+search ends. A search started by a wake that ends at code 0 or 31 (VREF not
+yet back, or beyond the trim range) keeps the held code, and DONE rises with
+it.
+
+Rules for the SoC after PD falls:
+
+- CLK must run within 10 us of PD's fall, because ``ready`` can come 15 us
+  after it (fast corner); the macro stops CLK at the pin while PD is high.
+- RECAL must be set before PD falls and held until DONE.
+- For a RECAL wake, VREF must be within 0.5 mV of its value 75 us after PD
+  falls, where the first window can end at the earliest (``ready`` at 15 us
+  and two clock periods). Behind the 10 kOhm of the port table and the 6.1 pF on the
+  macro, a VREF that restarts with PD's fall needs about 430 us to settle to
+  0.5 mV, so the SoC should keep VREF on through power-down when it wakes
+  with RECAL.
+- A held-code wake needs no VREF.
+- The held code is kept while VDD stays within 1.08 to 1.32 V. The start-up
+  block is off in power-down and cannot see the supply, so a supply collapse
+  during PD clears ``por_n``, and the next wake searches.
 
 Electrical characteristics
 --------------------------

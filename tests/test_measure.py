@@ -377,9 +377,13 @@ class Ready(Folder):
         figures = self.passes("startup", files, *extra)
         self.assertAlmostEqual(figures["floor_v"][0], 0.9, delta=1.5e-3)
 
-    def test_window_below_the_table_fails(self):
+    def test_window_below_the_table_gives_no_ready_figures(self):
+        # their rows then fail as not measured
         files, extra = self.case(0.8e-3, bottom=1.0)
-        self.fails("startup", files, *extra)
+        figures = self.passes("startup", files, *extra)
+        self.assertNotIn("window_err_pct", figures)
+        self.assertNotIn("ready_margin_mv", figures)
+        self.assertIn("settle_us", figures)
 
     def test_table_short_of_the_final_supply_fails(self):
         files, extra = self.case(0.9e-3)
@@ -649,6 +653,19 @@ class Headroom(Folder):
         columns[names.index("v(hb)")] = np.where(time >= 0.9e-3, 0.0, vdd)
         figures = self.passes("startup", files, *extra)
         self.assertAlmostEqual(figures["ready_headroom_mv"][0], 600.0 - 1080.0, delta=0.5)
+
+    def test_ready_below_the_table_gives_no_ready_figures(self):
+        # ready at 0.6 V with the settled table at 1.2 V alone: the headroom
+        # margin is still known, the window error is not
+        files, extra = power_down_case(ramp=1e-3)
+        names, columns = files["startup.txt"]
+        time, vdd = columns[0], columns[1]
+        columns[names.index("v(ready)")] = np.where((time >= 0.5e-3) & (time < 1.15e-3), vdd, columns[names.index("v(ready)")])
+        columns[names.index("v(hb)")] = np.where(time >= 0.9e-3, 0.0, vdd)
+        figures = self.passes("startup", files, *extra)
+        self.assertAlmostEqual(figures["ready_headroom_mv"][0], 600.0 - 1080.0, delta=0.5)
+        self.assertNotIn("window_err_pct", figures)
+        self.assertNotIn("ready_margin_mv", figures)
 
     def test_last_time_met_counts(self):
         # met at 0.6 ms, fails from 0.8 to 0.9 ms, met for good from then

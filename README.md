@@ -24,6 +24,25 @@ to the 0.5 V reference in one period of the 32.768 kHz clock
    +--> DONE, CODE[4:0]
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C; VDD feeds the analog blocks |
+| VDDD | supply | the kit cells at the pins and of the SAR's interface; tied to VDD on the SoC, a pin of its own so that the analog blocks' current reads apart |
+| CLK | input | 32.768 kHz, high fraction 40 to 60%, through a kit NOR2 at the pin that PD holds |
+| VREF | input | 0.5 V calibration reference, decoupled on the macro by 6.1 pF |
+| PD | input | high: power-down; driven from the always-on domain, never floating |
+| RECAL | input | sampled at the first rising CLK edge after a wake's `ready`: high searches again, low keeps the held code; no effect at power-up |
+| IOUT | output | trimmed current into a consumer's NMOS diode at 0.2 to 0.7 V; zero until DONE and in power-down |
+| DONE | output | high once the code is held and the current is on IOUT |
+| CODE[4:0] | output | the trial code during a search, the held code otherwise |
+
+CLK and VREF must come from sources that need no current from IOUT and must
+be valid before `ready` rises inside the macro, which on a slow ramp happens
+below 1.08 V. After PD falls, CLK must run within 10 us, and for a RECAL wake
+VREF must be settled to 0.5 mV by 75 us (datasheet, power-down and wake-up).
+
 ## Results
 
 The core (refloop, ladder and isrc) is drawn in Magic, and every bench that
@@ -124,8 +143,8 @@ bit's does, less than 10 ps apart; the step plot draws each as a line.
 | `make model-box`, `make model-1000` | records with the model outside CI: the model bench at three corners, then the calibrated and the held-code error over 0 to 70 C and 1.08 to 1.32 V, or 1,000 draws of the untrimmed current and comparator offset (doc/model_1000.png) |
 | `make test-logic` | the SAR's bench around the model (Verilator) and its reset test (Icarus) |
 | `make flow` | the SAR through the stock OpenROAD flow on sg13g2_stdcell, with timing at slow and fast, checks, area and power |
-| `make plots` | the datasheet's curves from the last `make signoff` |
-| `make calib` | the whole macro calibrating at typical on the 10 us ramp; prints the code and I_OUT and writes doc/calib_typ.png (V_INT and the code against time; needs matplotlib) |
+| `make plots` | the datasheet's curves in doc/ from the last `make signoff` |
+| `make calib` | builds the SAR and the drawn core, then the whole macro calibrating at typical on the 10 us ramp; prints the code and I_OUT and writes build/calib/calib_typ.png (V_INT and the code against time); installs matplotlib if it is missing, and .ci/run runs it first on the clean clone |
 
 `signoff` is a tool that the project needs and does not ship; it is on the
 machines this project runs on. Only a last line of `SIGNOFF PASS` is signed
