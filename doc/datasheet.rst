@@ -292,12 +292,13 @@ it.
 
 Rules for the SoC after PD falls:
 
-- CLK must run within 10 us of PD's fall, because ``ready`` can come 15 us
-  after it (fast corner); the macro stops CLK at the pin while PD is high.
+- CLK must run within 10 us of PD's fall, because ``ready`` can come
+  12.8 us after it (fast corner); the macro stops CLK at the pin while PD is
+  high.
 - RECAL must be set before PD falls and held until DONE.
-- For a RECAL wake, VREF must be within 0.5 mV of its value 75 us after PD
-  falls, where the first window can end at the earliest (``ready`` at 15 us
-  and two clock periods). Behind the 10 kOhm of the port table and the 6.1 pF on the
+- For a RECAL wake, VREF must be within 0.5 mV of its value 70 us after PD
+  falls, where the first window can end at the earliest (``ready`` at
+  12.8 us and two clock periods). Behind the 10 kOhm of the port table and the 6.1 pF on the
   macro, a VREF that restarts with PD's fall needs about 430 us to settle to
   0.5 mV, so the SoC should keep VREF on through power-down when it wakes
   with RECAL.
@@ -504,6 +505,62 @@ of the same kind at that corner.
      - -7.1 / -10.6
      - dB
      - A, extracted
+   * - Analog supply current in power-down
+     - 100 us after PD rises, mean over one period
+     - 1.27
+     - 2.45
+     - 18.8
+     - nA
+     - A, extracted
+   * - Kit cells' supply current in power-down (VDDD)
+     - same
+     - 0.19
+     - 1.69
+     - 59.6
+     - nA
+     - A, schematic
+   * - PD fall to ``ready``
+     - startup bench
+     - 12.8
+     - 19.5
+     - 42.5
+     - us
+     - A, extracted
+   * - PD fall to DONE, held code
+     - RECAL low
+     - 63.2
+     - 63.2
+     - 93.8
+     - us
+     - A, extracted
+   * - I_OUT after a held-code wake against I_OUT before PD
+     - 1 to 3 us after DONE and one period later, the larger
+     - -0.11
+     - -0.09
+     - -0.03
+     - %
+     - A, extracted
+   * - PD fall to DONE, new search
+     - RECAL high
+     - 362
+     - 362
+     - 393
+     - us
+     - A, extracted
+   * - Calibration error after a RECAL wake
+     - against C*V/T
+     - -0.25
+     - 0.68
+     - 0.86
+     - %
+     - A, extracted
+   * - Start-up block's standing current
+     - once the loops run
+     - 93
+     - 168
+     - 322
+     - nA
+     - A, schematic
 
 Supply power
 ------------
@@ -521,22 +578,42 @@ Supply power
      - typ, from a transient
      - A, extracted
    * - SAR, code held
-     - 0.016 uW
+     - 0.021 uW
      - typical Liberty, 1.2 V, 25 C
      - D, flow
    * - Sum, code held
-     - 0.62 uW
+     - 0.63 uW
      - typ
      -
    * - SAR during the search
-     - at most 0.072 uW
+     - at most 0.102 uW
      - default input activity
      - D, flow
+   * - Analog blocks in power-down
+     - 2.9 nW (2.4 nA)
+     - typ, 100 us after PD rises, from a transient
+     - A, extracted
+   * - Kit cells in power-down (VDDD)
+     - 2.0 nW (1.7 nA)
+     - typ, same transient
+     - A, schematic
+   * - SAR in power-down, clock stopped
+     - 20.7 nW (17 nA)
+     - typical Liberty, leakage only
+     - D, flow
+   * - Sum in power-down
+     - 25.7 nW (21 nA)
+     - typ
+     -
 
 The transient cannot see the SAR, because d_cosim draws no current, so its
 share comes from the flow's power report of the routed SAR. The SAR gates
 its own clock once DONE is high, so in use it draws its leakage and the
-gate's share.
+gate's share. In power-down PD also stops CLK at the pin, so the SAR draws
+its leakage alone, which the flow reports with the clock stopped. At fast
+(ff, 1.32 V, 70 C) the analog blocks draw 18.8 nA and the kit cells 60 nA
+in power-down, mostly leakage of the core's long PMOS and of the kit cells,
+so the 5 nA of the analog part is met at typ and slow only (run A).
 
 Area
 ----
@@ -554,8 +631,9 @@ Area
    * - Two 6.1 pF MIMs, 63.72 by 63.72 um each
      - 8,120 um^2
      - device geometry
-   * - SAR, 80 standard cells, routed on a 97 by 97 um die
-     - 1,334 um^2 of cells
+   * - SAR with its held-code register (19 flip-flops), routed at 30% core
+       utilisation
+     - 1,778 um^2 of cells
      - D, flow
    * - Start-up and calibration front end
      - not drawn

@@ -2483,10 +2483,9 @@ G replicas with PDB. The por_n latch is a skewed pair of inverters with a
 97 fF MIM on each node (PORN to VSS, its complement to VDD), set by READY
 through a short NMOS so that a READY pulse at low supply cannot set it.
 
-Results from the startup bench's power-down sequence (``signoff sim`` of the
-startup bench with the new rows in a scratch configuration, typ and fast on
-both ramps, slow with its 30 samples, schematic start-up with the extracted
-core):
+Results from the startup bench's power-down sequence (``signoff sim
+signoff/pienar.toml startup`` at the three corners on both ramps, schematic
+start-up with the extracted core, with the logic supply below):
 
 .. list-table::
    :header-rows: 1
@@ -2500,21 +2499,21 @@ core):
      - 93
      - 322
    * - core and start-up 100 us after PD, nA (5)
-     - 8.1
      - 2.0
-     - 73
+     - 1.3
+     - 12.9
    * - PD fall to ready, us
-     - 21.0
-     - 42.6
-     - 14.9
+     - 19.5
+     - 42.5
+     - 12.8
    * - por_reset
      - 1
      - 1
      - 1
    * - supply at ready above the headroom trip, 1 ms ramp, mV
-     - 38.0
-     - 36.5
-     - 36.4
+     - 37.5
+     - 36.1
+     - 35.7
 
 All 60 slow runs finish. A first version also dropped the trickle to a
 keep-alive level once READY was high (nine 0.15u/40u PMOS bypassed until
@@ -2535,6 +2534,17 @@ off (2.5 to 4 nA each): about 5.4 nA for each 10 um rest device and 1.3 to
 stalled the solver at slow on the 1 ms ramp. The core alone draws about
 8 nA in power-down at fast, so the 5 nA budget of the analog part cannot be
 met at fast by the start-up block alone.
+
+The gates that read the conditions and drive the kicks and READY now sit on
+a supply of their own, VDDS, which a 0.3u/0.5u PMOS on PD cuts, and READY
+has a pull-down on PD. Their outputs fall to VSS in power-down, so no long
+gate is held at VDD and the off NMOS see no drain voltage. The core and the
+start-up block then draw 2.0, 1.3 and 12.9 nA 100 us after PD rises (typ,
+slow, fast), against 8.1, 2.0 and 73 nA without it, and PD's fall to READY
+takes 19.5, 42.5 and 12.8 us (startup bench at the three corners). The rest
+of the fast figure is the core's own leakage, about 8 nA: the mirror units
+and copies are long PMOS whose low threshold lets them leak with their gates
+at VDD.
 
 Trim bench solver stall
 -----------------------

@@ -1,6 +1,14 @@
 * PIENAR start-up and ready
 .subckt pienar_startup VDD VSS PD PDB VB VBN VBP VBC VBPI READY PORN
 
+* LOGIC SUPPLY
+* The gates that read the conditions and drive the kicks and READY sit on
+* VDDS, which PD cuts. In power-down at ff and 70 C their NMOS leaked,
+* through gate tunnelling where an output held a long gate at VDD and
+* through the off devices of 0.5 to 2 um, about 60 nA in all. Their outputs
+* then fall to VSS, which keeps every kick off, and XRPD holds READY low.
+XHDR vdds PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u        $ far stronger than the gates it feeds, small off
+
 * TRICKLE
 * A long PMOS stack sets a current that needs no running loop: about 30 nA
 * at slow, 60 nA at typ and 80 nA at fast (scratch DC sweeps). Its NMOS diode
@@ -29,14 +37,14 @@ XRS rs VBP VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSC sr VBC rs VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the branch's cascode, or it overreads a stuck VBC
 XRT sr tn VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ an eighth of the trickle, wide enough to track NT
 XRD sr PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ power-down: refloop reads as stopped
-XRIP srb sr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ long inverter, little crowbar at mid-rail
+XRIP srb sr vdds VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ long inverter, little crowbar at mid-rail
 XRIN srb sr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * REFLOOP KICK
 * The kick waits for both supply conditions. Each kick is a short device,
 * whose high threshold keeps its leakage off the loop nodes, over a long one
 * that caps the kick.
-XKRP1 k1 sr VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ NOR gates drive only kick gates
+XKRP1 k1 sr vdds VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ NOR gates drive only kick gates
 XKRP2 k2 fb k1 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKRP3 kr gb k2 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKRN1 kr sr VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -59,7 +67,7 @@ XKD kd kd VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * for as long (startup bench at slow, 10 us ramp against a 1 us edge). They
 * now rest at VSS. A rest on the trickle diode, near 0.2 V, stalled the
 * solver on the 1 ms ramp at typ and fast.
-XKRIP krb kr VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ long inverter, as the sense inverters
+XKRIP krb kr vdds VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ long inverter, as the sense inverters
 XKRIN krb kr VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XKPR kp krb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ long, only holds a rest level
 XKCR kc krb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -76,12 +84,12 @@ XPI8 pi VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPIC si VBC pi VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIT si tn VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ a sixteenth of the trickle
 XID si PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ power-down: isrc reads as stopped
-XIP ki si VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XIP ki si vdds VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XIN ki si VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * ISRC KICK
 * It also waits for refloop, because isrc cannot hold without V_B.
-XKQP1 q1 si VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKQP1 q1 si vdds VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKQP2 q2 fb q1 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKQP3 kq srb q2 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XKQN1 kq si VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -93,7 +101,7 @@ XKQN3 kq srb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 XKI VBPI kq kb VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKIL kb kq kv VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKIV kv VB VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ stronger than the limiter once V_B runs
-XKQIP kqb kq VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XKQIP kqb kq vdds VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XKQIN kqb kq VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XKBR kb kqb VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ rest at VSS, as the refloop kick
 
@@ -124,7 +132,7 @@ XPEC f e1 pec VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08
 XPES pec PD VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ power-down: the short copy leaked 3 nA into F at ff and 70 C
 XFT f tn VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ half the trickle, holds F low below threshold
 XFD f PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ power-down: F fails, which blocks both kicks
-XFP fb f VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XFP fb f vdds VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XFN fb f VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * HEADROOM CONDITION
@@ -139,7 +147,7 @@ XFN fb f VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XHV h VB VDD VDD sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ small gate: its tunnelling current loads V_B
 XHT h tn hs VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ half the trickle
 XHS hs PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u           $ power-down: H stays met, and this long copy leaked 3 nA
-XHP hb h VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XHP hb h vdds VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XHN hb h VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * KICK SUPPLY CONDITION
@@ -172,11 +180,11 @@ XGM3 gm3 g gm2 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.
 XGM4 gc g gm3 VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGT gc tn VSS VSS sg13_lv_nmos w=1u l=200u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ one device; ten 1u/20u in series tripped at 0.65 V at slow
 XGD gc PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ G stopped: it reads as failed at once, since a slow fall drew crowbar current
-XGIP gb gc VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XGIP gb gc vdds VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XGIN gb gc VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * ALL CONDITIONS = NOR(SRB, KI, FB, HB)
-XRP1 o1 srb VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRP1 o1 srb vdds VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRP2 o2 ki o1 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRP3 o3 fb o2 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRP4 all hb o3 VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -192,11 +200,12 @@ XRN4 all hb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * starts at VDD through its capacitor, is held there while any condition
 * fails, and is pulled down by a trickle copy, which is weakest on a fast
 * ramp, when the trickle lags.
-XTR tm all VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ resets the timer at once
+XTR tm all vdds VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ resets the timer at once
 XTS tm all ts VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTT ts tn VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ an eighth of the trickle, 4 to 8 nA
 XCT VDD tm cap_cmim w=12.5u l=12.5u                                                      $ 236 fF, about 30 us to mid-rail at slow
-XOP READY tm VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XOP READY tm vdds VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRPD READY PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ READY low in power-down
 XON READY tm VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * POWER-ON LATCH

@@ -41,7 +41,7 @@ to the 0.5 V reference in one period of the 32.768 kHz clock
 CLK and VREF must come from sources that need no current from IOUT and must
 be valid before `ready` rises inside the macro, which on a slow ramp happens
 below 1.08 V. After PD falls, CLK must run within 10 us, and for a RECAL wake
-VREF must be settled to 0.5 mV by 75 us (datasheet, power-down and wake-up).
+VREF must be settled to 0.5 mV by 70 us (datasheet, power-down and wake-up).
 
 ## Results
 
