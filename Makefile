@@ -118,13 +118,14 @@ plots:
 	python3 bench/plot_calib.py $(SPEC_RUN)/calib/typ_ramp_10u/calib_code.txt doc/calib_typ.png
 
 # WHOLE MACRO AT TYPICAL
-# The plot stays in build/, so that only `make plots` renews doc/.
+# The plot stays in build/, so that only `make plots` renews doc/. temp=27 is
+# the typical corner's own, so function_typ and cal_error share one run.
 CALIB_RUN := build/calib
 
 calib: sar layout
 	@$(MATPLOTLIB)
-	signoff sim signoff/pienar.toml calib --corner typ --at ramp=10u --out $(CALIB_RUN)
-	python3 bench/plot_calib.py $(CALIB_RUN)/spec/calib/typ_ramp_10u/calib_code.txt $(CALIB_RUN)/calib_typ.png
+	signoff sim signoff/pienar.toml calib --corner typ --at ramp=10u --at temp=27 --out $(CALIB_RUN)
+	python3 bench/plot_calib.py $(CALIB_RUN)/spec/calib/typ_ramp_10u_temp_27.0/calib_code.txt $(CALIB_RUN)/calib_typ.png
 
 # DRAWN CORE
 .PHONY: layout rules plot-core

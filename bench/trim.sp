@@ -8,6 +8,8 @@ VDD vdd 0 pwl(0 0 10u {vdd})
 * every draw of the core and leaves them as they were.
 XPROBE 0 0 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+.csparam vsupply={vdd}
+
 .control
 * TARGET
 ac lin 1 1k 1k
@@ -23,14 +25,22 @@ echo "sample" > mismatch.txt
 echo "$&sample" >> mismatch.txt
 
 * CODES
-* A sample needs code 16 only, so its transient stops once that code has been
-* read. The first 595 us are the same either way, and so is code 16. Steps
-* are held to 0.5 us, because a slow sample stalled the solver at 26 us, in
-* the start-up kicks, with the default limit; the same sample starts with it.
+* A sample needs code 16 only, so it holds that code from power-up and reads
+* it 295 us on, as the drift bench reads its code, instead of sweeping up to
+* it. Steps are held to 0.5 us, because a slow sample stalled the solver at
+* 26 us, in the start-up kicks, with the default limit; the same sample
+* starts with it.
 echo "code i(vout)" > trim.txt
 if sample
-  tran 1u 595u 0 0.5u
-  meas tran current find i(vout) at=589u
+  let low = 0
+  let high = vsupply
+  alter @vc4[pulse] = [ $&low $&low 0 1n 1n 1 2 ]
+  alter @vc3[pulse] = [ $&high $&high 0 1n 1n 1 2 ]
+  alter @vc2[pulse] = [ $&high $&high 0 1n 1n 1 2 ]
+  alter @vc1[pulse] = [ $&high $&high 0 1n 1n 1 2 ]
+  alter @vc0[pulse] = [ $&high $&high 0 1n 1n 1 2 ]
+  tran 1u 300u 0 0.5u
+  meas tran current find i(vout) at=295u
   let current = abs(current)
   echo "16 $&current" >> trim.txt
 else

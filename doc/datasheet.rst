@@ -20,7 +20,10 @@ switches the current to IOUT.
 - 100 nA output, calibrated within 5% of C*V/T at every corner
 - 0.61 uW at 1.2 V and 27 C after calibration
 - calibration done at most 400 us after the supply reaches 1.08 V
-- no trim storage: the code is found again at every power-up
+- no trim storage: the code is found again at every power-up, and held
+  through power-down
+- PD pin: the current is back within 0.5% of its value before power-down
+  at DONE, at most 94 us after PD falls
 
 Block diagram
 -------------
@@ -50,7 +53,8 @@ Block diagram
      - self-biased threshold-voltage reference loop, gives V_B, VBP and VBC
    * - startup
      - kicks both self-biased loops, gives ``ready`` above its supply
-       condition
+       condition and ``por_n``, which only a supply collapse clears; stops
+       in power-down
    * - ladder
      - subthreshold ladder, tap V_SR = gamma*T + beta
    * - isrc
@@ -61,7 +65,7 @@ Block diagram
        comparator with SR latch
    * - SAR
      - sequencer and 5-bit successive-approximation register on CLK, reset
-       by ``ready``
+       by ``ready``, with a held-code register cleared by ``por_n``
 
 Ports
 -----
@@ -339,16 +343,16 @@ of the same kind at that corner.
      - A, extracted
    * - Calibrated I_OUT against C*V/T
      - 10 us and 1 ms ramps
+     - -0.81
      - 0.68
-     - 0.69
-     - 1.81
+     - 0.86
      - %
      - A, extracted
    * - Calibrated I_OUT at 27 C against C*V/T
      - 10 us ramp
-     - 0.69
-     - 0.69
-     - 1.87
+     - -0.20
+     - 0.68
+     - 0.99
      - %
      - A, extracted
    * - Calibrated I_OUT against C*V/T, calibrated at each point
@@ -381,23 +385,23 @@ of the same kind at that corner.
      - E, model
    * - Model against transistors, calibrated I_OUT
      - 10 us ramp
-     - 0.00
      - 0.03
-     - 0.13
+     - 0.03
+     - 0.38
      - %
      - A, model and extracted
    * - Calibration error with VREF 5 mV high
      - 27 C
-     - 1.87
-     - 2.76
-     - 2.89
+     - 1.86
+     - 2.75
+     - 2.87
      - %
      - A, extracted
    * - Calibration error with VREF 5 mV low
      - 27 C
-     - -0.18
-     - 0.69
-     - 1.02
+     - -0.20
+     - 0.68
+     - 0.99
      - %
      - A, extracted
    * - Calibration done after VDD reaches 1.08 V
@@ -416,22 +420,22 @@ of the same kind at that corner.
      - A, extracted
    * - Temperature drift, box method
      - 0 to 70 C after trim
-     - 330
-     - 655
-     - 655
+     - 333
+     - 656
+     - 656
      - ppm/C
      - A, extracted
    * - Line regulation
      - 1.08 to 1.32 V after trim
-     - 0.36
-     - 0.75
-     - 1.44
+     - 0.41
+     - 0.77
+     - 1.46
      - %/V
      - A, extracted
    * - Untrimmed I_OUT at code 16
      - core alone
      - 107.4
-     - 111.2
+     - 111.1
      - 123.3
      - nA
      - B, extracted
@@ -445,15 +449,15 @@ of the same kind at that corner.
    * - Same, 30 samples
      - slow, mismatch
      -
-     - 0.0565
+     - 0.0540
      -
      -
      - A, extracted
    * - Trim range below the target
      - C*V/T against I(0)
      - 26.3
-     - 27.6
-     - 27.6
+     - 27.7
+     - 27.7
      - %
      - A, extracted
    * - Trim range above the target
@@ -480,22 +484,22 @@ of the same kind at that corner.
    * - Comparator offset, 3 sigma
      - 30 mismatch samples, typ
      -
-     - 4.59
+     - 4.48
      -
      - mV
      - A, extracted
    * - Start-up, I_OUT within 1% after the supply is final
      - 10 us and 1 ms ramps
      - 0.7
-     - 25.1
-     - 28.9
+     - 23.5
+     - 28.7
      - us
      - A, extracted
    * - Start-up over 30 slow mismatch samples a ramp
      - 10 us and 1 ms ramps
-     - 0.1
+     - 0.06
      -
-     - 30.1
+     - 29.7
      - us
      - A, extracted
    * - Peak loop gain, refloop / isrc loop
@@ -685,10 +689,18 @@ Limitations
 - At the crossings of process and MIM corner, the trim range reaches only
   3.4% below the target (ss MOS, bcs MIM) and 13.7% above it (ff MOS, wcs
   MIM).
-- The code is found once, at power-up. A part calibrated at 70 C and read at
-  0 C runs up to 6.4% above C*V/T, because the drift (up to 655 ppm/C at
-  typ) adds to the 1.4% that the integrator's parasitic capacitance gives
-  (run F).
+- The code is found at power-up and, on request, at a wake with RECAL high.
+  A part calibrated at 70 C and read at 0 C runs up to 6.4% above C*V/T,
+  because the drift (up to 656 ppm/C at typ) adds to the 1.4% that the
+  integrator's parasitic capacitance gives (run F, on the circuit before the
+  power-down pin). An SoC that wakes at another temperature can ask for a
+  new search with RECAL.
+- In power-down the analog blocks draw 18.8 nA at fast against the 5 nA
+  aimed at, because the core's long PMOS leak with their gates at VDD, and
+  the kit cells draw 60 nA more there. At typ and slow the analog part is
+  within 5 nA.
+- The start-up block draws 93 to 322 nA once the loops run, against the
+  60 nA aimed at.
 - The noise of the output current is not characterised.
 
 Runs
@@ -702,21 +714,24 @@ Runs
      - What
      - Made by
    * - A
-     - the whole ``signoff run`` of the clean-clone CI of commit 79d4f3e, 25 December 2026
+     - the whole ``signoff run`` of the clean-clone CI of commit 0d6c61e, 25 December 2026
      - ``signoff run signoff/pienar.toml``
    * - B
      - the core alone at the three corners, same run
      - ``signoff run signoff/pienar_core.toml``
    * - C
-     - the trim bench up to code 16 over 300 slow samples (299 finish)
+     - the trim bench up to code 16 over 300 slow samples (299 finish), on the
+       circuit of commit 79d4f3e, before the power-down devices; not run again
      - ``make trim-300``
    * - D
      - the SAR through the stock flow with its clock gate
      - ``make flow``, also the ``flow`` bench of run A
    * - E
-     - 1,000 draws a corner (seed 1) from the fitted parameters of run F
+     - 1,000 draws a corner (seed 1) from the fitted parameters of run F, on
+       the circuit of commit 79d4f3e; not run again
      - ``make model-1000``
    * - F
      - the model bench at the three corners, then the model calibrated at
-       every point of the box and the code held across it
+       every point of the box and the code held across it, on the circuit of
+       commit 79d4f3e; not run again
      - ``make model-box``

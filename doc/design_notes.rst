@@ -2236,8 +2236,13 @@ machine may have two cores, so the CPU of the whole run must stay under
 Each core bench now has its own deck around bench/core.inc:
 
 - bench/trim.sp reads the target and the 32 codes. In a mismatch sample it
-  reads code 16 and stops at 595 us, since lv_sigma and lv_sigma_stretch take
-  nothing else. A probe device (1 um by 1 um, all terminals at VSS) tells a
+  reads code 16 alone, since lv_sigma and lv_sigma_stretch take nothing
+  else. It first stopped at 595 us, after the sweep had reached code 16;
+  it now holds code 16 from power-up and reads it 295 us on, as the drift
+  bench reads its code, which halves a sample's run (23 to 12 s). Over 8
+  slow samples the new read lies 0.027% below the old one in every sample
+  (0.035 nA), because the old one came 19 us after the switch from code 15
+  to 16. A probe device (1 um by 1 um, all terminals at VSS) tells a
   sample from a corner run, because the kit's mismatch model draws every
   device's width and the probe reads exactly 1 um only in a corner run. It is
   the last instance of the deck, so the core's draws are unchanged. The trim

@@ -641,27 +641,30 @@ class Headroom(Folder):
         figures = self.passes("startup", files, *extra)
         self.assertAlmostEqual(figures["ready_headroom_mv"][0], 1200.0 - 1020.0, delta=0.5)
 
+    @staticmethod
+    def early_ready(files):
+        # ready from 0.5 ms (0.6 V), headroom met from 0.9 ms (1.08 V)
+        names, columns = files["startup.txt"]
+        time, vdd = columns[0], columns[1]
+        columns[names.index("v(ready)")] = np.where((time >= 0.5e-3) & (time < 1.15e-3), vdd, columns[names.index("v(ready)")])
+        columns[names.index("v(hb)")] = np.where(time >= 0.9e-3, 0.0, vdd)
+
     def test_ready_before_headroom_is_negative(self):
         files, extra = power_down_case(ramp=1e-3)
         # settled levels down to 0.5 V, so that the early ready has its window
         names, rows = files["settled.txt"]
         supplies = np.round(np.arange(1.2, 0.49, -0.02), 3)
         files["settled.txt"] = (names, [list(supplies)] + [list(np.full(len(supplies), row[0])) for row in rows[1:]])
-        names, columns = files["startup.txt"]
-        time, vdd = columns[0], columns[1]
-        columns[names.index("v(ready)")] = np.where((time >= 0.5e-3) & (time < 1.15e-3), vdd, columns[names.index("v(ready)")])
-        columns[names.index("v(hb)")] = np.where(time >= 0.9e-3, 0.0, vdd)
+        self.early_ready(files)
         figures = self.passes("startup", files, *extra)
         self.assertAlmostEqual(figures["ready_headroom_mv"][0], 600.0 - 1080.0, delta=0.5)
+        self.assertIn("window_err_pct", figures)
 
     def test_ready_below_the_table_gives_no_ready_figures(self):
-        # ready at 0.6 V with the settled table at 1.2 V alone: the headroom
-        # margin is still known, the window error is not
+        # with the settled table at 1.2 V alone the headroom margin is still
+        # known, the window error is not
         files, extra = power_down_case(ramp=1e-3)
-        names, columns = files["startup.txt"]
-        time, vdd = columns[0], columns[1]
-        columns[names.index("v(ready)")] = np.where((time >= 0.5e-3) & (time < 1.15e-3), vdd, columns[names.index("v(ready)")])
-        columns[names.index("v(hb)")] = np.where(time >= 0.9e-3, 0.0, vdd)
+        self.early_ready(files)
         figures = self.passes("startup", files, *extra)
         self.assertAlmostEqual(figures["ready_headroom_mv"][0], 600.0 - 1080.0, delta=0.5)
         self.assertNotIn("window_err_pct", figures)

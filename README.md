@@ -48,13 +48,13 @@ VREF must be settled to 0.5 mV by 70 us (datasheet, power-down and wake-up).
 The core (refloop, ladder and isrc) is drawn in Magic, and every bench that
 holds it simulates its extraction (Magic, capacitance only); start-up, the
 calibration front end and the SAR's interface cells stay schematic with
-their wire-load estimates. The extracted columns, the model, logic and flow
-rows and core_iout16 come from `.ci/run` on a clean clone of commit 79d4f3e
-on 25 December 2026, which ran `signoff run` on both configurations:
-SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, in 1,581 s of
-signoff and 1,629 s of CI on 8 cores, within the 30 minutes aimed at. The
-analog figures are the same as in the run before the model, logic and flow
-went in. The first-circuit column is the worst corner of the extracted core
+their wire-load estimates (signoff labels every macro row "on the
+schematic" all the same). The figures come from `.ci/run` on a clean clone
+of commit 0d6c61e on 25 December 2026, with an empty HOME, which ran
+`make calib` and then `signoff run` on both configurations: SIGNOFF OPEN for
+the macro, with only the rows of the pending list missed, and SIGNOFF PASS
+for the core. That run took RUN_WALL s of wall time and RUN_CPU s of CPU on
+8 cores. The first-circuit column is the worst corner of the extracted core
 with the first refloop (gate diode at VSS). Corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open
 are on the pending list with their reasons. The logic and flow rows are
@@ -63,57 +63,75 @@ the flow times the routed SAR at the slow and fast Liberty corners itself.
 
 | Row | Limit | First circuit, worst | Extracted typ | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_typ, 10 us ramp | within 5% | 1.39% | 0.69% | | | met |
-| function, 10 us / 1 ms ramp | within 5% | 1.39% | 0.69 / 0.68% | 1.81 / 1.80% | 0.88 / 1.08% | met |
-| cal_error, at 27 C | within 5% | 1.39% | 0.69% | 1.87% | 1.02% | met |
-| cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 189 us | 379 / 305 us | 350 / 59 us | met |
+| function_typ, 10 us ramp | within 5% | 1.39% | 0.68% | | | met |
+| function, 10 us / 1 ms ramp | within 5% | 1.39% | 0.68 / 0.68% | -0.25 / -0.26% | 0.86 / -0.81% | met |
+| cal_error, at 27 C | within 5% | 1.39% | 0.68% | -0.20% | 0.99% | met |
+| cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 191 us | 379 / 305 us | 350 / 59 us | met |
 | power, calibrated | at most 1.2 uW | 0.51 uW | 0.61 uW | | | met |
-| drift, 0 to 70 C | at most 800 ppm/C | 772 | 655 | 498 | 330 | met |
-| line, 1.08 to 1.32 V | at most 2 %/V | 1.69 | 0.75 | 1.44 | 0.36 | met |
-| trim_reach_low | at least 0 | 54.8% | 27.6% | 26.3% | 27.0% | met |
+| drift, 0 to 70 C | at most 800 ppm/C | 772 | 656 | 499 | 333 | met |
+| line, 1.08 to 1.32 V | at most 2 %/V | 1.69 | 0.77 | 1.46 | 0.41 | met |
+| trim_reach_low | at least 0 | 54.8% | 27.7% | 26.3% | 27.0% | met |
 | trim_reach_high | at least 0 | 18.4% | 29.3% | 30.0% | 29.4% | met |
-| trim_step | at most 2.5 nA | 2.27 | 2.16 | 2.30 | 2.39 | met |
-| lv_sigma, 30 samples | at most 0.06 | 0.0742 | | 0.0565 | | met |
-| lv_startup, 30 samples a ramp | at most 50 us | 148 us; 1 of 60 stalls | | at most 30.1 us; all 60 finish | | met |
-| startup, 10 us / 1 ms ramp | at most 50 us | 121 us | 25.1 / 0.9 us | 28.9 / 0.7 us | 26.6 / 2.5 us | met |
+| trim_step | at most 2.5 nA | 2.27 | 2.16 | 2.29 | 2.39 | met |
+| lv_sigma, 30 samples | at most 0.06 | 0.0742 | | 0.0540 | | met |
+| lv_startup, 30 samples a ramp | at most 50 us | 148 us; 1 of 60 stalls | | at most 29.7 us; all 60 finish | | met |
+| startup, 10 us / 1 ms ramp | at most 50 us | 121 us | 23.5 / 2.1 us | 28.7 / 0.7 us | 28.7 / 2.5 us | met |
 | stability | at least 45 deg | 180, slow not measured | 180 | 180 | 180 | met |
 | loop_gain, refloop / isrc | at most -3 dB | -2.49 dB, slow not measured | -7.4 / -12.2 dB | -7.1 / -15.2 dB | -8.7 / -10.6 dB | met |
-| model, real-number model against transistors | within 3% | | +0.03% | +0.004% | +0.13% | met |
-| logic_bench / logic_cases / logic_reset | 0 / at least 32 / 0 | | 0 / 116 / 0 | | | met |
-| flow_slack_slow / flow_slack_fast / flow_violations | at least 0 / at least 0 / 0 | | 0.373 / 0.098 ns / 0 | | | met |
-| core_iout16 (core alone, project) | 75 to 135 nA | 106.1 nA | 111.2 nA | 123.3 nA | 107.4 nA | met |
+| model, real-number model against transistors | within 3% | | +0.03% | +0.38% | +0.15% | met |
+| logic_bench / logic_cases / logic_reset | 0 / at least 32 / 0 | | 0 / 173 / 0 | | | met |
+| flow_slack_slow / flow_slack_fast / flow_violations | at least 0 / at least 0 / 0 | | 0.377 / 0.098 ns / 0 | | | met |
+| core_iout16 (core alone, project) | 75 to 135 nA | 106.1 nA | 111.1 nA | 123.3 nA | 107.4 nA | met |
 | r2_trip_r0 / r10k / r100k (project) | within 1 mV | 0.26 mV | 0.26 mV | | | met |
-| cmp_offset, 3 sigma, 30 samples (project) | within 5 mV | 4.59 mV | 4.59 / -3.54 mV | | | met |
-| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.96% | 2.76 / 0.69% | 1.87 / -0.18% | 2.89 / 1.02% | met |
-| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | 359 us | 374 / 197 us | 389 / 318 us | 367 / 87 us | met |
+| cmp_offset, 3 sigma, 30 samples (project) | within 5 mV | 4.59 mV | 4.48 / -3.70 mV | | | met |
+| int_reset, reset stack (project) | at most 100 kOhm | | 4.95 kOhm | 6.68 kOhm | 4.60 kOhm | met |
+| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.96% | 2.75 / 0.68% | 1.86 / -0.20% | 2.87 / 0.99% | met |
+| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | 359 us | 374 / 198 us | 389 / 318 us | 367 / 87 us | met |
 | refloop_equilibria (project) | exactly 1 | | 1 | 1 | 1 | met |
 | ladder_beta (project) | at least 10 mV | 78 mV | 110 mV | 142 mV | 77 mV | met |
-| ready_floor, 1 ms ramp (project) | at least 0 mV | -597 mV | -306 mV | -39 mV | -592 mV | open |
-| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 47% | 0.015 / 1.41% | 0.009 / 1.15% | 0.11 / 2.53% | open |
-| ready_settled_samples, 30 slow samples, 10 us (project) | at most 0.2% | | | at most 0.013% | | met |
+| ready_floor, 1 ms ramp (project) | at least 0 mV | -597 mV | -307 mV | -40 mV | -593 mV | open |
+| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 47% | 0.005 / 1.46% | 0.007 / 1.19% | 0.15 / 2.71% | open |
+| ready_settled_samples, 30 slow samples, 10 us (project) | at most 0.2% | | | at most 0.0082% | | met |
+| ready_headroom, 1 ms ramp (project) | at least 0 mV | | 37.5 mV | 36.1 mV | 35.7 mV | met |
+| pd_current, analog blocks in PD (project) | at most 5 nA | | 2.4 nA | 1.3 nA | 18.8 nA | open |
+| pd_blocks, core and start-up in PD (project) | at most 5 nA | | 2.0 nA | 1.3 nA | 12.9 nA | open |
+| wake_time, held code (project) | at most 150 us | | 63 us | 94 us | 63 us | met |
+| wake_error, at DONE / one period later (project) | within 0.5% | | -0.09% | -0.11% | -0.03% | met |
+| recal_time (project) | at most 500 us | | 362 us | 393 us | 362 us | met |
+| recal_error (project) | within 5% | | 0.68% | -0.25% | 0.86% | met |
+| wake_ready, PD fall to ready (project) | at most 88 us | | 19.5 us | 42.5 us | 12.8 us | met |
+| por_reset (project) | 1 | | 1 | 1 | 1 | met |
+| startup_current, after ready (project) | at most 60 nA | | 168 nA | 93 nA | 322 nA | open |
 
-The goals trim_cover_low and trim_cover_high are +3.7 and +6.7. The stretch
-rows are missed: drift_stretch (655 ppm/C at typ against 400) and
-lv_sigma_stretch (0.0565 against 0.04). ready_floor and ready_settled miss
-on the 1 ms ramp only: while the supply rises, the loops run 0.5 to 1.3%
-above their settled current at the same supply (design notes, ramp pumping).
-`make trim-300` gives a sigma/mean of 0.0497 over 299 slow samples (one
-sample stalls the solver during start-up), and `make crossings` shows that
-the trim range reaches only 3.4% below the target with the ss MOS and the bcs
-MIM, and 13.7% above it with the ff MOS and the wcs MIM; both are in the
-design notes and on the pending list.
+In power-down the SAR's share is its leakage with the clock stopped, which
+the flow reports as 20.7 nW (about 17 nA) at typ, and the kit cells on VDDD
+draw 1.7, 0.2 and 59.6 nA (typ, slow, fast) beside pd_current, so the
+macro's power-down current is led by its logic. The goals trim_cover_low
+and trim_cover_high are +5.7 and +8.7; the goals pd_current_goal (1 nA) and
+wake_time_goal (50 us) are missed and listed. The stretch rows are missed:
+drift_stretch (656 ppm/C at typ against 400) and lv_sigma_stretch (0.0540
+against 0.04). ready_floor and ready_settled miss on the 1 ms ramp only:
+while the supply rises, the loops run 0.5 to 1.3% above their settled
+current at the same supply (design notes, ramp pumping). pd_current and
+pd_blocks miss at fast only, where the core's long PMOS leak about 8 nA, and
+startup_current misses at every corner; each has its attempts in the design
+notes. `make trim-300` gave a sigma/mean of 0.0497 over 299 slow samples on
+the circuit before the power-down devices, and `make crossings` showed that
+the trim range reaches only 3.4% below the target with the ss MOS and the
+bcs MIM, and 13.7% above it with the ff MOS and the wcs MIM; neither was run
+again on this circuit, and both stay on the pending list.
 
-The routed SAR takes 1,334 um^2 of cells and draws 16.4 nW once the code is
-held, because it gates its own clock with DONE; the power row's 0.61 uW is
-the analog part alone, since d_cosim draws no current. With the model,
-`make model-box` finds the calibrated error within 2.5% at every point of
-the temperature and supply box, and `make model-1000` finds no draw beyond
-5% (worst +3.3%); a code held from power-up across the box moves the current
-by -2.8 to +6.4%, the drift row's share (design notes, real-number model).
+The routed SAR, with its held-code register, takes 1,778 um^2 of cells and
+draws 21.2 nW once the code is held, because it gates its own clock with
+DONE; the power row's 0.61 uW is the analog part alone, since d_cosim draws
+no current. With the model of the landed circuit before the power-down pin,
+`make model-box` found the calibrated error within 2.5% at every point of
+the temperature and supply box, and `make model-1000` found no draw beyond
+5% (worst +3.3%); neither was run again here.
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS; the project's own rule script finds no LU.b or wide-metal spacing
-violation in it. The core takes 92,195 um^2 (395.0 by 233.4 um); its long
+violation in it. The core takes CORE_AREA um^2 (394.4 by 234.0 um); its long
 V_B row, which holds refloop's gate diode and resistor units beside MR,
 sets the width. The macro is not drawn.
 
