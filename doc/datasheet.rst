@@ -352,7 +352,7 @@ of the same kind at that corner.
      - 10 us ramp
      - -0.20
      - 0.68
-     - 0.99
+     - 1.00
      - %
      - A, extracted
    * - Calibrated I_OUT against C*V/T, calibrated at each point
@@ -387,7 +387,7 @@ of the same kind at that corner.
      - 10 us ramp
      - 0.03
      - 0.03
-     - 0.38
+     - 2.06
      - %
      - A, model and extracted
    * - Calibration error with VREF 5 mV high
@@ -413,9 +413,9 @@ of the same kind at that corner.
      - A, extracted
    * - Same, worst clock phase, 60% high fraction
      - 10 us and 1 ms ramps
-     - 87
-     - 374
-     - 389
+     - 86
+     - 373
+     - 388
      - us
      - A, extracted
    * - Temperature drift, box method
@@ -428,7 +428,7 @@ of the same kind at that corner.
    * - Line regulation
      - 1.08 to 1.32 V after trim
      - 0.41
-     - 0.77
+     - 0.76
      - 1.46
      - %/V
      - A, extracted
@@ -629,8 +629,8 @@ Area
    * - Part
      - Area
      - Source
-   * - Drawn core (refloop, ladder, isrc), 395.0 by 233.4 um
-     - 92,195 um^2
+   * - Drawn core (refloop, ladder, isrc), 394.4 by 234.0 um
+     - 92,292 um^2
      - Magic layout, layout/pienar_core.tcl
    * - Two 6.1 pF MIMs, 63.72 by 63.72 um each
      - 8,120 um^2
@@ -714,7 +714,7 @@ Runs
      - What
      - Made by
    * - A
-     - the whole ``signoff run`` of the clean-clone CI of commit 0d6c61e, 25 December 2026
+     - the whole ``signoff run`` of the clean-clone CI of commit f4b95c4, 25 December 2026
      - ``signoff run signoff/pienar.toml``
    * - B
      - the core alone at the three corners, same run

@@ -2606,3 +2606,84 @@ line figure moved from 0.36 to 0.42 %/V and the fast drift from 330 to
 334 ppm/C. The switches cost 1.9 mV at 157 nA with IOUT at 0.7 V, and the
 open one leaks 8.5 pA into IOUT while calibrating (70 pA before) and 7 pA
 into IOUT_CAL once done (114 pA before), at fast.
+
+Run times of the final circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``.ci/run`` of commit f4b95c4 (empty HOME, 8 cores, nothing
+else running) took 1,002 s of wall time and 6,082 s of CPU, of which
+``signoff run`` took 879 s of wall time. Before this work it took 2,099 s and
+13,344 s. The table gives each bench's runs and their time from the run
+folders of that CI run (from the start of a run's command to the last write
+of its log, one thread a run, eight at once), which adds up to 5,826 s; the
+rest is the builds, the unit and logic tests and ``make calib``. Earlier
+clean-clone runs on the way took 7,141 s of CPU (commit 00adbd5, with the
+trim samples sweeping up to code 16, the startup samples reading their
+running state 300 us on, and a power-down fault rerunning the startup bench
+at three corners) and 6,924 s (commit 0d6c61e, with the sweep and two
+calibrations in ``make calib``). One run made while other simulations
+shared the machine took 7,558 s, so the CPU time grows with the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time in all
+   * - startup
+     - 66
+     - 2,257 s
+   * - model
+     - 3
+     - 649 s
+   * - calib
+     - 9
+     - 589 s
+   * - trim
+     - 33
+     - 431 s
+   * - wake
+     - 3
+     - 397 s
+   * - calib_offset
+     - 6
+     - 342 s
+   * - stability
+     - 3
+     - 289 s
+   * - drift
+     - 3
+     - 257 s
+   * - fault ready_without_headroom
+     - 3
+     - 160 s
+   * - calfe_trip
+     - 33
+     - 159 s
+   * - line
+     - 3
+     - 99 s
+   * - flow
+     - 1
+     - 60 s
+   * - calfe
+     - 1
+     - 45 s
+   * - fault sar_held_cleared_by_ready
+     - 1
+     - 26 s
+   * - fault sar_done_one_bit_early
+     - 1
+     - 25 s
+   * - logic
+     - 1
+     - 24 s
+   * - fault calfe_reset_on_fire
+     - 3
+     - 16 s
+   * - loop
+     - 3
+     - 2 s
+
+The startup bench is the largest item: its 60 slow samples take about 33 s
+each, two start-ups apiece (the running state and the ramp under test).

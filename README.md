@@ -50,10 +50,10 @@ holds it simulates its extraction (Magic, capacitance only); start-up, the
 calibration front end and the SAR's interface cells stay schematic with
 their wire-load estimates (signoff labels every macro row "on the
 schematic" all the same). The figures come from `.ci/run` on a clean clone
-of commit 0d6c61e on 25 December 2026, with an empty HOME, which ran
+of commit f4b95c4 on 25 December 2026, with an empty HOME, which ran
 `make calib` and then `signoff run` on both configurations: SIGNOFF OPEN for
 the macro, with only the rows of the pending list missed, and SIGNOFF PASS
-for the core. That run took RUN_WALL s of wall time and RUN_CPU s of CPU on
+for the core. That run took 1,002 s of wall time and 6,082 s of CPU on
 8 cores. The first-circuit column is the worst corner of the extracted core
 with the first refloop (gate diode at VSS). Corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open
@@ -65,11 +65,11 @@ the flow times the routed SAR at the slow and fast Liberty corners itself.
 |---|---|---|---|---|---|---|
 | function_typ, 10 us ramp | within 5% | 1.39% | 0.68% | | | met |
 | function, 10 us / 1 ms ramp | within 5% | 1.39% | 0.68 / 0.68% | -0.25 / -0.26% | 0.86 / -0.81% | met |
-| cal_error, at 27 C | within 5% | 1.39% | 0.68% | -0.20% | 0.99% | met |
+| cal_error, at 27 C | within 5% | 1.39% | 0.68% | -0.20% | 1.00% | met |
 | cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 191 us | 379 / 305 us | 350 / 59 us | met |
 | power, calibrated | at most 1.2 uW | 0.51 uW | 0.61 uW | | | met |
 | drift, 0 to 70 C | at most 800 ppm/C | 772 | 656 | 499 | 333 | met |
-| line, 1.08 to 1.32 V | at most 2 %/V | 1.69 | 0.77 | 1.46 | 0.41 | met |
+| line, 1.08 to 1.32 V | at most 2 %/V | 1.69 | 0.76 | 1.46 | 0.41 | met |
 | trim_reach_low | at least 0 | 54.8% | 27.7% | 26.3% | 27.0% | met |
 | trim_reach_high | at least 0 | 18.4% | 29.3% | 30.0% | 29.4% | met |
 | trim_step | at most 2.5 nA | 2.27 | 2.16 | 2.29 | 2.39 | met |
@@ -78,7 +78,7 @@ the flow times the routed SAR at the slow and fast Liberty corners itself.
 | startup, 10 us / 1 ms ramp | at most 50 us | 121 us | 23.5 / 2.1 us | 28.7 / 0.7 us | 28.7 / 2.5 us | met |
 | stability | at least 45 deg | 180, slow not measured | 180 | 180 | 180 | met |
 | loop_gain, refloop / isrc | at most -3 dB | -2.49 dB, slow not measured | -7.4 / -12.2 dB | -7.1 / -15.2 dB | -8.7 / -10.6 dB | met |
-| model, real-number model against transistors | within 3% | | +0.03% | +0.38% | +0.15% | met |
+| model, real-number model against transistors | within 3% | | +0.03% | +2.06% | +0.15% | met |
 | logic_bench / logic_cases / logic_reset | 0 / at least 32 / 0 | | 0 / 173 / 0 | | | met |
 | flow_slack_slow / flow_slack_fast / flow_violations | at least 0 / at least 0 / 0 | | 0.377 / 0.098 ns / 0 | | | met |
 | core_iout16 (core alone, project) | 75 to 135 nA | 106.1 nA | 111.1 nA | 123.3 nA | 107.4 nA | met |
@@ -86,7 +86,7 @@ the flow times the routed SAR at the slow and fast Liberty corners itself.
 | cmp_offset, 3 sigma, 30 samples (project) | within 5 mV | 4.59 mV | 4.48 / -3.70 mV | | | met |
 | int_reset, reset stack (project) | at most 100 kOhm | | 4.95 kOhm | 6.68 kOhm | 4.60 kOhm | met |
 | cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.96% | 2.75 / 0.68% | 1.86 / -0.20% | 2.87 / 0.99% | met |
-| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | 359 us | 374 / 198 us | 389 / 318 us | 367 / 87 us | met |
+| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | 359 us | 373 / 198 us | 388 / 317 us | 366 / 86 us | met |
 | refloop_equilibria (project) | exactly 1 | | 1 | 1 | 1 | met |
 | ladder_beta (project) | at least 10 mV | 78 mV | 110 mV | 142 mV | 77 mV | met |
 | ready_floor, 1 ms ramp (project) | at least 0 mV | -597 mV | -307 mV | -40 mV | -593 mV | open |
@@ -107,7 +107,7 @@ In power-down the SAR's share is its leakage with the clock stopped, which
 the flow reports as 20.7 nW (about 17 nA) at typ, and the kit cells on VDDD
 draw 1.7, 0.2 and 59.6 nA (typ, slow, fast) beside pd_current, so the
 macro's power-down current is led by its logic. The goals trim_cover_low
-and trim_cover_high are +5.7 and +8.7; the goals pd_current_goal (1 nA) and
+and trim_cover_high are +4.7 and +7.7; the goals pd_current_goal (1 nA) and
 wake_time_goal (50 us) are missed and listed. The stretch rows are missed:
 drift_stretch (656 ppm/C at typ against 400) and lv_sigma_stretch (0.0540
 against 0.04). ready_floor and ready_settled miss on the 1 ms ramp only:
@@ -121,6 +121,10 @@ the trim range reaches only 3.4% below the target with the ss MOS and the
 bcs MIM, and 13.7% above it with the ff MOS and the wcs MIM; neither was run
 again on this circuit, and both stay on the pending list.
 
+The model row at slow moved from +0.004% to +2.06%: there the model
+settles on code 11 and the transistors on code 10, one step apart near the
+boundary of the two codes; it stays within the 3% of the row.
+
 The routed SAR, with its held-code register, takes 1,778 um^2 of cells and
 draws 21.2 nW once the code is held, because it gates its own clock with
 DONE; the power row's 0.61 uW is the analog part alone, since d_cosim draws
@@ -131,7 +135,7 @@ the temperature and supply box, and `make model-1000` found no draw beyond
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS; the project's own rule script finds no LU.b or wide-metal spacing
-violation in it. The core takes CORE_AREA um^2 (394.4 by 234.0 um); its long
+violation in it. The core takes 92,292 um^2 (394.4 by 234.0 um); its long
 V_B row, which holds refloop's gate diode and resistor units beside MR,
 sets the width. The macro is not drawn.
 
