@@ -265,7 +265,7 @@ the SAR's held-code register, which only a supply collapse clears (through
      - trial code, then the new code; a search that ends at 0 or 31 keeps the
        held code
    * - Supply loss
-     - VDD below about 0.5 V, in PD or not
+     - VDD collapses (0 V for 100 us in the startup bench), in PD or not
      - low
      - zero
      - 0; the next power-up or wake searches
@@ -274,20 +274,21 @@ A wake with the held code follows PD's fall as below. The start-up block
 restarts as at power-up from a steady supply (kicks, conditions, ready
 delay). The loops' current flows to IOUT_CAL, where the integrator is held
 in reset, until the second falling CLK edge after ``ready`` (f2), where DONE
-rises and switches it to IOUT. DONE rises at a falling edge, so the SAR's
-clock gate cuts no pulse.
+rises and switches it to IOUT. RECAL is taken at r1, the first rising edge
+after ``ready``. DONE rises at a falling edge, so the SAR's clock gate cuts
+no pulse.
 
 ::
 
-              PD falls          ready
-  PD       ^^^^\__________________________________________________________
-  ready    ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-  CLK      __/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____
-                                       r1    f1          f2
-  IOUT_CAL 0 _______________________/^^^^^^^^^^^^^^^^^^^^^\_______________
-  DONE     _____________________________________________/^^^^^^^^^^^^^^^^
-  IOUT     0 ___________________________________________/^^^^^ I_OUT ^^^^^
-  CODE     ===================== held code ================================
+                PD falls       ready
+  PD       ^^^^^\_____________________________________________________________
+  ready    ____________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+  CLK      ___/^^^^^^\______/^^^^^^\______/^^^^^^\______/^^^^^^\______/^^^^^^\
+                                   f1     r1     f2
+  IOUT_CAL _____________/^^^^^^^^^^^^^^^^^^^^^^^^\____________________________
+  DONE     ______________________________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+  IOUT     ______________________________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+  CODE     ===================== held code ===================================
 
 A wake with RECAL high searches as at power-up, and DONE rises when the
 search ends. A search started by a wake that ends at code 0 or 31 (VREF not
@@ -302,10 +303,10 @@ Rules for the SoC after PD falls:
 - RECAL must be set before PD falls and held until DONE.
 - For a RECAL wake, VREF must be within 0.5 mV of its value 70 us after PD
   falls, where the first window can end at the earliest (``ready`` at
-  12.8 us and two clock periods). Behind the 10 kOhm of the port table and the 6.1 pF on the
-  macro, a VREF that restarts with PD's fall needs about 430 us to settle to
-  0.5 mV, so the SoC should keep VREF on through power-down when it wakes
-  with RECAL.
+  12.8 us and two clock periods). Behind the 10 kOhm of the port table and
+  the 6.1 pF on the macro, a VREF that restarts with PD's fall needs about
+  430 us to settle to 0.5 mV, so the SoC should keep VREF on through
+  power-down when it wakes with RECAL.
 - A held-code wake needs no VREF.
 - The held code is kept while VDD stays within 1.08 to 1.32 V. The start-up
   block is off in power-down and cannot see the supply, so a supply collapse
