@@ -214,12 +214,12 @@ XON READY tm VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 * ramps, and the latch is skewed the same way, so that it powers up low on a
 * slow ramp as well, where the capacitors carry less than the leakage.
 XLP1 PORN pornb VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ weak pull-up
-XLN1 PORN pornb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLP2 pornb PORN VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLN1 PORN pornb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u    $ strong, wins while PORN is low
+XLP2 pornb PORN VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ holds the complement high
 XLN2 pornb PORN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ short: stays off while PORN holds a residue
 XLS pornb READY VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ set, several times XLP2; short, so a READY pulse at low supply cannot set it
 XLC1 PORN VSS cap_cmim w=8u l=8u                                                             $ 97 fF
-XLC2 VDD pornb cap_cmim w=8u l=8u
+XLC2 VDD pornb cap_cmim w=8u l=8u                                                             $ complement rides up with VDD
 * WIRE LOAD ESTIMATE
 CWREADY READY VSS 5f
 CWPORN PORN VSS 5f
