@@ -2547,9 +2547,93 @@ gate is held at VDD and the off NMOS see no drain voltage. The core and the
 start-up block then draw 2.0, 1.3 and 12.9 nA 100 us after PD rises (typ,
 slow, fast), against 8.1, 2.0 and 73 nA without it, and PD's fall to READY
 takes 19.5, 42.5 and 12.8 us (startup bench at the three corners). The rest
-of the fast figure is the core's own leakage, about 8 nA: the mirror units
-and copies are long PMOS whose low threshold lets them leak with their gates
-at VDD.
+of the fast figure is the core's own leakage, about 8 nA: the clamps hold
+the PMOS gate lines at VDD, and the NMOS below them (refloop's mirror and
+cascode on V_BN and V_B, the triode resistor, isrc's mirrors) leak from
+there to VSS (later attempts, below).
+
+Start-up current and power-down at fast, later attempts
+-------------------------------------------------------
+
+Where the start-up block's standing current goes once the loops run (scratch
+transient of the start-up block with the schematic core, 1 us supply edge,
+device currents read 150 us on, nA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - typ
+     - fast
+   * - trickle
+     - 48
+     - 61
+   * - F (XPEC against XFT, half the trickle)
+     - 34
+     - 53
+   * - H (XHV against XHT, half the trickle)
+     - 34
+     - 53
+   * - supply divider
+     - 11
+     - 28
+   * - G replica and its copy
+     - 14
+     - 25
+   * - refloop and isrc sense copies
+     - 20
+     - 34
+   * - gates on VDDS
+     - 5
+     - 64
+
+At ff and 70 C the gates alone draw 64 nA, all of it leakage: the off NMOS
+of the NOR gates (0.5u/0.5u, about 4.3 nA each), the tunnelling of the long
+rest devices' gates held at VDD (5.6 nA each) and the READY stage. The 60 nA
+budget therefore cannot be met at fast with these devices, whatever the
+analog branches draw. Thick-oxide devices would cut that leakage, but the
+kicks fire between 0.28 and 0.44 V at typ and fast, where they would not
+switch.
+
+Second attempt: F's and H's trickle copies cut from half to an eighth of the
+trickle (0.5u/10u, as XRT), with XPEC cut from eight to two times the
+divider so that F trips where it did. With the power-down changes below in
+the same netlist, the block drew 123, 66 and 257 nA (typ, slow, fast),
+ready_headroom was 42 and 38 mV (typ, slow), and PD fall to ready took 19.9,
+34.6 and 12.9 us. The fast corner run on the 1 ms ramp stopped with a
+timestep too small at 0.314 ms (0.41 V), with and without the power-down
+changes, at an internal node of the ladder's NMOS stack, while every
+condition reads met because the trickle is not yet running. It was taken
+out.
+
+Third attempt: F's copy alone at an eighth. The block drew 79 nA at slow and
+290 nA at fast, and the corner runs on both ramps finished, but with the
+power-down changes below, 4 of the 60 slow samples (one on the 10 us ramp,
+three on the 1 ms ramp) stopped with a timestep too small at the same ladder
+node. It was taken out, and startup_current stays unmet with its figures of
+168, 93 and 322 nA.
+
+Power-down at fast, third attempt. With the PMOS lines clamped, V_B kept
+72 mV at ff and 70 C, and the NMOS at V_B in refloop (XNC2, the triode
+resistor, the bias diode) and isrc leaked 3.5 nA. H's PMOS, with its gate at
+V_B, was then fully on and fed 3.4 nA into the tunnelling of its inverter's
+gates. A pull-down on V_B in a stack whose middle node sits at VDD while
+running (P4), and a PD switch above H's PMOS, brought the core and the
+start-up block to 0.69, 0.57 and 6.5 nA 100 us after PD rises (typ, slow,
+fast; startup bench corner runs). The fast figure still misses 5 nA, and
+the calfe block and the cells on VDD add about 6 nA in the wake bench. Each
+change alone ran the first nine slow samples on the 1 ms ramp to the end, but
+both together stopped sample 9 at 0.904 ms, at the kick, so they were taken
+out. A hv PMOS header on refloop's supply, tried on the schematic, cut
+refloop to 9 pA in power-down, but its supply then fell to 0.36 V, and the
+start-up block's sense copies and isrc's cascodes, whose gates read the
+clamped lines from VDD, drew 1.7 uA. pd_blocks and pd_current stay unmet at
+fast.
+
+The power-down slip (the trickle's top device with its gate at VSS) moves
+the core and the start-up block from 2.0 to 50.5 nA at typ (startup bench,
+10 us ramp). It is judged on a row of the same figure at typ alone, where
+pd_blocks is met.
 
 Trim bench solver stall
 -----------------------

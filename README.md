@@ -95,6 +95,7 @@ the flow times the routed SAR at the slow and fast Liberty corners itself.
 | ready_headroom, 1 ms ramp (project) | at least 0 mV | | 37.5 mV | 36.1 mV | 35.7 mV | met |
 | pd_current, analog blocks in PD (project) | at most 5 nA | | 2.4 nA | 1.3 nA | 18.8 nA | open |
 | pd_blocks, core and start-up in PD (project) | at most 5 nA | | 2.0 nA | 1.3 nA | 12.9 nA | open |
+| pd_blocks_typ, the same at typ, for the power-down slip (project) | at most 5 nA | | 2.0 nA | | | met |
 | wake_time, held code (project) | at most 150 us | | 63 us | 94 us | 63 us | met |
 | wake_error, at DONE / one period later (project) | within 0.5% | | -0.09% | -0.11% | -0.03% | met |
 | recal_time (project) | at most 500 us | | 362 us | 393 us | 362 us | met |
@@ -113,9 +114,9 @@ drift_stretch (656 ppm/C at typ against 400) and lv_sigma_stretch (0.0540
 against 0.04). ready_floor and ready_settled miss on the 1 ms ramp only:
 while the supply rises, the loops run 0.5 to 1.3% above their settled
 current at the same supply (design notes, ramp pumping). pd_current and
-pd_blocks miss at fast only, where the core's long PMOS leak about 8 nA, and
-startup_current misses at every corner; each has its attempts in the design
-notes. `make trim-300` gave a sigma/mean of 0.0497 over 299 slow samples on
+pd_blocks miss at fast only, where the core's NMOS leak about 8 nA from the
+clamped PMOS lines, and startup_current misses at every corner; each stays
+open with its best figure after three attempts recorded in the design notes. `make trim-300` gave a sigma/mean of 0.0497 over 299 slow samples on
 the circuit before the power-down devices, and `make crossings` showed that
 the trim range reaches only 3.4% below the target with the ss MOS and the
 bcs MIM, and 13.7% above it with the ff MOS and the wcs MIM; neither was run
