@@ -2771,3 +2771,262 @@ shared the machine took 7,558 s, so the CPU time grows with the load.
 
 The startup bench is the largest item: its 60 slow samples take about 33 s
 each, two start-ups apiece (the running state and the ramp under test).
+
+Calibration sequence on alternating edges
+-----------------------------------------
+
+The search now takes one period a bit: windows alternate between
+rising-to-rising and falling-to-falling edges, ONE or ZERO stores the bit,
+sets the next trial and starts the reset, and the next edge opens the next
+window. ``ready`` to DONE is at most (8 + D)T, 262 us at D = 0.6, against
+(11 + D)T = 354 us before. The calib bench on the 10 us ramp (``signoff sim
+signoff/pienar.toml calib --corner typ,slow,fast --at ramp=10u``, before the
+ready timer below) gave a worst-phase time of 306.5, 306.2 and 294.2 us and
+errors of 0.68, -0.26 and 0.88% (codes 11, 10 and 11).
+
+Failures met on the way:
+
+- A register clocked by ONE or ZERO with ONE as its data has to meet setup
+  against the edge that ONE itself makes. The search is split so that the
+  kept bits are clocked by ZERO and the decision count (a Gray count) by
+  either, and each flop reads only state from earlier decisions.
+- Clearing the window flops through a reset fed by ONE or ZERO made the
+  flow's clock-tree step take that reset for a clock net; it placed 177,446
+  delay buffers and crashed. The windows now close on the parity of the
+  decision count, with no reset from a decision.
+- Separate clocks on ONE and ZERO gave "register pins with multiple clocks"
+  and stopped the report script's check_setup. One clock, ``decision``, on
+  both ports fixed it.
+- With the decision clock placed after rising edges, the clock gate's check
+  failed by about half a period. A decision raises DONE only when the
+  windows end on falling edges, so the constraint places it after the
+  falling edge.
+- The held code loads as ONE or ZERO falls, from state that their rise has
+  just set, so their high time is that path's budget. With 1 ns assumed the
+  flow showed -0.615 ns of slack at slow. ONE and ZERO stay high until FIRE
+  has fallen through the kit cells and the comparator has precharged, which
+  a transistor deck of those parts put at 1.34 ns at ss, 0 C and 1.08 V and
+  0.58 ns at ff, 70 C and 1.32 V with one kit buffer on FIRE. Two
+  sg13g2_dlygate4sd3_1 now drive FIRE, which gives 2.60 ns at the slow
+  Liberty corner (ss, 125 C, 1.08 V) and 1.07 ns at the fast one (ff,
+  -40 C, 1.32 V). The constraint takes 2.5 and 1.0 ns and leaves out the
+  SAR's own path from the decision to FIRE. The flow then gives 0.379 ns of
+  slack at slow and 0.101 ns at fast, no violation, 2,183 um^2 of cells and
+  27.8 nW with the code held.
+- The SAR bench first took the trial bit after clearing it, and the logic
+  bench mixed seconds and ns in ``done_time()``; both were bench bugs.
+
+Ready timer for the first window at 0.4T
+----------------------------------------
+
+With the first window 0.4T after ``ready``, the loops must be within 0.2% of
+their settled currents 12.2 us after ``ready``. With the trickle-copy timer
+they were 0.26% off at typ and 2.1% off at fast there (the startup bench runs
+of the clean-clone CI of f4b95c4, read again at 0.4T), because isrc comes
+within 0.2% only about 38 us after the ramp ends at fast while the timer ran
+11 us there and 28 us at slow. Scratch runs of the start-up block with the
+extracted core (10 us ramp) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timer current
+     - Timer, typ / slow / fast (us)
+     - Kept
+   * - trickle copy (before)
+     - 16 / 28 / 11
+     - no: fast too short
+   * - copy of refloop's NMOS line (0.5u/10u at VBN)
+     - 17 / 37 / 9
+     - no: the copy follows the loop's overshoot at fast
+   * - one isrc unit (VBPI) into an NMOS mirror, 1u/5u
+     - 17 / 20 / 17 at 122 fF
+     - no: the mirror read 1.4 to 2.6 times its input, and READY spread over
+       39 to 80 us after 1.08 V in the 30 slow samples
+   * - the same at 2u/10u
+     - 31 / 41 / 31 at 255 fF
+     - no: slow too long for the samples
+   * - ten units at V_B, as refloop's bias diode
+     - 33 / 39 / 30 at 1.45 pF
+     - yes
+
+A charging timer on a PMOS copy with the capacitor to VSS kept its charge
+through a supply collapse, so READY rose at once on the next ramp
+(``por_reset`` 0). The bias-diode copy carries 20 to 27 nA over the corners
+(refloop's own XD chain carries 23.2, 20.4 and 27.2 nA), so its timer is
+flatter than the trickle's. At 1.45 pF the 30 slow samples gave ``ready``
+43.4 to 58.5 us after 1.08 V, and at 1.33 pF fast was 0.23% off at the first
+window, so the capacitor is 1.4 pF (run below).
+
+The READY inverter sees tm fall slowly, and at fast it drew several uA of
+crowbar current for tens of us during start-up (scratch run). That current
+flows before the loops settle and is not in startup_current; it was there
+with the trickle timer as well.
+
+Each of these changes stopped one or more startup runs with a timestep too
+small at an internal node of the ladder's NMOS stack, at the kicks or near
+READY's rise (for example typ on the 1 ms ramp at 0.50 ms with the
+bias-diode timer). The same runs finish with the steps held to 0.5 us, as in
+the trim deck, or with cshunt at 10 fF, for about 5% more time. The startup
+deck now holds its steps to 0.5 us.
+
+Repairs from the review of the drawn core
+-----------------------------------------
+
+trim_300_stall. On the present circuit sample 206 is another draw than the
+one that stalled: the power-down devices and the redrawn core changed the
+order of the mismatch draws. On the circuit of that run (commit 5a9ca99,
+rebuilt apart), sample 206 stopped at 25.594 us at the unit drain of the open
+leg 4, 0.35 mV below VDD, after both kicks had been released. The same
+sample ran to the end with steps of 0.5 us (141.79 nA at code 16) and with
+reltol 1e-5 (141.79 nA), and its start-up waveform is normal: the refloop
+kick high from 11.7 to 13.2 us, the isrc kick from 11.8 to 12.0 us and 13.2
+to 15.5 us, V_B settling at 0.558 V. The circuit starts there; only the
+solver stalled, and the trim deck's 0.5 us step limit covers it. On the
+present circuit sample 206 gives 118.08 nA (extracted core), and 118.08 nA
+with steps of 0.1 us. Counting the stalled sample (about +2.9 sigma) would
+move the recorded 300-sample sigma/mean from 0.0497 to about 0.0503, an
+estimate from the recorded mean and sigma; the 300 samples were not rerun.
+
+Integrator parasitic capacitance. The 85 to 87 fF were 42 fF in the front end
+and 43 to 45 fF from the core, on the circuit before the steering was
+rebuilt with one cascode a leg. Now, at typ (AC decks of the front end and
+ramped-INT decks of the core with the code held):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - fF
+   * - XINP gate (5u/3u), 27.6 at 0 V to 22.6 at 0.5 V
+     - 25.5
+   * - CWINT wire estimate
+     - 15.0
+   * - XRST1 drain
+     - 0.4
+   * - IOUT_CAL to VBPI in the core (2.42 fF), through the mirror ratio
+     - 14.6 to 19.3
+   * - IOUT_CAL to IOUT, other IOUT_CAL wires, XSA's drain and the cascodes
+     - 7 to 8
+
+The input pair's capacitance follows its area: 3u/5u gave 24.0 fF but a
+3-sigma offset of 4.84 mV against 4.48 mV, so the pair stays. The core's
+channel now orders its tracks IOUT, VSS, IOUT_CAL, VDDI and the rest with
+VBPI last, beside its own static node, which cut IOUT_CAL to VBPI from 2.42
+to 0.03 fF and the core's share to about 10.7 fF, about 50 fF in all at the
+held code (DRC and LVS clean). The rest is the pair and the wire estimate; a
+switch that keeps the comparator off INT while it integrates would remove
+the pair's share but changes the architecture and was not tried.
+
+
+Untrimmed spread, drift and step on the schematic
+-------------------------------------------------
+
+These sizes were tried on the schematic only and are not in the netlists:
+the drawn core keeps the sizes above, because the unit array would need a
+new common-centroid grid and the stacked N1 stalled the startup bench (end
+of this section). Every figure in this section comes from ``signoff sim ...
+--schematic`` runs at one or three corners, so none of them is an extracted
+figure. The present schematic gives lv_sigma
+0.0483 over the 30 slow seeds (the extracted core gives 0.0540), drift 655,
+499 and 341 ppm/C, trim_step 2.12, 2.27 and 2.26 nA, and line 0.75, 1.51 and
+0.49 %/V at typ, slow and fast.
+
+Breakdown with the present refloop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The breakdown table above was taken with the first refloop, whose gate diode
+sat at VSS. We reran ``bench/breakdown.py`` for six groups on the present
+schematic (30 slow samples a group):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - sigma/mean
+   * - refloop pair (N1, N2)
+     - 0.0332
+   * - refloop gate diode and cascode bias chain
+     - 0.0219
+   * - refloop mirror (PA, PB, PC and cascodes)
+     - 0.0184
+   * - ladder
+     - 0.0102
+   * - refloop triode resistor
+     - 0.0100
+
+The gate diode on the resistor cut the mirror's and the resistor's terms, and
+the pair is now about half of the variance. N1 was a single 2u/8u device with
+1 mV of threshold sigma, and its error goes straight into V(xr), while N2's
+eight units average theirs to 0.35 mV. MR, the unit array and M1 and M2 were
+not rerun.
+
+Pair and gate diode
+~~~~~~~~~~~~~~~~~~~
+
+N1 is now two parallel strings of two 2u/8u units (W/L 1/4, four times the
+gate), and the gate diode four strings of eight units (W/L as before, four
+times the gate). N1's own gates replace one of the two VBN capacitors.
+lv_sigma fell to 0.0355 on the 30 slow seeds with P1, P2 and base counts of
+18, 15 and 50, and to 0.0352 with 22, 16 and 49 (both with the ratios of the
+next entries in the same netlist). Refloop's loop gain stayed at -7.6, -7.4 and
+-9.2 dB (stability bench) and it kept one equilibrium at every corner (loop
+bench).
+
+The same change tilted the drift. With equal P1 and P2 counts the box drift
+rose to 922 ppm/C at typ and 839 at slow, with I_OUT falling by 6.3% from 0
+to 70 C at typ. The two-unit stacks do not behave exactly as the single
+device, so V(xr) and V_B lost some of their PTAT slope. We did not separate
+the pair's share from the diode's.
+
+Drift through the P1 to P2 ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Running M1 at a multiple k of M2's current adds n V_T ln(k) to V_DSR. The
+added current also flows into the ladder's short devices through VSR, so
+V_SR rises a little as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - P1 : P2 units
+     - drift typ / slow / fast
+     - I_OUT at code 16, slow
+   * - 15 : 15
+     - 922 / 839 / not finished
+     -
+   * - 18 : 15
+     - 710 / 629 / 311 ppm/C
+     - 120.3 nA
+   * - 22 : 16
+     - 553 / 492 / 335 ppm/C
+     - 114.3 nA
+
+Fast rises at the hot end from leakage, so a larger ratio would pass its
+figure the other way near a common 450 ppm/C. The 400 ppm/C stretch row
+needs that hot-end rise removed as well.
+
+Trim step
+~~~~~~~~~
+
+The step is the isrc branch current over P2's unit count, so more units in
+both P1 and P2 make it finer, and the base count follows to keep I(16) near
+the target. With 22, 16 and 49 units (P1, P2, base) trim_step is 1.67, 1.76
+and 1.86 nA at typ, slow and fast, with the worst reaches 25.3% below and
+21.5% above the target, which covers 400 times any lv_sigma up to 0.053. The
+chosen code at 27 C is 13 or 14, so a 50-unit base would centre the range
+slightly better. The array grows from 93 to 119 units, so the common-centroid
+grid needs a redraw.
+
+Solver stall with the stacked N1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the four-unit N1 and one VBN capacitor, the startup bench at typ on the
+1 ms ramp stopped at 0.49 ms with a timestep too small at ``xcore.xref.pa``,
+so startup and the rows on that run were not measured there (schematic, no
+samples). The other five runs finished: start-up took 23.5, 25.7 and 17.9 us
+on the 10 us ramp at typ, slow and fast, and the first window saw 0.002,
+0.003 and 0.046%. With N1 back to one device and both VBN capacitors, and
+every other change kept, the same run finishes (24.1 us on the 10 us ramp).
+The stall is not cured yet, and the slow samples of the startup bench were
+not run on any of these netlists.

@@ -267,6 +267,20 @@ foreach row $rows {
     incr row_index
 }
 
+# In the steering row's channel IOUT_CAL runs between the supply tracks and
+# VBPI last, beside its own static cascode node. Beside VBPI, IOUT_CAL's
+# 2.4 fF came back on INT multiplied by the mirror ratio, about 15 fF at the
+# held code, and a leg node beside VBPI kicks the mirror at each code step.
+proc shielded {nets} {
+    if {"IOUT_CAL" ni $nets} { return $nets }
+    set first {}
+    foreach net {IOUT VSS IOUT_CAL VDDI} { if {$net in $nets} { lappend first $net } }
+    set rest {}
+    foreach net $nets { if {$net ni $first && $net ne "VBPI"} { lappend rest $net } }
+    if {"VBPI" in $nets} { lappend rest VBPI }
+    return [concat $first $rest]
+}
+
 # Channel nets
 set row_index 0
 foreach row $rows {
@@ -280,7 +294,7 @@ foreach row $rows {
         }
         lappend gnets $gate
     }
-    set channel_nets($row_index,s) [lsort -unique $snets]
+    set channel_nets($row_index,s) [shielded [lsort -unique $snets]]
     set channel_nets($row_index,g) [lsort -unique $gnets]
     incr row_index
 }
