@@ -40,13 +40,6 @@ XPROBE 0 0 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .csparam tstop={ramp+150u}
 
 .control
-* SOLVER
-* With reltol 1e-4 and steps of up to 1 us, single runs stopped with a
-* timestep too small at an internal node of the ladder's NMOS stack, at the
-* kicks or near READY's rise, whenever the start-up block changed a little.
-* Steps held to 0.5 us and reltol 5e-5 ran every such case to the end, for
-* about 20% more time.
-option reltol=5e-5
 set wr_singlescale
 set wr_vecnames
 
@@ -100,7 +93,7 @@ end
 let tend = trun + settle_hold*steps
 alter @vdd[pwl] = stair
 save v(vdd) i(vsref) i(vssrc) i(vout)
-tran 100n $&tend 0 0.5u
+tran 100n $&tend 0 1u
 
 meas tran iref find i(vsref) at=$&tread0
 meas tran isrc find i(vssrc) at=$&tread0
@@ -119,7 +112,6 @@ while k le steps
   echo "$&vread $&iref $&isrc $&iout" >> settled.txt
   let k = k + 1
 end
-
 
 * RAMP UNDER TEST, THEN POWER-DOWN
 * A corner run goes on once the ramp has settled: PD rises and the currents
@@ -191,7 +183,7 @@ end
 alter @vdd[pwl] = supply
 alter @vpdn[pwl] = pd
 save v(vdd) v(ready) v(pd) v(porn) v(xstart.hb) i(vsref) i(vssrc) i(vout) i(vsstart)
-tran 100n $&tlast 0 0.5u
+tran 100n $&tlast 0 1u
 wrdata startup.txt v(vdd) v(ready) v(pd) v(porn) v(xstart.hb) i(vsstart) i(vsref) i(vssrc) i(vout)
 .endc
 .end

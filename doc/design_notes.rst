@@ -2772,17 +2772,30 @@ shared the machine took 7,558 s, so the CPU time grows with the load.
 The startup bench is the largest item: its 60 slow samples take about 33 s
 each, two start-ups apiece (the running state and the ramp under test).
 
-Calibration sequence on alternating edges
------------------------------------------
+Calibration sequence on alternating edges (not in the netlists)
+---------------------------------------------------------------
 
-The search now takes one period a bit: windows alternate between
-rising-to-rising and falling-to-falling edges, ONE or ZERO stores the bit,
-sets the next trial and starts the reset, and the next edge opens the next
-window. ``ready`` to DONE is at most (8 + D)T, 262 us at D = 0.6, against
-(11 + D)T = 354 us before. The calib bench on the 10 us ramp (``signoff sim
-signoff/pienar.toml calib --corner typ,slow,fast --at ramp=10u``, before the
-ready timer below) gave a worst-phase time of 306.5, 306.2 and 294.2 us and
-errors of 0.68, -0.26 and 0.88% (codes 11, 10 and 11).
+A search of one period a bit was built and run, but it is not in the
+netlists: with it and the ready timer below, a clean-clone ``.ci/run`` of
+commit 58954f3 took 11,038 s of CPU against the 7,000 s that CI may take,
+and the calib bench's slow run on the 1 ms ramp stopped with a timestep too
+small at 0.906 ms, at the kick. The SAR, its d_cosim wrapper, the model, the
+SAR and logic benches, the flow constraints, the calibration front end's
+ONE and ZERO outputs and the ready timer stay on the branch
+``margins-sequence`` of this repository, and the circuit keeps the
+sequence of 2T a bit. The figures below are from that branch.
+
+Windows alternate between rising-to-rising and falling-to-falling edges,
+ONE or ZERO stores the bit, sets the next trial and starts the reset, and
+the next edge opens the next window. ``ready`` to DONE is at most (8 + D)T,
+262 us at D = 0.6, against (11 + D)T = 354 us. The calib bench on the 10 us
+ramp (``signoff sim signoff/pienar.toml calib --corner typ,slow,fast --at
+ramp=10u``, before the ready timer below) gave a worst-phase time of 306.5,
+306.2 and 294.2 us and errors of 0.68, -0.26 and 0.88% (codes 11, 10 and
+11). In the CI run above every row met before was still met, apart from the
+calib rows at slow on the 1 ms ramp, which were not measured. The wake
+bench at typ gave a held-code wake of 93.8 us, a wake error of -0.03%, a
+RECAL wake of 270.5 us and a RECAL error of 0.56%.
 
 Failures met on the way:
 
@@ -2816,8 +2829,8 @@ Failures met on the way:
 - The SAR bench first took the trial bit after clearing it, and the logic
   bench mixed seconds and ns in ``done_time()``; both were bench bugs.
 
-Ready timer for the first window at 0.4T
-----------------------------------------
+Ready timer for the first window at 0.4T (not in the netlists)
+--------------------------------------------------------------
 
 With the first window 0.4T after ``ready``, the loops must be within 0.2% of
 their settled currents 12.2 us after ``ready``. With the trickle-copy timer
@@ -2856,7 +2869,8 @@ through a supply collapse, so READY rose at once on the next ramp
 (refloop's own XD chain carries 23.2, 20.4 and 27.2 nA), so its timer is
 flatter than the trickle's. At 1.45 pF the 30 slow samples gave ``ready``
 43.4 to 58.5 us after 1.08 V, and at 1.33 pF fast was 0.23% off at the first
-window, so the capacitor is 1.4 pF (run below).
+window. At 1.4 pF the 30 slow samples gave 41.8 to 56.9 us on the 10 us
+ramp, against the 57 us that the sequence leaves.
 
 The READY inverter sees tm fall slowly, and at fast it drew several uA of
 crowbar current for tens of us during start-up (scratch run). That current
@@ -2866,9 +2880,12 @@ with the trickle timer as well.
 Each of these changes stopped one or more startup runs with a timestep too
 small at an internal node of the ladder's NMOS stack, at the kicks or near
 READY's rise (for example typ on the 1 ms ramp at 0.50 ms with the
-bias-diode timer). The same runs finish with the steps held to 0.5 us, as in
-the trim deck, or with cshunt at 10 fF, for about 5% more time. The startup
-deck now holds its steps to 0.5 us.
+bias-diode timer). Those runs finished with the steps held to 0.5 us, with
+cshunt at 10 fF or with reltol 5e-5, but slow sample 11 on the 1 ms ramp
+still stopped with 0.5 us steps and needed reltol 5e-5 as well. With both,
+a slow sample on the 1 ms ramp took 78 s against 60 s (eight runs at once),
+and the startup bench took about twice its earlier time in the CI run
+above, which with the rest put CI over its CPU budget.
 
 Repairs from the review of the drawn core
 -----------------------------------------
