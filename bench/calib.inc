@@ -14,7 +14,10 @@ echo "cint_pf = $&cint"
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(done) i(vout) i(vdd) v(xdut.ready_a) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.iout_cal)
-tran 100n $&tstop 0 2u
+* Steps of up to 1 us: with 2 us the fast run on the 1 ms ramp stopped with
+* a timestep too small at 0.248 ms (0.33 V), as the start-up block's
+* refloop sense switched.
+tran 100n $&tstop 0 1u
 wrdata calib.txt v(vdd) v(done) i(vout) i(vdd) v(xdut.ready_a)
 let code = (v(code4) gt vhalf)*16 + (v(code3) gt vhalf)*8 + (v(code2) gt vhalf)*4 + (v(code1) gt vhalf)*2 + (v(code0) gt vhalf)
 let code_end = code[length(code)-1]

@@ -58,8 +58,10 @@ echo "$&sample" >> mismatch.txt
 * from the top so that the loops are already running. Each supply edge kicks
 * the loops by about 2%, and they recover with a slow tail. A 35 us hold read
 * 0.14% low at typ, and 75 us leaves about 0.02%.
-* A sample reads its running state 200 us on, which leaves the 1% band of
-* settle_us and the 0.2% of window_err_pct far apart from the tail.
+* A sample reads its running state from its own ramp run, 200 us after the
+* ramp ends, which leaves the 1% band of settle_us and the 0.2% of
+* window_err_pct far apart from the tail; a start-up of its own cost as much
+* as the ramp under test.
 let settle_step = 0.02
 let settle_hold = 80u
 let settle_bottom = 0.6
@@ -91,26 +93,28 @@ while k le steps
   let k = k + 1
 end
 let tend = trun + settle_hold*steps
-alter @vdd[pwl] = stair
-save v(vdd) i(vsref) i(vssrc) i(vout)
-tran 100n $&tend 0 1u
+if sample eq 0
+  alter @vdd[pwl] = stair
+  save v(vdd) i(vsref) i(vssrc) i(vout)
+  tran 100n $&tend 0 1u
 
-meas tran iref find i(vsref) at=$&tread0
-meas tran isrc find i(vssrc) at=$&tread0
-meas tran iout find i(vout) at=$&tread0
-echo "i(vsref) i(vssrc) i(vout)" > running.txt
-echo "$&iref $&isrc $&iout" >> running.txt
+  meas tran iref find i(vsref) at=$&tread0
+  meas tran isrc find i(vssrc) at=$&tread0
+  meas tran iout find i(vout) at=$&tread0
+  echo "i(vsref) i(vssrc) i(vout)" > running.txt
+  echo "$&iref $&isrc $&iout" >> running.txt
 
-echo "v(vdd) i(vsref) i(vssrc) i(vout)" > settled.txt
-let k = 0
-while k le steps
-  let tread = tread0 + settle_hold*k
-  meas tran vread find v(vdd) at=$&tread
-  meas tran iref find i(vsref) at=$&tread
-  meas tran isrc find i(vssrc) at=$&tread
-  meas tran iout find i(vout) at=$&tread
-  echo "$&vread $&iref $&isrc $&iout" >> settled.txt
-  let k = k + 1
+  echo "v(vdd) i(vsref) i(vssrc) i(vout)" > settled.txt
+  let k = 0
+  while k le steps
+    let tread = tread0 + settle_hold*k
+    meas tran vread find v(vdd) at=$&tread
+    meas tran iref find i(vsref) at=$&tread
+    meas tran isrc find i(vssrc) at=$&tread
+    meas tran iout find i(vout) at=$&tread
+    echo "$&vread $&iref $&isrc $&iout" >> settled.txt
+    let k = k + 1
+  end
 end
 
 * RAMP UNDER TEST, THEN POWER-DOWN
@@ -119,6 +123,9 @@ end
 * and the supply collapses to 0 V for 100 us and comes back in 10 us with PD
 * low.
 let tlast = tstop
+if sample
+  let tlast = tramp + trun
+end
 let pd = vector(4)
 let pd[0] = 0
 let pd[1] = 0
@@ -185,5 +192,17 @@ alter @vpdn[pwl] = pd
 save v(vdd) v(ready) v(pd) v(porn) v(xstart.hb) i(vsref) i(vssrc) i(vout) i(vsstart)
 tran 100n $&tlast 0 1u
 wrdata startup.txt v(vdd) v(ready) v(pd) v(porn) v(xstart.hb) i(vsstart) i(vsref) i(vssrc) i(vout)
+
+if sample
+  let tread = tlast - 1u
+  meas tran vread find v(vdd) at=$&tread
+  meas tran iref find i(vsref) at=$&tread
+  meas tran isrc find i(vssrc) at=$&tread
+  meas tran iout find i(vout) at=$&tread
+  echo "i(vsref) i(vssrc) i(vout)" > running.txt
+  echo "$&iref $&isrc $&iout" >> running.txt
+  echo "v(vdd) i(vsref) i(vssrc) i(vout)" > settled.txt
+  echo "$&vread $&iref $&isrc $&iout" >> settled.txt
+end
 .endc
 .end
