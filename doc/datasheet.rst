@@ -344,7 +344,7 @@ of the same kind at that corner.
      - A, extracted
    * - Calibrated I_OUT against C*V/T
      - 10 us and 1 ms ramps
-     - -0.81
+     - -0.82
      - 0.68
      - 0.86
      - %
@@ -353,7 +353,7 @@ of the same kind at that corner.
      - 10 us ramp
      - -0.20
      - 0.68
-     - 1.00
+     - 0.99
      - %
      - A, extracted
    * - Calibrated I_OUT against C*V/T, calibrated at each point
@@ -388,21 +388,21 @@ of the same kind at that corner.
      - 10 us ramp
      - 0.03
      - 0.03
-     - 2.06
+     - 0.38
      - %
      - A, model and extracted
    * - Calibration error with VREF 5 mV high
      - 27 C
+     - 0.68
+     - 0.68
      - 1.86
-     - 2.75
-     - 2.87
      - %
      - A, extracted
    * - Calibration error with VREF 5 mV low
      - 27 C
-     - -0.20
+     - -1.15
      - 0.68
-     - 0.99
+     - 0.68
      - %
      - A, extracted
    * - Calibration done after VDD reaches 1.08 V
@@ -414,7 +414,7 @@ of the same kind at that corner.
      - A, extracted
    * - Same, worst clock phase, 60% high fraction
      - 10 us and 1 ms ramps
-     - 86
+     - 87
      - 373
      - 388
      - us
@@ -491,16 +491,16 @@ of the same kind at that corner.
      - A, extracted
    * - Start-up, I_OUT within 1% after the supply is final
      - 10 us and 1 ms ramps
-     - 0.7
-     - 23.5
-     - 28.7
+     - 0.6
+     - 23.4
+     - 28.8
      - us
      - A, extracted
    * - Start-up over 30 slow mismatch samples a ramp
      - 10 us and 1 ms ramps
-     - 0.06
+     - 0.01
      -
-     - 29.7
+     - 29.8
      - us
      - A, extracted
    * - Peak loop gain, refloop / isrc loop
@@ -540,9 +540,9 @@ of the same kind at that corner.
      - A, extracted
    * - I_OUT after a held-code wake against I_OUT before PD
      - 1 to 3 us after DONE and one period later, the larger
-     - -0.11
-     - -0.09
      - -0.03
+     - -0.02
+     - 0.02
      - %
      - A, extracted
    * - PD fall to DONE, new search
@@ -715,7 +715,7 @@ Runs
      - What
      - Made by
    * - A
-     - the whole ``signoff run`` of the clean-clone CI of commit f4b95c4, 25 December 2026
+     - the whole ``signoff run`` of the clean-clone CI of commit c9df4c4, 25 December 2026
      - ``signoff run signoff/pienar.toml``
    * - B
      - the core alone at the three corners, same run

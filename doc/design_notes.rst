@@ -2694,19 +2694,31 @@ into IOUT_CAL once done (114 pA before), at fast.
 Run times of the final circuit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit f4b95c4 (empty HOME, 8 cores, nothing
-else running) took 1,002 s of wall time and 6,082 s of CPU, of which
-``signoff run`` took 879 s of wall time. Before this work it took 2,099 s and
-13,344 s. The table gives each bench's runs and their time from the run
-folders of that CI run (from the start of a run's command to the last write
-of its log, one thread a run, eight at once), which adds up to 5,826 s; the
-rest is the builds, the unit and logic tests and ``make calib``. Earlier
-clean-clone runs on the way took 7,141 s of CPU (commit 00adbd5, with the
-trim samples sweeping up to code 16, the startup samples reading their
-running state 300 us on, and a power-down fault rerunning the startup bench
-at three corners) and 6,924 s (commit 0d6c61e, with the sweep and two
-calibrations in ``make calib``). One run made while other simulations
-shared the machine took 7,558 s, so the CPU time grows with the load.
+The clean-clone ``.ci/run`` of commit c9df4c4 (empty HOME, 8 cores, nothing
+else running) took 1,063 s of wall time and 5,628 s of CPU, of which
+``signoff run`` took 893 s of wall time. The table gives each bench's runs and
+their time from the run folders of that CI run (from the start of a run's
+command to the last write of its log, one thread a run, eight at once),
+which adds up to 5,752 s; the rest is the builds, the unit and logic tests
+and ``make calib``. A fault's runs include its own extraction of the core.
+
+The CI run before it, of commit a8afc9f, took 6,993 s of CPU and failed: the
+calib bench's fast run on the 1 ms ramp stopped (calib bench solver stall,
+below). Its benches took 10 to 20% longer each than in the CI run of
+f4b95c4 (6,082 s), with the same decks and a core whose extraction differed
+only in one channel, so the CPU time of nearly the same circuit moves by that
+much from run to run on this machine. Two changes
+brought it down to the figure above:
+
+- A startup sample reads its running state from its own ramp run, 200 us
+  after the ramp ends, instead of from a start-up of its own. The 60 slow
+  samples dropped from 2,300 to about 1,250 s. Over samples 1 to 4 on both
+  ramps the running currents agree within 2e-5 and settle_us and
+  window_err_pct within the step noise (``signoff sim signoff/pienar.toml
+  startup --corner slow --samples 4``).
+- The calib deck's steps of up to 1 us, taken against the stall, cost
+  about 150 s over the calib bench's nine runs; calib_offset's six took no
+  longer.
 
 .. list-table::
    :header-rows: 1
@@ -2716,61 +2728,180 @@ shared the machine took 7,558 s, so the CPU time grows with the load.
      - Time in all
    * - startup
      - 66
-     - 2,257 s
+     - 1,302 s
    * - model
      - 3
-     - 649 s
+     - 772 s
    * - calib
      - 9
-     - 589 s
-   * - trim
-     - 33
-     - 431 s
+     - 749 s
    * - wake
      - 3
-     - 397 s
+     - 443 s
    * - calib_offset
      - 6
-     - 342 s
+     - 410 s
+   * - fault ready_without_headroom
+     - 4
+     - 395 s
+   * - trim
+     - 33
+     - 390 s
    * - stability
      - 3
-     - 289 s
+     - 307 s
    * - drift
      - 3
-     - 257 s
-   * - fault ready_without_headroom
-     - 3
-     - 160 s
+     - 273 s
    * - calfe_trip
      - 33
-     - 159 s
+     - 205 s
    * - line
      - 3
-     - 99 s
+     - 103 s
    * - flow
      - 1
-     - 60 s
+     - 91 s
+   * - fault startup_trickle_in_power_down
+     - 2
+     - 76 s
    * - calfe
      - 1
-     - 45 s
+     - 54 s
    * - fault sar_held_cleared_by_ready
-     - 1
-     - 26 s
+     - 2
+     - 52 s
    * - fault sar_done_one_bit_early
-     - 1
-     - 25 s
+     - 2
+     - 49 s
+   * - fault calfe_reset_on_fire
+     - 4
+     - 40 s
    * - logic
      - 1
-     - 24 s
-   * - fault calfe_reset_on_fire
-     - 3
-     - 16 s
+     - 29 s
+   * - core_alone and the core's fault
+     - 4
+     - 6 s
    * - loop
      - 3
-     - 2 s
+     - 3 s
 
-The startup bench is the largest item: its 60 slow samples take about 33 s
-each, two start-ups apiece (the running state and the ramp under test).
+A startup sample now takes about 16 s on either ramp. Most of a run's time
+goes into the start-up transient and little into the slow ramp itself. The
+running state of a slow sample, as the deck solved it before, took 1,228
+accepted and 481 rejected steps over its 200 us, and 14.2 of its 15.5 s of
+analysis went into loading the devices (scratch run with ngspice's rusage).
+
+Calib bench solver stall
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of a8afc9f the calib bench's fast run on the 1 ms ramp stopped
+at 0.248 ms with a timestep too small, with the supply at 0.33 V. There the
+start-up block's refloop sense is switching (SRB falling through 0.28 V and
+the inner nodes of the ready NOR rising), and no XSPICE event is due (the
+SAR's inputs had last changed at 0.237 ms). The same run had finished in the
+CI run of f4b95c4; between the two only the core's channel order changed,
+which moved its extracted capacitances. Rerun from its run folder, the run
+stopped at the same point with Newton's iteration limit raised to 40, and
+finished with steps of up to 1 us (82 s) and with reltol 5e-5 (91 s). The
+calib deck, which the calib and calib_offset benches share, now takes steps
+of up to 1 us, as the startup deck does. Its nine calib runs then gave the
+same codes and figures as before to the printed digits (``signoff sim
+signoff/pienar.toml calib --corner typ,slow,fast --samples 0``). The circuit
+starts in that run; only the solver stalled.
+
+Margins of the binding rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row's margin is its distance to the limit at its worst corner, as a
+share of the limit, from the clean-clone CI run of c9df4c4 (extracted core).
+Rows with a margin under 20% are the ones that the margin goals and the
+faster calibration sequence aim at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Margin
+   * - cal_time_worst
+     - at most 400 us
+     - 387.8 us
+     - slow, 10 us ramp
+     - 3%
+   * - trim_step
+     - at most 2.5 nA
+     - 2.39 nA
+     - fast
+     - 4%
+   * - cal_time
+     - at most 400 us
+     - 379.1 us
+     - slow, 10 us ramp
+     - 5%
+   * - lv_sigma
+     - at most 0.06
+     - 0.0540
+     - slow, 30 samples
+     - 10%
+   * - drift
+     - at most 800 ppm/C
+     - 656 ppm/C
+     - typ
+     - 18%
+   * - line
+     - at most 2 %/V
+     - 1.46 %/V
+     - slow
+     - 27%
+   * - model
+     - within 3%
+     - +0.38%
+     - slow
+     - 87%
+   * - lv_startup
+     - at most 50 us
+     - 29.8 us
+     - slow, 10 us ramp, sample 26
+     - 40%
+   * - startup
+     - at most 50 us
+     - 28.8 us
+     - fast, 10 us ramp
+     - 42%
+   * - wake_time
+     - at most 150 us
+     - 93.8 us
+     - slow
+     - 37%
+   * - recal_time
+     - at most 500 us
+     - 392.6 us
+     - slow
+     - 21%
+   * - power
+     - at most 1.2 uW
+     - 0.61 uW
+     - typ
+     - 50%
+   * - cmp_offset
+     - within 5 mV
+     - 4.48 mV
+     - typ, 30 samples
+     - 10%
+   * - loop_gain
+     - at most -3 dB
+     - -7.13 dB
+     - slow, refloop
+     - 4.1 dB
+   * - function
+     - within 5%
+     - +0.86%
+     - fast, 10 us ramp
+     - 83%
 
 Calibration sequence on alternating edges (not in the netlists)
 ---------------------------------------------------------------

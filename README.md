@@ -50,10 +50,10 @@ holds it simulates its extraction (Magic, capacitance only); start-up, the
 calibration front end and the SAR's interface cells stay schematic with
 their wire-load estimates (signoff labels every macro row "on the
 schematic" all the same). The figures come from `.ci/run` on a clean clone
-of commit f4b95c4 on 25 December 2026, with an empty HOME, which ran
+of commit c9df4c4 on 25 December 2026, with an empty HOME, which ran
 `make calib` and then `signoff run` on both configurations: SIGNOFF OPEN for
 the macro, with only the rows of the pending list missed, and SIGNOFF PASS
-for the core. That run took 1,002 s of wall time and 6,082 s of CPU on
+for the core. That run took 1,063 s of wall time and 5,628 s of CPU on
 8 cores. The first-circuit column is the worst corner of the extracted core
 with the first refloop (gate diode at VSS). Corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). Rows marked open
@@ -64,40 +64,40 @@ the flow times the routed SAR at the slow and fast Liberty corners itself.
 | Row | Limit | First circuit, worst | Extracted typ | slow | fast | Status |
 |---|---|---|---|---|---|---|
 | function_typ, 10 us ramp | within 5% | 1.39% | 0.68% | | | met |
-| function, 10 us / 1 ms ramp | within 5% | 1.39% | 0.68 / 0.68% | -0.25 / -0.26% | 0.86 / -0.81% | met |
-| cal_error, at 27 C | within 5% | 1.39% | 0.68% | -0.20% | 1.00% | met |
+| function, 10 us / 1 ms ramp | within 5% | 1.39% | 0.68 / 0.68% | -0.25 / -0.26% | 0.86 / -0.82% | met |
+| cal_error, at 27 C | within 5% | 1.39% | 0.68% | -0.20% | 0.99% | met |
 | cal_time, 10 us / 1 ms ramp | at most 400 us | 350 us | 350 / 191 us | 379 / 305 us | 350 / 59 us | met |
 | power, calibrated | at most 1.2 uW | 0.51 uW | 0.61 uW | | | met |
 | drift, 0 to 70 C | at most 800 ppm/C | 772 | 656 | 499 | 333 | met |
 | line, 1.08 to 1.32 V | at most 2 %/V | 1.69 | 0.76 | 1.46 | 0.41 | met |
 | trim_reach_low | at least 0 | 54.8% | 27.7% | 26.3% | 27.0% | met |
 | trim_reach_high | at least 0 | 18.4% | 29.3% | 30.0% | 29.4% | met |
-| trim_step | at most 2.5 nA | 2.27 | 2.16 | 2.29 | 2.39 | met |
+| trim_step | at most 2.5 nA | 2.27 | 2.16 | 2.30 | 2.39 | met |
 | lv_sigma, 30 samples | at most 0.06 | 0.0742 | | 0.0540 | | met |
-| lv_startup, 30 samples a ramp | at most 50 us | 148 us; 1 of 60 stalls | | at most 29.7 us; all 60 finish | | met |
-| startup, 10 us / 1 ms ramp | at most 50 us | 121 us | 23.5 / 2.1 us | 28.7 / 0.7 us | 28.7 / 2.5 us | met |
+| lv_startup, 30 samples a ramp | at most 50 us | 148 us; 1 of 60 stalls | | at most 29.8 us; all 60 finish | | met |
+| startup, 10 us / 1 ms ramp | at most 50 us | 121 us | 23.4 / 2.0 us | 28.6 / 0.6 us | 28.8 / 2.4 us | met |
 | stability | at least 45 deg | 180, slow not measured | 180 | 180 | 180 | met |
 | loop_gain, refloop / isrc | at most -3 dB | -2.49 dB, slow not measured | -7.4 / -12.2 dB | -7.1 / -15.2 dB | -8.7 / -10.6 dB | met |
-| model, real-number model against transistors | within 3% | | +0.03% | +2.06% | +0.15% | met |
+| model, real-number model against transistors | within 3% | | +0.03% | +0.38% | +0.15% | met |
 | logic_bench / logic_cases / logic_reset | 0 / at least 32 / 0 | | 0 / 173 / 0 | | | met |
 | flow_slack_slow / flow_slack_fast / flow_violations | at least 0 / at least 0 / 0 | | 0.377 / 0.098 ns / 0 | | | met |
 | core_iout16 (core alone, project) | 75 to 135 nA | 106.1 nA | 111.1 nA | 123.3 nA | 107.4 nA | met |
 | r2_trip_r0 / r10k / r100k (project) | within 1 mV | 0.26 mV | 0.26 mV | | | met |
 | cmp_offset, 3 sigma, 30 samples (project) | within 5 mV | 4.59 mV | 4.48 / -3.70 mV | | | met |
 | int_reset, reset stack (project) | at most 100 kOhm | | 4.95 kOhm | 6.68 kOhm | 4.60 kOhm | met |
-| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.96% | 2.75 / 0.68% | 1.86 / -0.20% | 2.87 / 0.99% | met |
-| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | 359 us | 373 / 198 us | 388 / 317 us | 366 / 86 us | met |
+| cal_offset_high / low, VREF +-5 mV (project) | within 5% | 2.96% | 0.68 / 0.68% | 1.86 / -0.20% | 0.99 / -1.15% | met |
+| cal_time_worst, 10 us / 1 ms ramp (project) | at most 400 us | 359 us | 373 / 198 us | 388 / 317 us | 366 / 87 us | met |
 | refloop_equilibria (project) | exactly 1 | | 1 | 1 | 1 | met |
 | ladder_beta (project) | at least 10 mV | 78 mV | 110 mV | 142 mV | 77 mV | met |
 | ready_floor, 1 ms ramp (project) | at least 0 mV | -597 mV | -307 mV | -40 mV | -593 mV | open |
-| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 47% | 0.005 / 1.46% | 0.007 / 1.19% | 0.15 / 2.71% | open |
-| ready_settled_samples, 30 slow samples, 10 us (project) | at most 0.2% | | | at most 0.0082% | | met |
+| ready_settled, 10 us / 1 ms ramp (project) | at most 0.2% | 47% | 0.005 / 1.44% | 0.007 / 1.17% | 0.15 / 2.69% | open |
+| ready_settled_samples, 30 slow samples, 10 us (project) | at most 0.2% | | | at most 0.0095% | | met |
 | ready_headroom, 1 ms ramp (project) | at least 0 mV | | 37.5 mV | 36.1 mV | 35.7 mV | met |
 | pd_current, analog blocks in PD (project) | at most 5 nA | | 2.4 nA | 1.3 nA | 18.8 nA | open |
 | pd_blocks, core and start-up in PD (project) | at most 5 nA | | 2.0 nA | 1.3 nA | 12.9 nA | open |
 | pd_blocks_typ, the same at typ, for the power-down slip (project) | at most 5 nA | | 2.0 nA | | | met |
 | wake_time, held code (project) | at most 150 us | | 63 us | 94 us | 63 us | met |
-| wake_error, at DONE / one period later (project) | within 0.5% | | -0.09% | -0.11% | -0.03% | met |
+| wake_error, at DONE / one period later (project) | within 0.5% | | -0.02% | -0.03% | +0.02% | met |
 | recal_time (project) | at most 500 us | | 362 us | 393 us | 362 us | met |
 | recal_error (project) | within 5% | | 0.68% | -0.25% | 0.86% | met |
 | wake_ready, PD fall to ready (project) | at most 88 us | | 19.5 us | 42.5 us | 12.8 us | met |
@@ -121,10 +121,6 @@ the circuit before the power-down devices, and `make crossings` showed that
 the trim range reaches only 3.4% below the target with the ss MOS and the
 bcs MIM, and 13.7% above it with the ff MOS and the wcs MIM; neither was run
 again on this circuit, and both stay on the pending list.
-
-The model row at slow moved from +0.004% to +2.06%: there the model
-settles on code 11 and the transistors on code 10, one step apart near the
-boundary of the two codes; it stays within the 3% of the row.
 
 The routed SAR, with its held-code register, takes 1,778 um^2 of cells and
 draws 21.2 nW once the code is held, because it gates its own clock with
