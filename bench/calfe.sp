@@ -53,12 +53,15 @@ RI1 stair int_r10k 100k
 RI2 stair int_r100k 100k
 
 * TRIP POINT INSTANCES
-XR0 vdd 0 int_r0 vref_r0 rst0 fire0 cmp_r0 vdd pienar_calfe
-XR10K vdd 0 int_r10k vref_r10k rst1 fire1 cmp_r10k vdd pienar_calfe
-XR100K vdd 0 int_r100k vref_r100k rst2 fire2 cmp_r100k vdd pienar_calfe
-XL0 out_r0 cmp_r0 vdd 0 sg13g2_buf_1
-XL1 out_r10k cmp_r10k vdd 0 sg13g2_buf_1
-XL2 out_r100k cmp_r100k vdd 0 sg13g2_buf_1
+XR0 vdd 0 int_r0 vref_r0 rst0 fire0 cmp_r0 cmpb_r0 xb_r0 yb_r0 vdd pienar_calfe
+XR10K vdd 0 int_r10k vref_r10k rst1 fire1 cmp_r10k cmpb_r10k xb_r10k yb_r10k vdd pienar_calfe
+XR100K vdd 0 int_r100k vref_r100k rst2 fire2 cmp_r100k cmpb_r100k xb_r100k yb_r100k vdd pienar_calfe
+XONE0 one_r0 cmp_r0 xb_r0 vdd 0 sg13g2_and2_1
+XZERO0 zero_r0 cmpb_r0 yb_r0 vdd 0 sg13g2_and2_1
+XONE1 one_r10k cmp_r10k xb_r10k vdd 0 sg13g2_and2_1
+XZERO1 zero_r10k cmpb_r10k yb_r10k vdd 0 sg13g2_and2_1
+XONE2 one_r100k cmp_r100k xb_r100k vdd 0 sg13g2_and2_1
+XZERO2 zero_r100k cmpb_r100k yb_r100k vdd 0 sg13g2_and2_1
 
 * PARASITIC CHARGE INSTANCE
 * The same ramp charges the block and a bare MIM of the integrator's geometry,
@@ -73,8 +76,9 @@ VMPAR ramp mpar 0
 RPAR mpar int_par 1k
 VMMIM ramp mmim 0
 RMIM mmim int_mim 1k
-XPAR vdd 0 int_par vref_r0 rst_par fire_par cmp_par vdd pienar_calfe
-XLP out_par cmp_par vdd 0 sg13g2_buf_1
+XPAR vdd 0 int_par vref_r0 rst_par fire_par cmp_par cmpb_par xb_par yb_par vdd pienar_calfe
+XONEP one_par cmp_par xb_par vdd 0 sg13g2_and2_1
+XZEROP zero_par cmpb_par yb_par vdd 0 sg13g2_and2_1
 XMIM int_mim 0 cap_cmim w=63.72u l=63.72u
 
 .control

@@ -36,8 +36,9 @@ VSTAIR stair 0 PWL(0 {vref+vfirst} 1 {vref+vfirst})
 RI stair int 100k
 
 * FRONT END
-XFE vdd 0 int vref rst fire cmp vdd pienar_calfe
-XL out cmp vdd 0 sg13g2_buf_1
+XFE vdd 0 int vref rst fire cmp cmpb xb yb vdd pienar_calfe
+XONE one cmp xb vdd 0 sg13g2_and2_1
+XZERO zero cmpb yb vdd 0 sg13g2_and2_1
 
 .control
 * COARSE THEN FINE

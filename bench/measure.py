@@ -470,15 +470,24 @@ def calib_figures(time, vdd, done, iout, isupply, target):
     }
 
 
-def worst_phase_time(time, vdd, ready, periods):
-    # ready after 1.08 V plus the SAR's worst-phase periods from ready to done
-    check_time(time, "calib")
+def supply_time(time, vdd):
     reached = np.flatnonzero(vdd >= 1.08)
     if reached.size == 0:
         raise MeasureError("supply never reaches 1.08 V")
-    if not 11 <= periods <= 14:
-        raise MeasureError(f"{periods:g} periods from ready to done, expected 11 to 14")
-    return (ready_time(time, vdd, ready) - time[reached[0]] + periods / CLOCK_HZ) * 1e6
+    return time[reached[0]]
+
+
+def ready_delay(time, vdd, ready):
+    # negative where ready comes before the supply reaches 1.08 V
+    return ready_time(time, vdd, ready) - supply_time(time, vdd)
+
+
+def worst_phase_time(time, vdd, ready, periods):
+    # ready after 1.08 V plus the SAR's worst-phase periods from ready to done
+    check_time(time, "calib")
+    if not 8 <= periods <= 11:
+        raise MeasureError(f"{periods:g} periods from ready to done, expected 8 to 11")
+    return (ready_delay(time, vdd, ready) + periods / CLOCK_HZ) * 1e6
 
 
 def ladder_fit(temp, vsr):
@@ -570,13 +579,14 @@ def command_startup(folder, options):
         lines.append(("i_run_na", abs(level) * 1e9))
     if ready_name:
         final = int(np.argmax(np.abs(ramp_vdd - ramp_vdd[-1]) <= 1e-3 * abs(ramp_vdd[-1])))
-        if not 0 <= options.idle_periods <= 2:
-            raise MeasureError(f"--idle-periods {options.idle_periods}: expected 0 to 2")
+        if not 0.2 <= options.window_periods <= 3:
+            raise MeasureError(f"--window-periods {options.window_periods:g}: expected 0.2 to 3")
+        lines.append(("ready_delay_us", ready_delay(ramp_time, ramp_vdd, ramp[ready_name]) * 1e6))
         if sample and ramp_time[final] > SLOW_RAMP:
             print("note: a sample on a slow ramp has no staircase, so it gives no ready figures", file=sys.stderr)
         else:
             supplies, settled = read_settled(folder, names, ramp_vdd[-1], levels)
-            window = (1 + options.idle_periods) / CLOCK_HZ
+            window = options.window_periods / CLOCK_HZ
             currents = [ramp[name] for name in names]
             try:
                 figures = ready_figures(ramp_time, ramp_vdd, ramp[ready_name], currents, supplies, settled, window)
@@ -671,7 +681,7 @@ def command_calib(folder, options):
     columns = [table.column(name) for name in ("time", "v(vdd)", "v(done)", "i(vout)", "i(vdd)")]
     figures = calib_figures(*columns, read_target(folder))
     if options.ready:
-        periods = 11 + options.high_fraction + options.idle_periods
+        periods = 8 + options.high_fraction + options.idle_periods
         figures["worst_us"] = worst_phase_time(columns[0], columns[1], table.column(options.ready), periods)
     return list(figures.items())
 
@@ -697,8 +707,8 @@ def parser():
         if name == "startup":
             sub.add_argument("--nominal", required=True, help="expected running currents in A, comma separated")
             sub.add_argument("--ready", help="column of the ready signal, for the ready figures")
-            sub.add_argument("--idle-periods", type=int, default=0,
-                             help="periods that the SAR idles after ready")
+            sub.add_argument("--window-periods", type=float, default=1.0,
+                             help="earliest opening of the first window after ready, in periods")
             sub.add_argument("--pd", help="column of the PD pin, for the power-down figures of a corner run")
             sub.add_argument("--porn", help="column of por_n")
             sub.add_argument("--block", help="column of the start-up block's own supply current")

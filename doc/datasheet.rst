@@ -98,7 +98,7 @@ Ports
        inverter at the pin; it must be driven, never left floating
    * - RECAL
      - input
-     - sampled at the first rising CLK edge after a wake's ``ready``: high
+     - sampled at the first CLK edge after a wake's ``ready``: high
        searches again, low keeps the held code. No effect at power-up, which
        always searches
    * - IOUT
@@ -174,24 +174,31 @@ Operating conditions
 Calibration
 -----------
 
-Each window integrates between two rising edges of CLK, so its length is one
-period whatever the duty cycle. The comparator fires on the rising edge that
-ends the window, the SAR stores the decision at the next falling edge, and the
-integrator is reset in the low phase that follows while the new code
-settles. A bit keeps its trial value when V_INT is still below VREF at the
-end of the window, so the search ends on the largest code whose current is
-below the target. The half-unit leg then switches on with DONE and centres
-the quantisation error.
+Each window integrates for exactly one period, between two edges of CLK of
+one polarity, so its length does not depend on the duty cycle. Windows
+alternate between rising-to-rising and falling-to-falling edges. The
+comparator fires on the edge that ends a window, and its resolved outputs
+ONE and ZERO (kit AND cells at the latch) tell the SAR as soon as the latch
+holds a decision. On ONE or ZERO the SAR stores the bit, sets the next trial
+code, drops FIRE so that the comparator precharges, and puts the integrator
+in reset. The next edge, of the other polarity, ends the reset and opens the
+next window, so the code settles for at least 0.4T less the decision time
+(at most 0.3 us) before its window opens. A bit keeps its trial value when
+V_INT is still below VREF at the end of the window, so the search ends on
+the largest code whose current is below the target. The half-unit leg then
+switches on with DONE and centres the quantisation error.
 
 ::
 
-                    r1    f1    r2    f2    r3    f3    r4    f4    r5
-  CLK      ^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^\_____/^^^^^
-  ready    _____/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-  integ    _____________________/^^^^^^^^^^^^^^^^^\_____/^^^^^^^^^^^^^^^^^
-  fire     _________________________________/^^^^^\_______________________
-  CODE     ===============X=======================X==========================
-            00000            10000                   11000 or 01000
+                ready
+  CLK      ^^^^^^^^\_____/^^^^^^^^^\_____/^^^^^^^^^\_____/^^^^^^^^^\_____
+                   e1    e2        e3    e4        e5    e6
+  ready    ___/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+  integ    ______________/^^^^^^^^^^^^^^^^\________/^^^^^^^^^^^^^^^^\___
+  fire     ______________________________/\________________________/\___
+  ONE/ZERO _______________________________/\________________________/\__
+  CODE     ========X======================X=========================X===
+            00000   10000                  11000 or 01000
 
 .. list-table::
    :header-rows: 1
@@ -199,21 +206,32 @@ the quantisation error.
 
    * - Step
      - Time
-   * - ``ready`` captured (r1), trial 10000 set (f1)
-     - r1 within T of ``ready``
-   * - five windows of one period, one bit every 2T
-     - r2 to r11
-   * - last decision stored, DONE high
-     - f11, at most (11 + D)T = 354 us after ``ready``
+   * - ``ready`` captured, trial 10000 set
+     - the first CLK edge after ``ready`` (e1), of either polarity, at most 0.6T
+   * - first window opens (integ high)
+     - the next edge (e2), 0.4T to 0.6T after e1
+   * - each window
+     - one period, e2 to e4, then e5 to e7, and so on
+   * - decision (ONE or ZERO), next trial code, reset
+     - at most 0.3 us after the edge that ends the window
+   * - gap before the next window
+     - D*T and (1 - D)*T in turn; five windows and four gaps take 7T
+   * - DONE high
+     - windows on rising edges: the falling edge after the fifth decision;
+       windows on falling edges: the fifth decision itself
+   * - ``ready`` to DONE
+     - at most (8 + D)T = 262 us at D = 0.6
 
-T is the clock period and D its high fraction. ``ready`` is internal, from
-the start-up block, and is not a port. It rises once both
-loops run and the supply clears a condition that tracks the loops' headroom,
-so DONE comes at most 400 us after the supply reaches 1.08 V. A fall of
-``ready`` resets the SAR at once, and the search starts again from the next
-rising edge. The SAR holds its state while CLK stops, and a window that
-holds a stop integrates for longer. Once DONE is high the SAR gates its own
-clock off until ``ready`` falls.
+T is the clock period and D its high fraction (0.4 to 0.6). ``ready`` is
+internal, from the start-up block, and is not a port. It rises once both
+loops run, the supply clears a condition that tracks the loops' headroom,
+and a timer of 30 to 50 us has run, so that the loops have settled to 0.2%
+where the first window opens. DONE comes at most 320 us after the supply
+reaches 1.08 V. A fall of ``ready`` resets the SAR at once, and the search
+starts again from the next edge. A comparator that never resolves leaves
+the search waiting with FIRE high until ``ready`` falls. DONE rises only
+while CLK is low, and the SAR then gates its own clock off until ``ready``
+falls, so the gate cuts no pulse.
 
 Power-down and wake-up
 ----------------------
@@ -274,8 +292,8 @@ A wake with the held code follows PD's fall as below. The start-up block
 restarts as at power-up from a steady supply (kicks, conditions, ready
 delay). The loops' current flows to IOUT_CAL, where the integrator is held
 in reset, until the second falling CLK edge after ``ready`` (f2), where DONE
-rises and switches it to IOUT. RECAL is taken at r1, the first rising edge
-after ``ready``. DONE rises at a falling edge, so the SAR's clock gate cuts
+rises and switches it to IOUT. RECAL is taken at the first CLK edge after
+``ready``, of either polarity. DONE rises at a falling edge, so the SAR's clock gate cuts
 no pulse.
 
 ::

@@ -2903,30 +2903,65 @@ faster calibration sequence aim at.
      - fast, 10 us ramp
      - 83%
 
-Calibration sequence on alternating edges (not in the netlists)
----------------------------------------------------------------
+Calibration sequence on alternating edges
+-----------------------------------------
 
-A search of one period a bit was built and run, but it is not in the
-netlists: with it and the ready timer below, a clean-clone ``.ci/run`` of
-commit 58954f3 took 11,038 s of CPU against the 7,000 s that CI may take,
-and the calib bench's slow run on the 1 ms ramp stopped with a timestep too
-small at 0.906 ms, at the kick. The SAR, its d_cosim wrapper, the model, the
-SAR and logic benches, the flow constraints, the calibration front end's
-ONE and ZERO outputs and the ready timer stay on the branch
-``margins-sequence`` of this repository, and the circuit keeps the
-sequence of 2T a bit. The figures below are from that branch.
+The first try of this sequence, with the ready timer below, was held back
+on the branch ``margins-sequence``: its clean-clone ``.ci/run`` (commit
+58954f3) took 11,038 s of CPU, because the startup deck then ran with
+reltol 5e-5 and steps of 0.5 us against stalls, and the calib bench's slow
+run on the 1 ms ramp stopped with a timestep too small at 0.906 ms, at the
+kick. Since then a startup sample runs one start-up instead of two and the
+calib deck takes steps of up to 1 us (run times of the final circuit,
+above). With both, the same circuit runs every startup, calib and wake run
+to the end with the solver settings of the other decks (startup deck with
+steps of up to 1 us and signoff's reltol of 1e-4), and the sequence is now
+in the netlists.
 
 Windows alternate between rising-to-rising and falling-to-falling edges,
 ONE or ZERO stores the bit, sets the next trial and starts the reset, and
 the next edge opens the next window. ``ready`` to DONE is at most (8 + D)T,
-262 us at D = 0.6, against (11 + D)T = 354 us. The calib bench on the 10 us
-ramp (``signoff sim signoff/pienar.toml calib --corner typ,slow,fast --at
-ramp=10u``, before the ready timer below) gave a worst-phase time of 306.5,
-306.2 and 294.2 us and errors of 0.68, -0.26 and 0.88% (codes 11, 10 and
-11). In the CI run above every row met before was still met, apart from the
-calib rows at slow on the 1 ms ramp, which were not measured. The wake
-bench at typ gave a held-code wake of 93.8 us, a wake error of -0.03%, a
-RECAL wake of 270.5 us and a RECAL error of 0.56%.
+262 us at D = 0.6, against (11 + D)T = 354 us. With the ready timer below,
+the calib bench (``signoff sim signoff/pienar.toml calib wake``, every corner
+and both ramps, extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - cal_time_worst, 10 us / 1 ms ramp
+     - 299.7 / 103.1 us
+     - 306.3 / 230.9 us
+     - 290.0 / -13.7 us
+   * - calibrated error, 10 us / 1 ms ramp
+     - 0.56 / 0.56%
+     - -0.29 / -0.30%
+     - 0.52 / 0.90%
+   * - code
+     - 11
+     - 10
+     - 11
+   * - held-code wake, PD fall to DONE
+     - 93.8 us
+     - 93.8 us
+     - 63.2 us
+   * - wake error
+     - -0.03%
+     - -0.24%
+     - -0.03%
+   * - RECAL wake / its error
+     - 270.5 us / 0.56%
+     - 301.0 us / -0.30%
+     - 270.5 us / 0.52%
+
+The worst case, 306.3 us at slow on the 10 us ramp, leaves 4% against the
+320 us of cal_time_margin. On the 1 ms ramp at fast, ``ready`` rises at
+0.72 V and DONE comes before the supply reaches 1.08 V, so the figure is
+negative. The held-code wake takes 30 us longer at typ than before, because
+the timer now runs 33 us there against 16 us.
 
 Failures met on the way:
 
@@ -2960,8 +2995,8 @@ Failures met on the way:
 - The SAR bench first took the trial bit after clearing it, and the logic
   bench mixed seconds and ns in ``done_time()``; both were bench bugs.
 
-Ready timer for the first window at 0.4T (not in the netlists)
---------------------------------------------------------------
+Ready timer for the first window at 0.4T
+----------------------------------------
 
 With the first window 0.4T after ``ready``, the loops must be within 0.2% of
 their settled currents 12.2 us after ``ready``. With the trickle-copy timer
@@ -3017,6 +3052,15 @@ still stopped with 0.5 us steps and needed reltol 5e-5 as well. With both,
 a slow sample on the 1 ms ramp took 78 s against 60 s (eight runs at once),
 and the startup bench took about twice its earlier time in the CI run
 above, which with the rest put CI over its CPU budget.
+
+With one start-up a sample and the deck's usual settings (steps of up to
+1 us, reltol 1e-4), all 66 runs of the startup bench finish on the present
+circuit (``signoff sim signoff/pienar.toml startup``, every corner and the
+30 slow samples on both ramps). ``ready`` came 42.1 to 56.9 us after 1.08 V
+over the 30 slow samples on the 10 us ramp, 0.14 us inside the 57 us of
+ready_time_samples, and the loops were within 0.052, 0.022 and 0.145% of
+their settled currents at the first window at typ, slow and fast (0.022% at
+worst over the samples).
 
 Repairs from the review of the drawn core
 -----------------------------------------

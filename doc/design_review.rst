@@ -290,8 +290,9 @@ Review of the changed plan
      - The ``ready`` budget had 50 ns of margin and ignored the clock's duty
        cycle.
      - major
-     - The calib bench prints the worst-phase time t_ready - t_1.08 + 11.6 T,
-       and the port table bounds the clock's high fraction to 40 to 60%.
+     - The calib bench prints the worst-phase time t_ready - t_1.08 plus the
+       SAR's worst-phase periods (now (8 + D)T, see M1 to M5), and the port
+       table bounds the clock's high fraction to 40 to 60%.
      - project row ``cal_time_worst`` at every corner and both ramps;
        tests/test_measure.py.
    * - D5
@@ -336,7 +337,7 @@ RTL.
        RECAL after a finished search, DONE kept the clock gated.
      - blocker
      - PD pulls ``ready`` low, which resets every search flop. RECAL is taken
-       at the first rising CLK edge after ``ready`` and chooses the held code
+       at the first CLK edge after ``ready`` and chooses the held code
        or a new search.
      - logic bench cases with PD at every phase of a search and of a wake, a
        PD pulse shorter than a period, PD with CLK stopped; wake bench rows
@@ -366,3 +367,66 @@ RTL.
      - A search started by a wake that ends at 0 or 31 keeps the held code.
        The datasheet gives the deadline for VREF after PD falls.
      - logic bench case with VREF absent at a RECAL wake; datasheet.
+
+Review of the margins plan
+--------------------------
+
+The faster calibration sequence (windows on alternating edges, a reset in
+the half period after each decision) was reviewed as a plan against the SAR,
+its d_cosim wrapper, the calibration front end and the calib bench as they
+stood, with each case worked by hand. The plan carried each fix below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - CMP changes only when the decision changes, so a repeated decision
+       starts no reset (code 19 at fast ends on 16, -7.1%).
+     - blocker
+     - Resolved outputs ONE = CMP and XB, ZERO = CMPB and YB from kit AND
+       cells at the latch, both low in precharge, as two SAR inputs through
+       d_cosim.
+     - SAR bench and logic bench cases with repeated decisions (codes 19, 0,
+       31, 16, 15); calib bench at every corner.
+   * - M2
+     - Bits stored on clock edges change the code as a window opens, or
+       inside it.
+     - blocker
+     - The bit is stored and the next trial set on ONE or ZERO, at least 0.4T
+       less the decision time before the next opening edge.
+     - logic bench check that CODE is stable 10 us before every opening edge
+       at D = 0.4 and 0.6 (shortest 11.9 us).
+   * - M3
+     - FIRE timed by the clock stays high until the next opening edge, so the
+       reset never ends.
+     - blocker
+     - FIRE and INTEG fall on ONE or ZERO, through the parity of the decision
+       count, with no reset pulse from a decision; the next edge ends the
+       reset. Two kit delay cells on FIRE hold ONE and ZERO high long enough
+       for the held code to load on their fall.
+     - SAR bench at decision times of 2 to 300 ns; flow slack at slow and
+       fast with the decision clock's high time from a transistor deck.
+   * - M4
+     - A first window at the first edge after ``ready`` integrates loops
+       still up to 2% off at fast.
+     - major
+     - ``ready`` is captured and 10000 set at the first edge, the first
+       window opens at the next edge, and ``ready_settled`` is read there,
+       0.4T after ``ready``. The start-up block's ready timer now runs on a
+       copy of refloop's bias diode, so it lasts longer at fast.
+     - project rows ``ready_settled`` and ``ready_settled_samples`` read at
+       0.4T; ``ready_time_samples``; ``cal_time_margin``.
+   * - M5
+     - A wake's DONE on a rising edge moves with the first window and cuts the
+       gated clock's pulse short.
+     - major
+     - A held-code wake raises DONE at the second falling edge after
+       ``ready``; a search raises DONE only while CLK is low.
+     - wake bench rows ``wake_error`` and ``wake_time``; logic bench check of
+       the DONE edge against the gated clock.

@@ -18,11 +18,19 @@ package pienar_model_pkg;
   real v_offset;     // V, comparator trip above VREF
   real t_ready;      // s, supply up to ready at power-up
   real t_wake;       // s, PD fall to ready
+  real t_decide;     // s, FIRE rising to ONE or ZERO
 
-  // Every parameter must be given; returns the count missing.
+  // COMPARATOR DELAYS
+  // ONE and ZERO fall T_PRECHARGE after FIRE does.
+  localparam real T_DECIDE = 100.0e-9;
+  localparam real T_PRECHARGE = 2.0e-9;
+
+  // Every parameter but t_decide must be given; returns the count missing.
+  // t_decide defaults to a value of the order of the comparator's at typ.
   function automatic int read_params();
     int missing;
     missing = 0;
+    if (!$value$plusargs("t_decide=%g", t_decide)) t_decide = T_DECIDE;
     if (!$value$plusargs("i_base=%g", i_base)) missing++;
     if (!$value$plusargs("i_unit=%g", i_unit)) missing++;
     if (!$value$plusargs("i_half=%g", i_half)) missing++;
@@ -87,15 +95,33 @@ package pienar_model_pkg;
   endfunction
 
   // TIMING
-  // ready is captured at the first rising edge after it, the first window opens
-  // one period later, each of the five bits takes two periods, and the last
-  // decision is stored at the falling edge after the last window:
-  // t_done = t_rise1 + 10*T + D*T, at most (11 + D)*T after ready.
-  function automatic real done_time(real t_ready, real t_first_rise, real period, real duty);
-    real t_capture;
-    t_capture = t_first_rise;
-    while (t_capture <= t_ready) t_capture += period;
-    return t_capture + 10.0 * period + duty * period;
+  // ready is captured at the first edge after it, of either polarity, and the
+  // first window opens at the next edge. Five windows of one period and four
+  // gaps of a half period each, D*T and (1 - D)*T in turn, end 7*T later on an
+  // edge of the first window's polarity. Windows on rising edges give done at
+  // the falling edge after the last one, windows on falling edges give done
+  // with the fifth decision, decide after that edge.
+  function automatic real done_time(real t_ready, real t_first_rise, real period, real duty, real decide);
+    real t_rise;
+    real t_fall;
+    real t_open;
+    t_rise = t_first_rise;
+    while (t_rise <= t_ready) t_rise += period;
+    t_fall = t_first_rise + duty * period;
+    while (t_fall - period > t_ready) t_fall -= period;
+    while (t_fall <= t_ready) t_fall += period;
+    if (t_fall < t_rise) begin
+      t_open = t_rise;
+      return t_open + 7.0 * period + duty * period;
+    end
+    t_open = t_fall;
+    return t_open + 7.0 * period + decide;
+  endfunction
+
+  // Longest time from ready to done over the clock's phase: (8 + D)*T, or
+  // 8*T + decide if the decision were the slower
+  function automatic real worst_done_time(real period, real duty, real decide);
+    return 8.0 * period + (duty * period > decide ? duty * period : decide);
   endfunction
 
   // HELD-CODE WAKE
@@ -187,7 +213,8 @@ module pienar_model_analog
   input  logic       done,
   input  logic       integ,  // 0 holds the integrator at VSS
   input  logic       fire,
-  output logic       cmp,    // 1 when V_INT > VREF at the last fire
+  output logic       one,    // V_INT > VREF as FIRE rose, once resolved
+  output logic       zero,   // V_INT < VREF as FIRE rose, once resolved
   output real        v_integ,
   output real        i_iout  // A into the consumer, zero until done
 );
@@ -209,7 +236,8 @@ module pienar_model_analog
     v_integ = 0.0;
     t_last = 0.0;
     i_last = 0.0;
-    cmp = 1'b0;
+    one = 1'b0;
+    zero = 1'b0;
   end
 
   always @(integ or code or done or temp or vdd) begin
@@ -219,7 +247,25 @@ module pienar_model_analog
   end
 
   // COMPARATOR
-  always @(posedge fire) cmp = v_now() > vref + v_offset;
+  // V_INT is compared as FIRE rises and the decision shows t_decide later, if
+  // FIRE is still high. FIRE low precharges the StrongARM, which clears both.
+  always @(posedge fire) begin
+    bit above;
+    above = v_now() > vref + v_offset;
+    #(t_decide * 1.0e9);
+    if (fire) begin
+      one = above;
+      zero = !above;
+    end
+  end
+
+  always @(negedge fire) begin
+    #(T_PRECHARGE * 1.0e9);
+    if (!fire) begin
+      one = 1'b0;
+      zero = 1'b0;
+    end
+  end
 
   // OUTPUT
   assign i_iout = done ? i_out(int'(code), 1'b1, temp, vdd) : 0.0;
@@ -245,7 +291,8 @@ module pienar_model
   logic por_n;
   logic integ;
   logic fire;
-  logic cmp;
+  logic one;
+  logic zero;
   real  v_integ;
 
   pienar_model_startup startup (
@@ -258,7 +305,8 @@ module pienar_model
   pienar_sar sar (
     .clk   (clk),
     .ready (ready),
-    .cmp   (cmp),
+    .one   (one),
+    .zero  (zero),
     .por_n (por_n),
     .recal (recal),
     .code  (code),
@@ -275,7 +323,8 @@ module pienar_model
     .done    (done),
     .integ   (integ),
     .fire    (fire),
-    .cmp     (cmp),
+    .one     (one),
+    .zero    (zero),
     .v_integ (v_integ),
     .i_iout  (i_iout)
   );

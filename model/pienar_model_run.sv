@@ -106,7 +106,7 @@ module pienar_model_run
     $display("target_na = %.6f", c_int * vref / (PERIOD * 1.0e-9) * 1.0e9);
     $display("done_at_us = %.4f", t_done * 1.0e-3);
     $display("done_time_us = %.4f", done_time(t_ready, FIRST_RISE * 1.0e-9, PERIOD * 1.0e-9,
-                                               HIGH / PERIOD) * 1.0e6);
+                                               HIGH / PERIOD, t_decide) * 1.0e6);
 
     for (int t = 0; t <= 70; t += 10) begin
       for (int v = 0; v <= 6; v++) begin

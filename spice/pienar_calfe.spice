@@ -1,4 +1,4 @@
-.subckt pienar_calfe VDD VSS INT VREF RST FIRE CMP PDB
+.subckt pienar_calfe VDD VSS INT VREF RST FIRE CMP CMPB XB YB PDB
 
 * INTEGRATOR AND REFERENCE CAPACITORS
 XCINT INT VSS cap_cmim w=63.72u l=63.72u         $ 6.1 pF at typ, 4,060 um^2

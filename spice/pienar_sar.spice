@@ -1,10 +1,10 @@
-.subckt pienar_sar VDD VSS CLK READY CMP PORN RECAL CODE4 CODE3 CODE2 CODE1 CODE0 DONE INTEG FIRE
+.subckt pienar_sar VDD VSS CLK READY ONE ZERO PORN RECAL CODE4 CODE3 CODE2 CODE1 CODE0 DONE INTEG FIRE
 
 * SENSE
-Asense [CLK READY CMP PORN RECAL] [clk_d ready_d cmp_d porn_d recal_d] pienar_sar_sense
+Asense [CLK READY ONE ZERO PORN RECAL] [clk_d ready_d one_d zero_d porn_d recal_d] pienar_sar_sense
 
 * LOGIC
-Alogic [clk_d ready_d cmp_d porn_d recal_d] [code4_d code3_d code2_d code1_d code0_d done_d integ_d fire_d]
+Alogic [clk_d ready_d one_d zero_d porn_d recal_d] [code4_d code3_d code2_d code1_d code0_d done_d integ_d fire_d]
 + pienar_sar_logic
 
 * DRIVE

@@ -194,19 +194,33 @@ XRN3 all fb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XRN4 all hb VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * READY DELAY
-* READY follows only after every condition has held for 10 to 30 us. On a
-* 10 us ramp at ff and 70 C the trickle and V_B lag the supply, so every
-* condition read as met from 0.54 V on and READY rose there. The timer node
-* starts at VDD through its capacitor, is held there while any condition
-* fails, and is pulled down by a trickle copy, which is weakest on a fast
-* ramp, when the trickle lags.
+* READY follows only after every condition has held for 30 to 40 us. The
+* first window opens as early as 0.4T after READY, and at ff and 70 C isrc
+* comes within 0.2% of its settled current only about 38 us after the ramp
+* ends. A trickle copy set a timer of 11 us there and 28 us at slow, so the
+* timer now runs on a copy of refloop's bias diode, ten units at V_B, which
+* carries 20 to 27 nA over the corners and nothing until refloop runs. A copy
+* of one isrc unit through an NMOS mirror read 1.4 to 2.6 times its current
+* and spread READY over 39 to 80 us in the slow samples. On a 10 us ramp at ff
+* and 70 C every condition read as met from 0.54 V on, so the timer must not
+* run on the conditions alone. The timer node starts at VDD through its
+* capacitor and is held there while any condition fails.
 XTR tm all vdds VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ resets the timer at once
 XTS tm all ts VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTT ts tn VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ an eighth of the trickle, 4 to 8 nA
-XCT VDD tm cap_cmim w=12.5u l=12.5u                                                      $ 236 fF, about 30 us to mid-rail at slow
+XTT1 ts VB tt1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ ten units at V_B, as refloop's bias diode: 20 to 27 nA
+XTT2 tt1 VB tt2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT3 tt2 VB tt3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT4 tt3 VB tt4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT5 tt4 VB tt5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT6 tt5 VB tt6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT7 tt6 VB tt7 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT8 tt7 VB tt8 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT9 tt8 VB tt9 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTT10 tt9 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCT VDD tm cap_cmim w=30.4u l=30.4u                                                      $ 1.4 pF, 26 us to mid-rail at fast
 XOP READY tm vdds VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRPD READY PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ READY low in power-down
-XON READY tm VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XON READY tm VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ small gate: 0.5u/0.5u tunnelled 1.7 nA off tm at fast
 
 * POWER-ON LATCH
 * PORN is set by the first READY and cleared only when the supply collapses.

@@ -198,7 +198,7 @@ def calib_case():
 
 
 BUILDERS = [
-    ("startup", lambda: ready_case(0.9e-3, slope=0.05, idle=1)),
+    ("startup", lambda: ready_case(0.9e-3, slope=0.05, window=0.4)),
     ("startup", lambda: power_down_case()),
     ("startup", lambda: power_down_case(sample=True)),
     ("stability", stability_case),
@@ -281,7 +281,7 @@ def line_level(vdd, level, slope):
     return level * (1 + slope * (vdd - 1.2))
 
 
-def ready_case(t_ready, order=(0, 1), slope=0.0, bottom=0.6, idle=None):
+def ready_case(t_ready, order=(0, 1), slope=0.0, bottom=0.6, window=None):
     # 1 ms ramp to 1.2 V; each current follows its settled level at the
     # present supply times a start-up term with tau 10 us or 20 us from 0.5 ms
     time = np.linspace(0, 1.4e-3, 14001)
@@ -302,8 +302,8 @@ def ready_case(t_ready, order=(0, 1), slope=0.0, bottom=0.6, idle=None):
     }
     nominal = ",".join(f"{c[3]:g}" for c in currents)
     extra = ["--nominal", nominal, "--ready", "v(ready)"]
-    if idle is not None:
-        extra += ["--idle-periods", str(idle)]
+    if window is not None:
+        extra += ["--window-periods", str(window)]
     return files, extra
 
 
@@ -334,25 +334,39 @@ class Ready(Folder):
                 self.assertLess(figures["window_err_pct"][0], 1e-4)
 
     def test_early_ready_sees_unsettled_current(self):
-        # ready at 0.51 ms: the first window opens one period later, or two with
-        # an idle period, where the 50 nA branch is still exp(-t/20 us) low; the
-        # 0.1 us grid puts the ready crossing up to 0.1 us late
-        for idle, periods in ((None, 1), (0, 1), (1, 2)):
+        # ready at 0.51 ms: the first window opens one period later by default,
+        # where the 50 nA branch is still exp(-t/20 us) low; the 0.1 us grid
+        # puts the ready crossing up to 0.1 us late
+        for window, periods in ((None, 1), (0.4, 0.4), (2, 2)):
             for order in ((0, 1), (1, 0)):
-                with self.subTest(idle=idle, order=order):
-                    files, extra = self.case(0.51e-3, order, slope=0.05, idle=idle)
+                with self.subTest(window=window, order=order):
+                    files, extra = self.case(0.51e-3, order, slope=0.05, window=window)
                     figures = self.passes("startup", files, *extra)
                     expected = math.exp(-(0.01e-3 + periods * PERIOD) / 20e-6) * 100
-                    self.assertAlmostEqual(figures["window_err_pct"][0], expected, delta=0.07)
+                    self.assertAlmostEqual(figures["window_err_pct"][0], expected, delta=max(0.07, 0.005 * expected))
                     self.assertLess(figures["ready_margin_mv"][0], 0)
 
-    def test_idle_count_out_of_range_fails(self):
+    def test_window_out_of_range_fails(self):
         files, extra = self.case(0.9e-3)
-        for idle in ("-1", "3"):
-            with self.subTest(idle=idle):
-                self.fails("startup", files, *extra, "--idle-periods", idle)
+        for window in ("0", "-0.4", "3.5"):
+            with self.subTest(window=window):
+                self.fails("startup", files, *extra, "--window-periods", window)
         with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
-            run(self.folder, "startup", *extra, "--idle-periods", "one")
+            run(self.folder, "startup", *extra, "--window-periods", "one")
+
+    def test_ready_delay_after_the_supply(self):
+        # the 1 ms ramp to 1.2 V passes 1.08 V at 0.9 ms
+        for t_ready, delay in ((0.95e-3, 50.0), (0.88e-3, -20.0)):
+            with self.subTest(t_ready=t_ready):
+                files, extra = self.case(t_ready)
+                figures = self.passes("startup", files, *extra)
+                self.assertAlmostEqual(figures["ready_delay_us"][0], delay, delta=0.2)
+
+    def test_ready_delay_needs_the_supply(self):
+        files, extra = self.case(0.95e-3)
+        names, columns = files["startup.txt"]
+        columns[1] = columns[1] * 0.85
+        self.fails("startup", files, *extra)
 
     def test_floor_outside_band_at_end_is_the_end(self):
         # one settled level 0.5% above where its trace ends: floor at 1.2 V
@@ -449,9 +463,9 @@ class Ready(Folder):
         self.fails("startup", files, *extra)
 
     def test_window_past_the_trace_fails(self):
-        for idle in (0, 1):
-            with self.subTest(idle=idle):
-                files, extra = self.case(1.4e-3 - (1 + idle) * PERIOD + 15e-6, idle=idle)
+        for window in (0.4, 2):
+            with self.subTest(window=window):
+                files, extra = self.case(1.4e-3 - window * PERIOD + 15e-6, window=window)
                 self.fails("startup", files, *extra)
 
 
@@ -1034,15 +1048,15 @@ class WorstPhase(Folder):
     def test_known_time(self):
         files = self.ready_case(self.ready_at(30e-6))
         figures = self.passes("calib", files, "--ready", "v(ready)")
-        self.assertAlmostEqual(figures["worst_us"][0], 30.0 - 9.1 + 11.6 * self.PERIOD_US, delta=0.06)
+        self.assertAlmostEqual(figures["worst_us"][0], 30.0 - 9.1 + 8.6 * self.PERIOD_US, delta=0.06)
         figures = self.passes("calib", files, "--ready", "v(ready)", "--high-fraction", "0.5",
                               "--idle-periods", "1")
-        self.assertAlmostEqual(figures["worst_us"][0], 30.0 - 9.1 + 12.5 * self.PERIOD_US, delta=0.06)
+        self.assertAlmostEqual(figures["worst_us"][0], 30.0 - 9.1 + 9.5 * self.PERIOD_US, delta=0.06)
 
     def test_last_rise_counts(self):
         figures = self.passes("calib", self.ready_case(self.ready_at(2e-6, 20e-6) + self.ready_at(45e-6)),
                               "--ready", "v(ready)")
-        self.assertAlmostEqual(figures["worst_us"][0], 45.0 - 9.1 + 11.6 * self.PERIOD_US, delta=0.06)
+        self.assertAlmostEqual(figures["worst_us"][0], 45.0 - 9.1 + 8.6 * self.PERIOD_US, delta=0.06)
 
     def test_falling_ready_fails(self):
         self.fails("calib", self.ready_case(self.ready_at(0.0, 30e-6)), "--ready", "v(ready)")
@@ -1054,6 +1068,8 @@ class WorstPhase(Folder):
         time, vdd = calib_trace()[:2]
         with self.assertRaises(measure.MeasureError):
             measure.worst_phase_time(time, vdd, self.ready_at(30e-6), 5.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_phase_time(time, vdd, self.ready_at(30e-6), 11.6)
 
 
 class Ladder(Folder):

@@ -290,13 +290,14 @@ class ModelRun(unittest.TestCase):
         figures = model.run_model(PARAMETERS, 27, 1.2)
         self.assertEqual(figures["wake_code"], 12)
         self.assertEqual(figures["recal_code"], 12)
-        # done at the second falling edge after ready, and a search of (11 + D)T at most
+        # done at the second falling edge after ready, and a search of
+        # (8 + D)T at most: five windows and four gaps take 7T
         wake = figures["wake_done_us"] * 1e-6 - 45e-6
         self.assertGreaterEqual(wake, PERIOD)
         self.assertLessEqual(wake, 2 * PERIOD)
         recal = figures["recal_done_us"] * 1e-6 - 45e-6
-        self.assertGreater(recal, 10 * PERIOD)
-        self.assertLessEqual(recal, 11.6 * PERIOD)
+        self.assertGreater(recal, 7 * PERIOD)
+        self.assertLessEqual(recal, 8.6 * PERIOD)
 
     def test_wake_follows_t_wake(self):
         early = model.run_model(PARAMETERS, 27, 1.2)["wake_done_us"]

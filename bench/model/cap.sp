@@ -8,8 +8,9 @@ VINT int 0 dc 0.25 ac 1
 VREF vref 0 0.5
 VRST rst 0 0
 VFIRE fire 0 0
-XCAL vdd 0 int vref rst fire cmp vdd pienar_calfe
-CCMP cmp 0 5f  $ about one gate input; INT sees it only through the latch
+XCAL vdd 0 int vref rst fire cmp cmpb xb yb vdd pienar_calfe
+XONE one cmp xb vdd 0 sg13g2_and2_1
+XZERO zero cmpb yb vdd 0 sg13g2_and2_1
 
 .control
 ac lin 1 1k 1k

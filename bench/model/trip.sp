@@ -32,8 +32,9 @@ RREF vrefs vref 10k
 VSTAIR stair 0 PWL(0 {vref+vfirst} 1 {vref+vfirst})
 RI stair int 100k
 
-XCAL vdd 0 int vref rst fire cmp vdd pienar_calfe
-XL out cmp vdd 0 sg13g2_buf_1
+XCAL vdd 0 int vref rst fire cmp cmpb xb yb vdd pienar_calfe
+XONE one cmp xb vdd 0 sg13g2_and2_1
+XZERO zero cmpb yb vdd 0 sg13g2_and2_1
 
 .control
 * STAIRCASE

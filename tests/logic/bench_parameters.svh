@@ -14,4 +14,16 @@ function automatic void set_bench_parameters();
   v_ref_supply = 1.2;
   c_int = 6.1e-12;
   v_offset = 2.0e-3;
+  t_decide = 50.0e-9;
+endfunction
+
+// Values of the order of the fast corner's: the MIM at bcs, the mirror a
+// little weaker, and the comparator's delay at the short end
+function automatic void set_fast_parameters();
+  set_bench_parameters();
+  i_base = 66.0e-9;
+  i_unit = 2.1e-9;
+  i_half = 1.05e-9;
+  c_int = 5.49e-12;
+  t_decide = 5.0e-9;
 endfunction

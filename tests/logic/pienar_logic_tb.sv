@@ -16,6 +16,8 @@ module pienar_logic_tb;
   localparam int RUN_LIMIT = 12000;          // rising edges of the whole run
   localparam int HOLD_EDGES = 4;
   localparam realtime FIRST_RISE = PERIOD / 4;
+  localparam realtime SETTLED = 10us;        // code settled before each opening edge
+  localparam int PHASES = 24;                // phases of ready in the worst-phase sweep
 
   // CONDITIONS
   real temp = 27.0;
@@ -28,7 +30,8 @@ module pienar_logic_tb;
   logic       recal = 1'b0;
   logic       ready;
   logic       por_n;
-  logic       cmp;
+  logic       one;
+  logic       zero;
   logic [4:0] code;
   logic       done;
   logic       integ;
@@ -54,14 +57,15 @@ module pienar_logic_tb;
 
   assign ready = dut.ready;
   assign por_n = dut.por_n;
-  assign cmp = dut.cmp;
+  assign one = dut.one;
+  assign zero = dut.zero;
   assign integ = dut.integ;
   assign fire = dut.fire;
   assign v_integ = dut.v_integ;
   assign sar_clk = dut.sar.sar_clk;
 
   pienar_sar_cosim wrapper (
-    .inputs  ({clk, ready, cmp, por_n, recal}),
+    .inputs  ({clk, ready, one, zero, por_n, recal}),
     .outputs (packed_outputs)
   );
 
@@ -117,8 +121,8 @@ module pienar_logic_tb;
   realtime high_time = PERIOD / 2;
   int      rises = 0;                   // rising edges since ready rose
   int      total_rises = 0;
-  realtime rise_times[$];               // since ready rose
-  realtime fall_times[$];               // falling edge after each of them
+  realtime edge_times[$];               // every edge since ready rose
+  bit      edge_rising[$];              // its polarity
   realtime wake_falls[$];               // every falling edge since ready rose
   realtime last_rise = FIRST_RISE - PERIOD;
   int      hold_rise = -1;
@@ -141,7 +145,8 @@ module pienar_logic_tb;
       total_rises++;
       if (ready) begin
         rises++;
-        rise_times.push_back($realtime);
+        edge_times.push_back($realtime);
+        edge_rising.push_back(1'b1);
       end
       if (total_rises > RUN_LIMIT) begin
         $display("time-out after %0d rising clock edges", total_rises);
@@ -151,8 +156,11 @@ module pienar_logic_tb;
       if (hold_high && rises == hold_rise) hold_clock();
 
       clk = 1'b0;
-      if (ready) wake_falls.push_back($realtime);
-      if (ready && rises > 0) fall_times.push_back($realtime);
+      if (ready) begin
+        wake_falls.push_back($realtime);
+        edge_times.push_back($realtime);
+        edge_rising.push_back(1'b0);
+      end
       #(PERIOD - high_time);
       if (!hold_high && rises == hold_rise) hold_clock();
     end
@@ -170,51 +178,68 @@ module pienar_logic_tb;
     return $realtime > 0;
   endfunction
 
-  int      integ_rise_count = -1;
+  int      integ_edge = -1;           // edges since ready as the latest window opened
   int      windows = 0;
-  realtime fire_rise_time = -1.0;
+  realtime decision_time = -1.0;      // latest rise of ONE or ZERO
+  realtime code_time = -1.0;          // latest change of CODE
   realtime done_rise_time = -1.0;
-  int      done_rise_count = -1;
+  int      done_rise_edges = -1;      // edges since ready as done rose
+  realtime settled_min = 1.0s;        // shortest settling of CODE before an opening edge
 
+  always @(code) if (live()) code_time = $realtime;
+
+  // Window k opens at edge 2 + 3k after ready, counting the capture edge as 1,
+  // and fires at the next edge of its own polarity. The code must have settled
+  // SETTLED before it opens.
   always @(posedge integ) begin
     if (live()) begin
-      check(same_time($realtime, last_rise) && clk, "integ rises on a rising clk edge");
+      check(edge_times.size() > 0 && same_time($realtime, edge_times[$]), "integ rises on a clk edge");
       check(!done, "no window opens after done");
       check(!resuming, "no window opens on a held-code wake");
-      check(rises == 2 + 2 * windows, $sformatf("window %0d opens at rising edge %0d", windows, rises));
+      check(edge_times.size() == 2 + 3 * windows,
+            $sformatf("window %0d opens at edge %0d", windows, edge_times.size()));
       check(windows < 5 && (code & 5'((1 << (5 - windows)) - 1)) == 5'(1 << (4 - windows)),
             $sformatf("trial bit alone below the decided bits in window %0d", windows));
-      integ_rise_count = rises;
+      check($realtime - code_time >= SETTLED,
+            $sformatf("code settled %0.3f us before window %0d", ($realtime - code_time) * 1.0e-3, windows));
+      if ($realtime - code_time < settled_min) settled_min = $realtime - code_time;
+      integ_edge = edge_times.size();
+    end
+  end
+
+  always @(posedge one or posedge zero) begin
+    if (live()) begin
+      check(fire && integ, "a decision only while the window fires");
+      check(one !== zero, "one decision at a time");
+      decision_time = $realtime;
     end
   end
 
   always @(negedge integ) begin
-    if (live() && ready) begin
-      check(!clk && !held, "integ falls on a falling clk edge");
-      check(!same_time($realtime, fire_rise_time), "integ does not fall as fire rises");
-    end
+    if (live() && ready) check(same_time($realtime, decision_time), "integ falls with the decision");
   end
 
   always @(posedge fire) begin
     if (live()) begin
-      check(same_time($realtime, last_rise) && clk, "fire rises on a rising clk edge");
+      check(edge_times.size() > 0 && same_time($realtime, edge_times[$]), "fire rises on a clk edge");
       check(integ, "integ is high as fire rises");
-      check(rises == integ_rise_count + 1, "fire ends the window at the next rising edge");
-      fire_rise_time = $realtime;
+      check(edge_times.size() == integ_edge + 2, "fire ends the window at the next edge of its polarity");
       windows++;
     end
   end
 
   always @(negedge fire) begin
-    if (live() && ready) check(!clk && !held, "fire falls on a falling clk edge");
+    if (live() && ready) check(same_time($realtime, decision_time), "fire falls with the decision");
   end
 
+  // Windows on rising edges give done at the falling edge after the fifth
+  // decision, windows on falling edges give it with that decision.
   always @(posedge done) begin
     if (live()) begin
-      check(!clk && !held, "done rises on a falling clk edge");
+      check(!clk, "done rises while clk is low");
       check(ready, "done rises only with ready");
       done_rise_time = $realtime;
-      done_rise_count = rises;
+      done_rise_edges = edge_times.size();
     end
   end
 
@@ -223,9 +248,11 @@ module pienar_logic_tb;
     if (live()) check(!clk, "the clock gate cuts no pulse");
   end
 
-  // No change while the clock is held
+  // No change while the clock is held, but for a decision that a hold starting
+  // at its firing edge leaves pending
   always @(code or done or integ or fire) begin
-    if (live() && held && ready) check(1'b0, "outputs change while the clock is held");
+    if (live() && held && ready && !same_time($realtime, decision_time))
+      check(1'b0, "outputs change while the clock is held");
   end
 
   // IOUT off before done, and the held code alone on a held-code wake
@@ -246,6 +273,7 @@ module pienar_logic_tb;
 
   // CALIBRATION STEPS
   realtime ready_time;
+  realtime longest_done = 0.0;  // longest ready to done of a search without a hold
   realtime grid_rise;  // a rising edge on the clock's grid before ready
   real     duty;
 
@@ -299,12 +327,12 @@ module pienar_logic_tb;
   task automatic start_search();
     grid_rise = last_rise;
     rises = 0;
-    rise_times.delete();
-    fall_times.delete();
+    edge_times.delete();
+    edge_rising.delete();
     wake_falls.delete();
     windows = 0;
     done_rise_time = -1.0;
-    done_rise_count = -1;
+    done_rise_edges = -1;
     ready_time = $realtime;
     resuming = held_valid && !recal;
     #(SETTLE);
@@ -360,14 +388,14 @@ module pienar_logic_tb;
   endtask
 
   // Expected code from the windows that the generator made: window k opens at
-  // rising edge 2 + 2k after ready, counting the capture edge as 1.
+  // edge 2 + 3k after ready, counting the capture edge as 1, and ends two edges later.
   function automatic int windowed_search();
     int result;
     int trial;
     real window;
     result = 0;
     for (int b = 4; b >= 0; b--) begin
-      window = (rise_times[2 + 2 * (4 - b)] - rise_times[1 + 2 * (4 - b)]) * 1.0e-9;
+      window = (edge_times[3 + 3 * (4 - b)] - edge_times[1 + 3 * (4 - b)]) * 1.0e-9;
       trial = result | (1 << b);
       if (v_int(i_out(trial, 1'b0, temp, vdd), window) <= vref + v_offset) result = trial;
     end
@@ -400,6 +428,8 @@ module pienar_logic_tb;
     int expected;
     logic [4:0] shown;
     realtime expected_done;
+    realtime decide;
+    bit rising_windows;
 
     wait_done();
     #(SETTLE);
@@ -411,24 +441,31 @@ module pienar_logic_tb;
       return;
     end
 
+    // Windows on rising edges end with done at edge 17, windows on falling
+    // edges with the fifth decision after edge 16.
+    rising_windows = edge_rising[1];
+    decide = t_decide * 1.0e9 * 1ns;
     if (with_hold) begin
       expected = windowed_search();
-      expected_done = fall_times[10];
+      expected_done = rising_windows ? edge_times[16] : edge_times[15] + decide;
       if (hold_after_capture)
-        check(same_time(expected_done, done_time(ready_time, grid_rise, PERIOD, duty) + hold_length),
+        check(same_time(expected_done, done_time(ready_time, grid_rise, PERIOD, duty, decide) + hold_length),
               "edge record against done_time() with the hold");
     end else begin
       expected = search(temp, vdd, vref, PERIOD * 1.0e-9);
-      expected_done = done_time(ready_time, grid_rise, PERIOD, duty);
-      check(done_rise_time - ready_time <= (11.0 + duty) * PERIOD + TOLERANCE,
-            $sformatf("done %0.3f ns after ready, beyond (11 + D)T", done_rise_time - ready_time));
+      expected_done = done_time(ready_time, grid_rise, PERIOD, duty, decide);
+      check(done_rise_time - ready_time <= worst_done_time(PERIOD, duty, decide) + TOLERANCE,
+            $sformatf("done %0.3f ns after ready, beyond the worst phase", done_rise_time - ready_time));
+      if (done_rise_time - ready_time > longest_done) longest_done = done_rise_time - ready_time;
     end
     shown = after_search(expected);
 
     check(code == shown, $sformatf("final code %0d, expected %0d (search %0d)", code, shown, expected));
     check(same_time(done_rise_time, expected_done),
           $sformatf("done at %0.3f ns, expected %0.3f ns", done_rise_time, expected_done));
-    check(done_rise_count == 11, $sformatf("%0d rising edges from ready to done", done_rise_count));
+    check(done_rise_edges == (rising_windows ? 17 : 16),
+          $sformatf("%0d edges from ready to done, windows on %s edges", done_rise_edges,
+                    rising_windows ? "rising" : "falling"));
     check(windows == 5, $sformatf("%0d windows", windows));
     check(i_iout == i_out(int'(shown), 1'b1, temp, vdd), "IOUT with the half leg after done");
     if (!with_hold && shown == 5'(expected))
@@ -499,10 +536,12 @@ module pienar_logic_tb;
     real step;
     int abort_edges;
     automatic int moved_codes = 0;
+    automatic int repeated_codes[5] = '{19, 0, 31, 16, 15};
     int target_code;
     logic [4:0] kept_before;
     realtime start;
     realtime pd_fall;
+    realtime worst;
 
     set_bench_parameters();
 
@@ -541,7 +580,7 @@ module pienar_logic_tb;
     end
 
     // PD in either phase after each rising edge of a search, then a wake
-    for (int n = 0; n < 12; n++) begin
+    for (int n = 0; n < 10; n++) begin
       for (int level = 0; level < 2; level++) begin
         label = $sformatf("PD in the %s phase after rising edge %0d of a search", level != 0 ? "high" : "low", n);
         random_conditions();
@@ -552,7 +591,7 @@ module pienar_logic_tb;
         if (level == 0 && clk) @(negedge clk);
         if (level != 0 && !clk) @(posedge clk);
         into_phase(uniform(0.05, 0.95));
-        if (n < 11 || level != 0) check(!done, "search still running before PD");
+        if (n < 8) check(!done, "search still running before PD");
         if (done) begin
           held_expected = after_search(search(temp, vdd, vref, PERIOD * 1.0e-9));
           held_valid = 1'b1;
@@ -716,13 +755,12 @@ module pienar_logic_tb;
     wake(uniform(0.01, 0.99), 1'b0);
 
     // Clock held inside each window and in each gap between windows
-    // A low-phase hold after edge 11 would start after done, which the last case covers.
-    for (int edge_count = 2; edge_count <= 11; edge_count++) begin
-      for (int level = edge_count == 11 ? 1 : 0; level < 2; level++) begin
+    // A low-phase hold after rising edge 8 would start after done, which the last case covers.
+    for (int edge_count = 1; edge_count <= 8; edge_count++) begin
+      for (int level = edge_count == 8 ? 1 : 0; level < 2; level++) begin
         label = $sformatf("clock held %s after rising edge %0d", level != 0 ? "high" : "low", edge_count);
         random_conditions();
         target_code = int'(uniform(4.0, 28.0));
-        if (edge_count % 2 == 0) target_code |= 1 << (5 - edge_count / 2);
         vref = vref_for(i_out(target_code, 1'b0, temp, supply) + 0.5 * unit_here());
         hold_rise = edge_count;
         hold_high = level != 0;
@@ -783,7 +821,7 @@ module pienar_logic_tb;
     label = "clock held after done";
     random_conditions();
     vref = random_vref();
-    hold_rise = 12;
+    hold_rise = 10;
     hold_high = 1'b0;
     hold_length = 3.0 * PERIOD;
     recal = 1'b1;
@@ -794,9 +832,73 @@ module pienar_logic_tb;
     check(done && !integ && !fire, "still done after the held clock");
     power_down();
 
+    // PD while a decision is pending: no decision may follow
+    for (int n = 0; n < 2; n++) begin
+      label = $sformatf("PD with decision %0d pending", 2 * n + 1);
+      random_conditions();
+      vref = random_vref();
+      t_decide = 300.0e-9;
+      recal = 1'b1;
+      raise_ready(uniform(0.01, 0.99));
+      repeat (2 * n + 1) @(posedge fire);
+      #(0.5 * t_decide * 1.0e9 * 1ns);
+      pd = 1'b1;
+      check_cleared("PD with a decision pending");
+      #(t_decide * 1.0e9 * 1ns);
+      check(!one && !zero, "no decision after PD");
+      power_down();
+      wake(uniform(0.01, 0.99), 1'b1);
+      t_decide = 50.0e-9;
+    end
+
+    // REPEATED DECISIONS AT FAST SETTINGS
+    // Code 19 repeats its third decision, 0 and 31 repeat every one, 16 and 15
+    // repeat the last four. Each at both ends of the duty cycle and of the
+    // comparator's delay.
+    set_fast_parameters();
+    foreach (repeated_codes[n]) begin
+      for (int variant = 0; variant < 4; variant++) begin
+        label = $sformatf("fast settings, code %0d, D %0.1f, decision in %0.0f ns", repeated_codes[n],
+                          variant % 2 == 0 ? 0.4 : 0.6, variant < 2 ? 5.0 : 300.0);
+        set_conditions(uniform(0.0, 70.0), uniform(1.08, 1.32), 0.5, variant % 2 == 0 ? 0.4 : 0.6);
+        t_decide = variant < 2 ? 5.0e-9 : 300.0e-9;
+        step = unit_here();
+        vref = vref_for(i_out(repeated_codes[n], 1'b0, temp, supply) + 0.5 * step);
+        if (variant % 2 == 0) power_up(uniform(0.01, 0.99));
+        else wake(uniform(0.01, 0.99), 1'b1);
+        check(held_expected == 5'(after_search(repeated_codes[n])),
+              $sformatf("code %0d after repeated decisions", held_expected));
+      end
+    end
+    set_bench_parameters();
+
+    // WORST CLOCK PHASE
+    // ready swept over one period at both ends of the duty cycle, with the
+    // slowest decision. The longest time must reach within 0.01 T of
+    // worst_done_time() and never exceed it.
+    for (int duty_end = 0; duty_end < 2; duty_end++) begin
+      longest_done = 0.0;
+      for (int n = 0; n < PHASES; n++) begin
+        label = $sformatf("worst phase, D %0.1f, ready at %0.3f T", duty_end == 0 ? 0.4 : 0.6,
+                          (n + 0.1) / PHASES);
+        set_conditions(27.0, 1.2, 0.5, duty_end == 0 ? 0.4 : 0.6);
+        t_decide = 300.0e-9;
+        vref = random_vref();
+        wake((n + 0.1) / PHASES, 1'b1);
+      end
+      label = $sformatf("worst phase, D %0.1f", duty_end == 0 ? 0.4 : 0.6);
+      worst = worst_done_time(PERIOD, duty, t_decide * 1.0e9 * 1ns);
+      check(longest_done >= worst - 0.01 * PERIOD,
+            $sformatf("longest ready to done %0.3f us, worst_done_time() %0.3f us", longest_done * 1.0e-3,
+                      worst * 1.0e-3));
+      $display("D %0.1f: longest ready to done %0.3f us of %0.3f us", duty, longest_done * 1.0e-3, worst * 1.0e-3);
+    end
+    t_decide = 50.0e-9;
+
     label = "coverage";
     check(codes_reached == '1, $sformatf("final codes reached %b", codes_reached));
 
+    $display("shortest settling of CODE before an opening edge %0.3f us", settled_min * 1.0e-3);
     $display("%0d checks, %0d held-clock cases ended on another code than search()", checks, moved_codes);
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -12,13 +12,14 @@ module pienar_reset_tb;
   localparam int COPIES = 3;   // running clock, clock held low, clock held high
 
   // Each side has its own start-up model and three copies of the SAR, which see
-  // the same ready, por_n and cmp: one with a running clock that starts unknown,
-  // one with the clock held low and one with it held high. RECAL and cmp start
-  // unknown as well.
+  // the same ready, por_n, ONE and ZERO: one with a running clock that starts
+  // unknown, one with the clock held low and one with it held high. RECAL, ONE
+  // and ZERO start unknown as well.
   real        vdd = 0.0;
   logic       pd[SIDES];
   logic       recal;
-  logic       cmp_drive;
+  logic       one_drive;
+  logic       zero_drive;
   logic       running_clk;
   logic       low_clk = 1'b0;
   logic       high_clk = 1'b1;
@@ -32,8 +33,10 @@ module pienar_reset_tb;
   // DEVICES UNDER TEST
   for (genvar s = 0; s < SIDES; s++) begin : side
     logic       ready_source;
-    logic       model_cmp;
-    wire        cmp;
+    logic       model_one;
+    logic       model_zero;
+    wire        one;
+    wire        zero;
     logic [4:0] code[COPIES];
     logic       done[COPIES];
     logic       integ[COPIES];
@@ -42,7 +45,8 @@ module pienar_reset_tb;
     real        i_iout;
 
     assign ready[s] = ready_unknown[s] === 1'b1 ? 1'bx : ready_source;
-    assign cmp = use_model ? model_cmp : cmp_drive;
+    assign one = use_model ? model_one : one_drive;
+    assign zero = use_model ? model_zero : zero_drive;
     for (genvar n = 0; n < COPIES; n++) begin : copy
       assign outputs[s][n] = {code[n], done[n], integ[n], fire[n]};
     end
@@ -52,17 +56,17 @@ module pienar_reset_tb;
     );
 
     pienar_sar running (
-      .clk (running_clk), .ready (ready[s]), .cmp (cmp), .por_n (por_n[s]), .recal (recal),
+      .clk (running_clk), .ready (ready[s]), .one (one), .zero (zero), .por_n (por_n[s]), .recal (recal),
       .code (code[0]), .done (done[0]), .integ (integ[0]), .fire (fire[0])
     );
 
     pienar_sar held_low (
-      .clk (low_clk), .ready (ready[s]), .cmp (cmp), .por_n (por_n[s]), .recal (recal),
+      .clk (low_clk), .ready (ready[s]), .one (one), .zero (zero), .por_n (por_n[s]), .recal (recal),
       .code (code[1]), .done (done[1]), .integ (integ[1]), .fire (fire[1])
     );
 
     pienar_sar held_high (
-      .clk (high_clk), .ready (ready[s]), .cmp (cmp), .por_n (por_n[s]), .recal (recal),
+      .clk (high_clk), .ready (ready[s]), .one (one), .zero (zero), .por_n (por_n[s]), .recal (recal),
       .code (code[2]), .done (done[2]), .integ (integ[2]), .fire (fire[2])
     );
 
@@ -74,7 +78,8 @@ module pienar_reset_tb;
       .done    (done[0]),
       .integ   (integ[0]),
       .fire    (fire[0]),
-      .cmp     (model_cmp),
+      .one     (model_one),
+      .zero    (model_zero),
       .v_integ (v_integ),
       .i_iout  (i_iout)
     );
@@ -140,16 +145,17 @@ module pienar_reset_tb;
 
     // Unknown start with no supply
     recal = 1'bx;
-    cmp_drive = 1'bx;
+    one_drive = 1'bx;
+    zero_drive = 1'bx;
     #(SETTLE);
-    sample("no supply, clock, RECAL and cmp unknown", COPIES);
+    sample("no supply, clock, RECAL, ONE and ZERO unknown", COPIES);
 
     // Supply with the clock unknown or held
     vdd = 1.2;
     #(SETTLE);
     sample("supply up, clock unknown or held", COPIES);
 
-    // Clock running and cmp unknown, ready not yet up
+    // Clock running and ONE and ZERO unknown, ready not yet up
     clock_on = 1'b1;
     #(SETTLE);
     sample("clock running, before ready", COPIES);
@@ -158,7 +164,7 @@ module pienar_reset_tb;
     wait (ready[0] === 1'b1);
     #(SETTLE);
     sample("ready high, before the first edge", COPIES);
-    edges(4, "search with cmp unknown", COPIES);
+    edges(4, "search with ONE and ZERO unknown", COPIES);
 
     // Unknown ready mid-search, then PD
     use_model = 1'b1;

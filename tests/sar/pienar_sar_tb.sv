@@ -6,13 +6,15 @@ module pienar_sar_tb;
   import "DPI-C" function void exit(input int status);
 
   localparam realtime PERIOD = 30517.578ns;  // 32.768 kHz
-  localparam realtime HALF = PERIOD / 2;
   localparam realtime SETTLE = 1ns;
+  localparam realtime PRECHARGE = 2ns;
+  localparam realtime STABLE = 10us;         // code settled before a window opens
   localparam int TIMEOUT_PERIODS = 20;
 
   logic       clk = 1'b0;
   logic       ready = 1'b0;
-  logic       cmp = 1'b1;
+  logic       one = 1'b0;
+  logic       zero = 1'b0;
   logic       por_n = 1'b0;
   logic       recal = 1'b1;
   logic [4:0] code;
@@ -24,30 +26,18 @@ module pienar_sar_tb;
   int passed = 0;
   int failed = 0;
   int target = 0;
-  bit decision = 1'b0;
   bit held = 1'b0;              // a code is held
   logic [4:0] held_code = '0;   // the code that CODE shows outside a search
   bit resuming = 1'b0;          // this wake keeps the held code
-
-  realtime rise_time = -1.0;    // latest rising clk edge
-  realtime fall_time = -1.0;    // latest falling clk edge
-  realtime ready_time = -1.0;
-  int falls_since_ready = 0;
-  int done_fall = -1;           // falling edges from ready to done
-  realtime capture_time = -1.0; // first rising edge with ready high
-  realtime first_window_time = -1.0;
-  realtime window_time = -1.0;
-  realtime fire_time = -1.0;
-  realtime integ_fall_time = -1.0;
-  realtime done_time = -1.0;
-  int rising_edges = 0;
-  int windows = 0;
+  realtime high_time = PERIOD / 2;
+  realtime decide_delay = 50ns;
 
   // DEVICES UNDER TEST
   pienar_sar dut (
     .clk   (clk),
     .ready (ready),
-    .cmp   (cmp),
+    .one   (one),
+    .zero  (zero),
     .por_n (por_n),
     .recal (recal),
     .code  (code),
@@ -57,7 +47,7 @@ module pienar_sar_tb;
   );
 
   pienar_sar_cosim wrapper (
-    .inputs  ({clk, ready, cmp, por_n, recal}),
+    .inputs  ({clk, ready, one, zero, por_n, recal}),
     .outputs (packed_outputs)
   );
 
@@ -67,8 +57,8 @@ module pienar_sar_tb;
       passed++;
     end else begin
       failed++;
-      $display("FAIL at %0.3f ns, target %0d: %s (code %b done %b integ %b fire %b)",
-               $realtime, target, message, code, done, integ, fire);
+      $display("FAIL at %0.3f ns, target %0d, D %0.2f: %s (code %b done %b integ %b fire %b)",
+               $realtime, target, high_time / PERIOD, message, code, done, integ, fire);
     end
   endtask
 
@@ -77,20 +67,37 @@ module pienar_sar_tb;
   endfunction
 
   // CLOCK
-  always #(HALF) clk = ~clk;
+  initial begin
+    forever begin
+      #(PERIOD - high_time);
+      clk = 1'b1;
+      #(high_time);
+      clk = 1'b0;
+    end
+  end
 
   // COMPARATOR
-  // The decision is valid only while fire is high. Outside that the wrong answer is
-  // driven, so a SAR that samples cmp at any other time ends on a wrong code.
+  // ONE or ZERO resolves decide_delay after FIRE rises and both fall PRECHARGE
+  // after FIRE falls. A SAR that reads the decision at any other time, or keeps
+  // FIRE high, ends on a wrong code or stops.
   always @(posedge fire) begin
     if (live()) begin
-      decision = int'(code) > target;
-      #(SETTLE) cmp = decision;
+      bit above;
+      above = int'(code) > target;
+      #(decide_delay);
+      if (fire) begin
+        one = above;
+        zero = !above;
+      end
     end
   end
 
   always @(negedge fire) begin
-    if (live()) #(SETTLE) cmp = !decision;
+    #(PRECHARGE);
+    if (!fire) begin
+      one = 1'b0;
+      zero = 1'b0;
+    end
   end
 
   // EDGE MONITORS
@@ -100,88 +107,131 @@ module pienar_sar_tb;
     return $realtime > 0;
   endfunction
 
-  always @(posedge clk) begin
+  realtime edge_time = -1.0;         // latest clk edge
+  realtime previous_edge = -1.0;     // the edge before it
+  realtime ready_time = -1.0;
+  realtime capture_time = -1.0;      // first edge with ready high
+  realtime window_time = -1.0;       // latest window opening
+  realtime decision_time = -1.0;     // latest rise of ONE or ZERO
+  realtime code_time = -1.0;         // latest change of code
+  realtime done_time = -1.0;
+  bit      window_rising = 1'b0;     // latest window opened at a rising edge
+  bit      first_rising = 1'b0;      // first window opened at a rising edge
+  int      falls_since_ready = 0;
+  int      windows = 0;
+  int      decisions = 0;
+  logic [4:0] expected_code = '0;    // trial code the bench expects
+
+  always @(clk) begin
     if (live()) begin
-      rise_time = $realtime;
-      if (ready && !done) begin
-        rising_edges++;
-        if (capture_time < 0) capture_time = $realtime;
+      previous_edge = edge_time;
+      edge_time = $realtime;
+      if (ready && !clk) falls_since_ready++;
+      if (ready && !done && capture_time < 0) begin
+        capture_time = $realtime;
+        #(SETTLE);
+        if (!resuming) check(code == 5'b10000, "10000 set at the capture edge");
       end
     end
   end
 
-  always @(negedge clk) begin
-    if (live()) begin
-      fall_time = $realtime;
-      if (ready) falls_since_ready++;
-    end
-  end
+  always @(code) if (live()) code_time = $realtime;
 
   always @(posedge ready) begin
     if (live()) begin
-      capture_time = -1.0;
-      first_window_time = -1.0;
-      integ_fall_time = -1.0;
-      done_time = -1.0;
       ready_time = $realtime;
+      capture_time = -1.0;
+      window_time = -1.0;
+      decision_time = -1.0;
+      done_time = -1.0;
       falls_since_ready = 0;
-      done_fall = -1;
-      rising_edges = 0;
       windows = 0;
+      decisions = 0;
+      expected_code = 5'b10000;
     end
   end
 
   always @(posedge integ) begin
     if (live()) begin
-      check(same_time($realtime, rise_time), "integ rises on a rising clk edge");
+      check(same_time($realtime, edge_time), "integ rises on a clk edge");
       check(!done, "no window opens after done");
       check(!resuming, "no window opens on a held-code wake");
-      if (first_window_time < 0) begin
-        first_window_time = $realtime;
-        check(same_time($realtime - capture_time, PERIOD),
-              "first window opens one period after ready is captured");
+      check(windows < 5, "five windows at most");
+      if (windows == 0) begin
+        check(capture_time >= 0 && same_time(previous_edge, capture_time),
+              "first window opens at the edge after the capture edge");
+        first_rising = clk;
       end else begin
-        check(same_time($realtime - integ_fall_time, HALF),
-              "integrator reset lasts one low phase");
+        check(decision_time > previous_edge && decision_time < $realtime,
+              "window opens at the first edge after the decision");
+        check(clk != window_rising, "windows alternate in polarity");
       end
+      check($realtime - code_time >= STABLE,
+            $sformatf("code settled %0.3f us before the window opens", ($realtime - code_time) * 1.0e-3));
+      check(code == expected_code, $sformatf("window %0d tests %b", windows, expected_code));
+      window_rising = clk;
       window_time = $realtime;
     end
   end
 
   always @(negedge integ) begin
     if (live() && ready) begin
-      check(same_time($realtime, fall_time), "integ falls on a falling clk edge");
-      check(!same_time($realtime, fire_time), "integ does not fall as fire rises");
-      check(same_time($realtime - fire_time, HALF), "integ falls with the decision");
-      integ_fall_time = $realtime;
+      check(same_time($realtime, decision_time), "integ falls with the decision");
+      check(!fire, "fire falls with integ");
     end
   end
 
   always @(posedge fire) begin
     if (live()) begin
-      check(same_time($realtime, rise_time), "fire rises on a rising clk edge");
+      check(same_time($realtime, edge_time) && clk == window_rising, "fire rises on an edge of the window's polarity");
       check(integ, "integ is high as fire rises");
       check(same_time($realtime - window_time, PERIOD), "window lasts one period");
-      fire_time = $realtime;
       windows++;
     end
   end
 
   always @(negedge fire) begin
-    if (live() && ready) check(same_time($realtime, fall_time), "fire falls on a falling clk edge");
+    if (live() && ready) check(same_time($realtime, decision_time), "fire falls with the decision");
+  end
+
+  // Each decision gives the next trial code at once, with FIRE and INTEG low.
+  always @(posedge one or posedge zero) begin
+    logic [4:0] trial;
+    if (live()) begin
+      decision_time = $realtime;
+      decisions++;
+      trial = expected_code & -expected_code;
+      expected_code = (one ? expected_code & ~trial : expected_code) | (trial >> 1);
+      if (decisions == 5) expected_code = 5'(target);
+      #(SETTLE / 2);
+      check(!fire && !integ, "the decision drops fire and integ");
+      if (decisions == 5 && held && (target == 0 || target == 31)) expected_code = held_code;
+      check(code == expected_code, $sformatf("code %b after decision %0d, expected %b", code, decisions,
+                                             expected_code));
+    end
+  end
+
+  // done only while clk is low, so the gated clock falls only with clk
+  always @(negedge dut.sar_clk) begin
+    if (live()) check(!clk, "the clock gate cuts no pulse");
   end
 
   always @(posedge done) begin
     if (live()) begin
       done_time = $realtime;
-      done_fall = falls_since_ready;
-      check(same_time($realtime, fall_time), "done rises on a falling clk edge");
-      if (resuming)
-        check(done_fall == 2 && $realtime - ready_time >= PERIOD && $realtime - ready_time <= 2 * PERIOD,
-              $sformatf("held-code done at falling edge %0d after ready", done_fall));
-      else
-        check(same_time($realtime - first_window_time, 9.5 * PERIOD),
-              "fifth decision 9.5 periods after the first window opens");
+      check(!clk, "done rises while clk is low");
+      if (resuming) begin
+        check(falls_since_ready == 2 && same_time($realtime, edge_time),
+              $sformatf("held-code done at falling edge %0d after ready", falls_since_ready));
+      end else if (first_rising) begin
+        check(same_time($realtime, edge_time) && edge_time > decision_time && previous_edge < decision_time,
+              "done at the falling edge after the fifth decision");
+      end else begin
+        check(same_time($realtime, decision_time), "done with the fifth decision");
+      end
+      if (!resuming)
+        check($realtime - ready_time <= 8.0 * PERIOD + (high_time > decide_delay ? high_time : decide_delay),
+              $sformatf("done %0.3f us after ready, beyond the worst phase", ($realtime - ready_time) * 1.0e-3));
     end
   end
 
@@ -193,8 +243,8 @@ module pienar_sar_tb;
     #(SETTLE / 2);
     check(packed_outputs == {code, done, integ, fire}, "wrapper matches the core");
     if (!ready) check({code, done, integ, fire} == {held_code, 3'b000}, "held code alone while ready is low");
-    if (ready && !done && !integ && !fire && (!dut.started || resuming))
-      check(code == held_code, "held code before the search starts");
+    if (ready && capture_time < 0) check(code == held_code, "held code before the capture edge");
+    if (ready && resuming) check(code == held_code && !integ && !fire, "held code alone in a held-code wake");
   end
 
   // CALIBRATION RUNS
@@ -219,17 +269,14 @@ module pienar_sar_tb;
     if (!held || (goal != 0 && goal != 31)) held_code = 5'(goal);
     held = 1'b1;
     check(done, "done rises");
-    check(dut.guess == 5'(goal), $sformatf("search ends on %0d", dut.guess));
+    check(dut.kept == 5'(goal), $sformatf("search ends on %0d", dut.kept));
     check(code == held_code, $sformatf("final code %0d, held %0d", code, held_code));
-    check(rising_edges == 11, $sformatf("%0d rising edges from ready to done", rising_edges));
-    check(same_time(done_time - capture_time, 10.5 * PERIOD),
-          $sformatf("done %0.3f ns after ready is captured", done_time - capture_time));
-    check(windows == 5, $sformatf("%0d windows", windows));
+    check(windows == 5 && decisions == 5, $sformatf("%0d windows, %0d decisions", windows, decisions));
 
     kept = code;
     repeat (4) @(posedge clk);
     #(SETTLE);
-    check(code == kept && done && !integ && !fire, "code held after done");
+    check(code == kept && done && !integ && !fire && dut.held_code == held_code, "code held after done");
   endtask
 
   // Held-code wake: no window, done at the second falling edge after ready
@@ -238,7 +285,6 @@ module pienar_sar_tb;
     #(SETTLE);
     check(done, "done rises on a held-code wake");
     check(code == held_code, $sformatf("held code %0d after the wake", code));
-    check(rising_edges <= 2, $sformatf("%0d rising edges from ready to done", rising_edges));
     check(windows == 0, $sformatf("%0d windows on a held-code wake", windows));
     repeat (4) @(posedge clk);
     #(SETTLE);
@@ -246,20 +292,24 @@ module pienar_sar_tb;
     resuming = 1'b0;
   endtask
 
-  task automatic reset_and_release(input int goal, input realtime phase);
+  task automatic reset_and_release(input int goal, input real phase);
     target = goal;
     ready = 1'b0;
     #(SETTLE);
     check({code, done, integ, fire} == {held_code, 3'b000}, "asynchronous reset");
     repeat (3) @(posedge clk);
-    #(phase);
+    #(phase * PERIOD);
     resuming = held && !recal;
     ready = 1'b1;
     por_n = 1'b1;
   endtask
 
   // SEQUENCE
-  realtime phases[4] = '{0.25 * PERIOD, 0.75 * PERIOD, 0.02 * PERIOD, 0.98 * PERIOD};
+  // ready at four phases after a rising edge, each duty cycle on the high side
+  // and the low side of it
+  real phases[4] = '{0.25, 0.75, 0.02, 0.98};
+  real duties[3] = '{0.4, 0.5, 0.6};
+  realtime delays[3] = '{2ns, 50ns, 300ns};
 
   initial begin
     #(SETTLE);
@@ -273,31 +323,46 @@ module pienar_sar_tb;
     finish_calibration(target);
     recal = 1'b1;
 
-    // Every target from each phase of ready
-    for (int goal = 0; goal < 32; goal++) begin
-      reset_and_release(goal, phases[goal % 4]);
-      finish_calibration(goal);
+    // Every target from each phase of ready, at each duty cycle and decision delay
+    for (int duty = 0; duty < 3; duty++) begin
+      for (int goal = 0; goal < 32; goal++) begin
+        high_time = duties[duty] * PERIOD;
+        decide_delay = delays[(goal + duty) % 3];
+        reset_and_release(goal, phases[goal % 4]);
+        finish_calibration(goal);
+      end
     end
+    high_time = PERIOD / 2;
+    decide_delay = 50ns;
 
-    // Ready lost during a search
-    reset_and_release(21, phases[0]);
-    repeat (4) @(posedge clk);
-    #(phases[1]);
-    check(integ || fire || code != '0, "search running before ready falls");
-    ready = 1'b0;
-    #(SETTLE);
-    check({code, done, integ, fire} == {held_code, 3'b000}, "ready falling mid-search clears the state");
-    repeat (2) @(posedge clk);
-    #(phases[2]);
-    ready = 1'b1;
-    finish_calibration(21);
+    // Ready lost during a search, with the decision pending and after it
+    for (int n = 0; n < 2; n++) begin
+      reset_and_release(21, phases[0]);
+      repeat (4) @(posedge clk);
+      if (n == 0) begin
+        @(posedge fire);
+        #(decide_delay / 2);
+      end else begin
+        #(0.3 * PERIOD);
+      end
+      check(integ || fire || code != '0, "search running before ready falls");
+      ready = 1'b0;
+      #(SETTLE);
+      check({code, done, integ, fire} == {held_code, 3'b000}, "ready falling mid-search clears the state");
+      repeat (2) @(posedge clk);
+      #(phases[2] * PERIOD);
+      ready = 1'b1;
+      finish_calibration(21);
+    end
 
     // Held-code wakes from each phase of ready
     recal = 1'b0;
     for (int n = 0; n < 4; n++) begin
+      high_time = duties[n % 3] * PERIOD;
       reset_and_release(n == 0 ? 3 : 28, phases[n]);
       finish_wake();
     end
+    high_time = PERIOD / 2;
 
     // A held-code wake lost before done, then a RECAL wake to code 9
     reset_and_release(9, phases[1]);

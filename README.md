@@ -33,7 +33,7 @@ to the 0.5 V reference in one period of the 32.768 kHz clock
 | CLK | input | 32.768 kHz, high fraction 40 to 60%, through a kit NOR2 at the pin that PD holds |
 | VREF | input | 0.5 V calibration reference, decoupled on the macro by 6.1 pF |
 | PD | input | high: power-down; driven from the always-on domain, never floating |
-| RECAL | input | sampled at the first rising CLK edge after a wake's `ready`: high searches again, low keeps the held code; no effect at power-up |
+| RECAL | input | sampled at the first CLK edge after a wake's `ready`: high searches again, low keeps the held code; no effect at power-up |
 | IOUT | output | trimmed current into a consumer's NMOS diode at 0.2 to 0.7 V; zero until DONE and in power-down |
 | DONE | output | high once the code is held and the current is on IOUT |
 | CODE[4:0] | output | the trial code during a search, the held code otherwise |
