@@ -362,16 +362,16 @@ of the same kind at that corner.
      - A, extracted
    * - Calibrated I_OUT against C*V/T
      - 10 us and 1 ms ramps
-     - -0.82
-     - 0.68
-     - 0.86
+     - -0.30
+     - 0.56
+     - 0.90
      - %
      - A, extracted
    * - Calibrated I_OUT at 27 C against C*V/T
      - 10 us ramp
-     - -0.20
-     - 0.68
-     - 0.99
+     - -0.25
+     - 0.56
+     - 0.75
      - %
      - A, extracted
    * - Calibrated I_OUT against C*V/T, calibrated at each point
@@ -406,47 +406,47 @@ of the same kind at that corner.
      - 10 us ramp
      - 0.03
      - 0.03
-     - 0.38
+     - 0.37
      - %
      - A, model and extracted
    * - Calibration error with VREF 5 mV high
      - 27 C
-     - 0.68
-     - 0.68
-     - 1.86
+     - 1.81
+     - 2.63
+     - 2.63
      - %
      - A, extracted
    * - Calibration error with VREF 5 mV low
      - 27 C
-     - -1.15
-     - 0.68
-     - 0.68
+     - -0.25
+     - 0.56
+     - 0.75
      - %
      - A, extracted
    * - Calibration done after VDD reaches 1.08 V
      - 10 us and 1 ms ramps
-     - 59
-     - 350
-     - 379
+     - -33
+     - 289
+     - 289
      - us
      - A, extracted
    * - Same, worst clock phase, 60% high fraction
      - 10 us and 1 ms ramps
-     - 87
-     - 373
-     - 388
+     - -14
+     - 300
+     - 306
      - us
      - A, extracted
    * - Temperature drift, box method
      - 0 to 70 C after trim
-     - 333
-     - 656
-     - 656
+     - 324
+     - 665
+     - 665
      - ppm/C
      - A, extracted
    * - Line regulation
      - 1.08 to 1.32 V after trim
-     - 0.41
+     - 0.43
      - 0.76
      - 1.46
      - %/V
@@ -474,15 +474,15 @@ of the same kind at that corner.
      - A, extracted
    * - Trim range below the target
      - C*V/T against I(0)
-     - 26.3
-     - 27.7
-     - 27.7
+     - 26.4
+     - 27.8
+     - 27.8
      - %
      - A, extracted
    * - Trim range above the target
      - C*V/T against I(31)
-     - 29.3
-     - 29.3
+     - 29.1
+     - 29.2
      - 30.0
      - %
      - A, extracted
@@ -509,79 +509,79 @@ of the same kind at that corner.
      - A, extracted
    * - Start-up, I_OUT within 1% after the supply is final
      - 10 us and 1 ms ramps
-     - 0.6
+     - 0.0
      - 23.4
-     - 28.8
+     - 29.2
      - us
      - A, extracted
    * - Start-up over 30 slow mismatch samples a ramp
      - 10 us and 1 ms ramps
-     - 0.01
+     - 0.0
      -
-     - 29.8
+     - 35.4
      - us
      - A, extracted
    * - Peak loop gain, refloop / isrc loop
      - loop broken with its operating point kept
-     - -8.7 / -15.2
-     - -7.4 / -12.2
-     - -7.1 / -10.6
+     - -8.3 / -15.2
+     - -7.1 / -12.2
+     - -6.9 / -10.6
      - dB
      - A, extracted
    * - Analog supply current in power-down
      - 100 us after PD rises, mean over one period
-     - 1.27
-     - 2.45
-     - 18.8
+     - 1.33
+     - 2.52
+     - 18.9
      - nA
      - A, extracted
    * - Kit cells' supply current in power-down (VDDD)
      - same
-     - 0.19
-     - 1.69
-     - 59.6
+     - 0.24
+     - 2.39
+     - 76.7
      - nA
      - A, schematic
    * - PD fall to ``ready``
      - startup bench
-     - 12.8
-     - 19.5
-     - 42.5
+     - 27.6
+     - 35.5
+     - 48.2
      - us
      - A, extracted
    * - PD fall to DONE, held code
      - RECAL low
      - 63.2
-     - 63.2
+     - 93.8
      - 93.8
      - us
      - A, extracted
    * - I_OUT after a held-code wake against I_OUT before PD
      - 1 to 3 us after DONE and one period later, the larger
+     - -0.24
      - -0.03
-     - -0.02
-     - 0.02
+     - -0.03
      - %
      - A, extracted
    * - PD fall to DONE, new search
      - RECAL high
-     - 362
-     - 362
-     - 393
+     - 271
+     - 271
+     - 301
      - us
      - A, extracted
    * - Calibration error after a RECAL wake
      - against C*V/T
-     - -0.25
-     - 0.68
-     - 0.86
+     - -0.30
+     - 0.56
+     - 0.52
      - %
      - A, extracted
    * - Start-up block's standing current
      - once the loops run
      - 93
      - 168
-     - 322
+     - 318
      - nA
      - A, schematic
 
@@ -601,7 +601,7 @@ Supply power
      - typ, from a transient
      - A, extracted
    * - SAR, code held
-     - 0.021 uW
+     - 0.028 uW
      - typical Liberty, 1.2 V, 25 C
      - D, flow
    * - Sum, code held
@@ -609,23 +609,23 @@ Supply power
      - typ
      -
    * - SAR during the search
-     - at most 0.102 uW
+     - at most 0.063 uW
      - default input activity
      - D, flow
    * - Analog blocks in power-down
-     - 2.9 nW (2.4 nA)
+     - 3.0 nW (2.5 nA)
      - typ, 100 us after PD rises, from a transient
      - A, extracted
    * - Kit cells in power-down (VDDD)
-     - 2.0 nW (1.7 nA)
+     - 2.9 nW (2.4 nA)
      - typ, same transient
      - A, schematic
    * - SAR in power-down, clock stopped
-     - 20.7 nW (17 nA)
+     - 27.8 nW (23 nA)
      - typical Liberty, leakage only
      - D, flow
    * - Sum in power-down
-     - 25.7 nW (21 nA)
+     - 33.7 nW (28 nA)
      - typ
      -
 
@@ -634,7 +634,7 @@ share comes from the flow's power report of the routed SAR. The SAR gates
 its own clock once DONE is high, so in use it draws its leakage and the
 gate's share. In power-down PD also stops CLK at the pin, so the SAR draws
 its leakage alone, which the flow reports with the clock stopped. At fast
-(ff, 1.32 V, 70 C) the analog blocks draw 18.8 nA and the kit cells 60 nA
+(ff, 1.32 V, 70 C) the analog blocks draw 18.9 nA and the kit cells 77 nA
 in power-down, mostly leakage of the core's long PMOS and of the kit cells,
 so the 5 nA of the analog part is met at typ and slow only (run A).
 
@@ -654,9 +654,8 @@ Area
    * - Two 6.1 pF MIMs, 63.72 by 63.72 um each
      - 8,120 um^2
      - device geometry
-   * - SAR with its held-code register (19 flip-flops), routed at 30% core
-       utilisation
-     - 1,778 um^2 of cells
+   * - SAR with its held-code register, routed at 30% core utilisation
+     - 2,183 um^2 of cells
      - D, flow
    * - Start-up and calibration front end
      - not drawn
@@ -733,7 +732,7 @@ Runs
      - What
      - Made by
    * - A
-     - the whole ``signoff run`` of the clean-clone CI of commit c9df4c4, 25 December 2026
+     - the whole ``signoff run`` of the clean-clone CI of commit d28245b, 25 December 2026
      - ``signoff run signoff/pienar.toml``
    * - B
      - the core alone at the three corners, same run

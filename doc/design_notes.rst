@@ -2793,6 +2793,98 @@ running state of a slow sample, as the deck solved it before, took 1,228
 accepted and 481 rejected steps over its 200 us, and 14.2 of its 15.5 s of
 analysis went into loading the devices (scratch run with ngspice's rusage).
 
+Run times with the sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``.ci/run`` of commit d28245b (empty HOME, 8 cores, signoff
+at four runs at once, nothing else running) took 1,826 s of wall time and
+6,530 s of CPU, of which ``signoff run`` took 1,669 s of wall time. Its run
+folders add up to 6,438 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time in all
+   * - startup
+     - 66
+     - 1,621 s
+   * - calib
+     - 9
+     - 861 s
+   * - model
+     - 3
+     - 723 s
+   * - wake
+     - 3
+     - 573 s
+   * - trim
+     - 33
+     - 564 s
+   * - calib_offset
+     - 6
+     - 441 s
+   * - stability
+     - 3
+     - 321 s
+   * - drift
+     - 3
+     - 319 s
+   * - calfe_trip
+     - 33
+     - 228 s
+   * - fault ready_without_headroom, on ready_headroom_typ
+     - 2
+     - 146 s
+   * - line
+     - 3
+     - 120 s
+   * - fault startup_trickle_in_power_down
+     - 2
+     - 97 s
+   * - faults sar_done_one_bit_early and sar_held_cleared_by_ready
+     - 4
+     - 171 s
+   * - fault calfe_reset_on_fire
+     - 4
+     - 82 s
+   * - calfe
+     - 1
+     - 63 s
+   * - flow
+     - 1
+     - 59 s
+   * - logic
+     - 1
+     - 34 s
+   * - core_alone and the core's fault
+     - 4
+     - 12 s
+   * - loop
+     - 3
+     - 3 s
+
+The headroom slip now reruns the startup bench at typ alone (two runs with
+its extraction, 146 s), against three corners before (395 s in the CI run
+of c9df4c4).
+
+Runs at once and CPU time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI of ea8be6f (the calibration sequence on alternating
+edges, eight runs at once) took 7,955 s of CPU, against 5,628 s
+for c9df4c4, although every bench that both commits share took 40 to 70%
+longer there, the unchanged ones (line, flow, logic) as well. Side by side,
+six runs at once, its drift, stability and startup decks at typ took 105,
+124 and 56 s against 112, 128 and 55 s for b8723be, so the sequence costs
+no CPU and the machine was slower during that CI. One and the same ngspice
+run (the calib deck's stalled fast run, 1 ms ramp, to its stop) took 8.7 s
+of CPU alone, 9.3 to 11.3 s with four copies at once and 11.1 to 15.4 s with
+eight. ``make test`` therefore runs signoff with four runs at once, which
+takes more wall time on this machine and about 15% less CPU, closer to what
+a machine with two cores would spend.
+
 Calib bench solver stall
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2815,9 +2907,13 @@ Margins of the binding rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each row's margin is its distance to the limit at its worst corner, as a
-share of the limit, from the clean-clone CI run of c9df4c4 (extracted core).
-Rows with a margin under 20% are the ones that the margin goals and the
-faster calibration sequence aim at.
+share of the limit, from the clean-clone CI run of d28245b (extracted core,
+calibration sequence on alternating edges). The CI run of c9df4c4, with the
+sequence of 2T a bit, gave cal_time_worst 387.8 us (3%) and cal_time
+379.1 us (5%). cal_time_margin and ready_time_samples are the project's
+rows that take 20% off cal_time_worst. The ready timer sits between
+ready_time_samples at slow and the first window's settling at fast (0.145%
+against 0.2%), so 1.4 pF leaves little on either side.
 
 .. list-table::
    :header-rows: 1
@@ -2829,49 +2925,54 @@ faster calibration sequence aim at.
      - Margin
    * - cal_time_worst
      - at most 400 us
-     - 387.8 us
+     - 306.3 us
      - slow, 10 us ramp
-     - 3%
+     - 23%
+   * - cal_time_margin
+     - at most 320 us
+     - 306.3 us
+     - slow, 10 us ramp
+     - 4%
+   * - ready_time_samples
+     - at most 57 us
+     - 56.9 us
+     - slow, 10 us ramp, sample 22
+     - 0.2%
+   * - cal_time
+     - at most 400 us
+     - 288.5 us
+     - typ, 10 us ramp
+     - 28%
    * - trim_step
      - at most 2.5 nA
      - 2.39 nA
      - fast
      - 4%
-   * - cal_time
-     - at most 400 us
-     - 379.1 us
-     - slow, 10 us ramp
-     - 5%
    * - lv_sigma
      - at most 0.06
      - 0.0540
      - slow, 30 samples
      - 10%
+   * - cmp_offset
+     - within 5 mV
+     - 4.48 mV
+     - typ, 30 samples
+     - 10%
    * - drift
      - at most 800 ppm/C
-     - 656 ppm/C
+     - 665 ppm/C
      - typ
-     - 18%
+     - 17%
    * - line
      - at most 2 %/V
      - 1.46 %/V
      - slow
      - 27%
-   * - model
-     - within 3%
-     - +0.38%
-     - slow
-     - 87%
    * - lv_startup
      - at most 50 us
-     - 29.8 us
-     - slow, 10 us ramp, sample 26
-     - 40%
-   * - startup
-     - at most 50 us
-     - 28.8 us
-     - fast, 10 us ramp
-     - 42%
+     - 35.4 us
+     - slow, 10 us ramp, sample 17
+     - 29%
    * - wake_time
      - at most 150 us
      - 93.8 us
@@ -2879,29 +2980,34 @@ faster calibration sequence aim at.
      - 37%
    * - recal_time
      - at most 500 us
-     - 392.6 us
+     - 301.0 us
      - slow
-     - 21%
+     - 40%
+   * - startup
+     - at most 50 us
+     - 29.2 us
+     - slow, 10 us ramp
+     - 42%
    * - power
      - at most 1.2 uW
      - 0.61 uW
      - typ
-     - 50%
-   * - cmp_offset
-     - within 5 mV
-     - 4.48 mV
-     - typ, 30 samples
-     - 10%
-   * - loop_gain
-     - at most -3 dB
-     - -7.13 dB
-     - slow, refloop
-     - 4.1 dB
+     - 49%
    * - function
      - within 5%
-     - +0.86%
-     - fast, 10 us ramp
-     - 83%
+     - +0.90%
+     - fast, 1 ms ramp
+     - 82%
+   * - model
+     - within 3%
+     - +0.37%
+     - slow
+     - 88%
+   * - loop_gain
+     - at most -3 dB
+     - -6.89 dB
+     - slow, refloop
+     - 3.9 dB
 
 Calibration sequence on alternating edges
 -----------------------------------------
