@@ -2872,18 +2872,19 @@ of c9df4c4).
 Where the box drift comes from at typ
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench fits the drift bench's current at typ with tc1 = -631 ppm/K
-and tc2 = -4.3 ppm/K^2 around 27 C (CI run of d28245b). Over 0 to 70 C the
-linear term alone spans 4.4% of I_OUT and the quadratic term 0.8% (0.3% low
-at 0 C and 0.8% low at 70 C), so the 665 ppm/C of box drift at typ comes
-mostly from the offset beta against alpha, which puts the zero-TC point far
-from 27 C, and only a sixth from curvature. At slow (tc1 = +161 ppm/K) and
-fast (+968 ppm/K, with the hot-end leakage) the linear term has the other
-sign. Raising M1's current against M2's adds PTAT to V_DSR and cuts the
-linear term at typ: P1 to P2 at 13 to 9 gave 508, 446 and 307 ppm/C on the
-extracted core (fourth attempt, not in the netlists). The 400 ppm/C stretch
-row needs the linear term near zero at typ while fast stays within, which
-the ratio alone cannot give, since more PTAT raises fast's figure.
+The model bench's drift deck (one code, 0 to 70 C) is fitted at typ with
+tc1 = -631 ppm/K and tc2 = -4.3 ppm/K^2 around 27 C (CI run of d28245b).
+Over 0 to 70 C the linear term alone spans 4.4% of I_OUT and the quadratic
+term 0.8% (0.3% low at 0 C and 0.8% low at 70 C), so the 665 ppm/C of box
+drift at typ comes mostly from the offset beta against alpha, which puts
+the zero-TC point far from 27 C, and only about a sixth from curvature. At
+fast the same deck's current falls from 89.6 nA at 0 C to 88.5 nA at 40 C
+and rises to 90.5 nA at 70 C, so there the hot-end leakage, a curvature,
+sets the box. Raising M1's current against M2's adds PTAT to V_DSR and cuts
+the linear term at typ: P1 to P2 at 13 to 9 gave 508, 446 and 307 ppm/C on
+the extracted core (fourth attempt, not in the netlists). More PTAT raises
+the figure at fast, so the 400 ppm/C stretch row needs the hot-end rise
+removed as well.
 
 Runs at once and CPU time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
