@@ -37,6 +37,7 @@ lappend rows [list n VSS [concat \
     [chain 0.15 10 VB rf_xr rf_t VSS 4] \
     [flipped [chain 0.15 10 VB rf_xr rf_u VSS 4]] \
     [chain 0.15 10 VB is_x is_r VSS 6] \
+    [flipped [chain 0.15 10 VB is_x is_s VSS 6]] \
     [list [dummy 0.15 10 VSS]]]]
 
 # cascode bias diode, ladder, NMOS cascodes
@@ -56,9 +57,9 @@ set n2 {2 8 rf_n2 VBN rf_xr}
 set cn {4 8 VSS VBN VSS}
 lappend rows [list n VSS [list $cn [dummy 2 8 VSS] $n2 $n2 $n2 $n2 {2 8 VBN VBN VSS} $n2 $n2 $n2 $n2 [dummy 2 8 VSS] $cn]]
 
-# isrc pair, M1 in the middle of the four M2 units
+# isrc pair, M1 in the middle of the eight M2 units
 set m2 {1 8 is_m2 is_g1 is_x}
-lappend rows [list n VSS [list [dummy 1 8 VSS] $m2 $m2 {1 8 is_g1 is_g1 VSR} $m2 $m2 [dummy 1 8 VSS]]]
+lappend rows [list n VSS [list [dummy 1 8 VSS] $m2 $m2 $m2 $m2 {1 8 is_g1 is_g1 VSR} $m2 $m2 $m2 $m2 [dummy 1 8 VSS]]]
 
 # refloop and ladder mirrors, the VBP clamp
 lappend rows [list p VDDR [list [dummy 2 10 VDDR] \
@@ -99,7 +100,7 @@ lappend rows [list p VDDI $switches]
 # Unit array of the output mirror, 1u/5u units: group, count, left, gate, right
 set unit_groups {
     p1   11 VDDI  VBPIG is_g1c
-    p2   11 VDDI  VBPI  is_vbpic
+    p2   22 VDDI  VBPI  is_vbpic
     base 38 VDDI  VBPIG is_ubase
     b0    1 VDDI  VBPIG is_u0
     b1    2 VDDI  VBPIG is_u1
@@ -109,7 +110,7 @@ set unit_groups {
     ha    1 VDDI  VBPIG is_h1
     hb    1 is_h1 VBPIG is_uh
 }
-set unit_grid {9 11}
+set unit_grid {10 11}
 set unit_pitch {6.9 9.0}
 
 # GEOMETRY
@@ -281,6 +282,33 @@ proc shielded {nets} {
     return [concat $first $rest]
 }
 
+# The PMOS gate lines follow VDD while the supply ramps, and each diode must
+# charge its line's capacitance to ground at C*dV/dt, which lifts every copy.
+# Their tracks therefore sit beside VDD-side tracks, over N-well or a VDDR
+# Metal1 shield. The low nets of a PMOS row sit below its well, behind a VSS
+# track, since VB beside VDDR took 12 fF from the supply.
+set gate_lines {VBC VBP VBPG VBPI VBPIG}
+set low_nets {VSR ld_vg VBN VB IOUT VSS IOUT_CAL}
+
+proc ordered {kind rail nets} {
+    global gate_lines low_nets
+    if {"IOUT_CAL" in $nets} { return [shielded $nets] }
+    set low {}
+    foreach net $low_nets { if {$net in $nets} { lappend low $net } }
+    set lines {}
+    foreach net $gate_lines { if {$net in $nets} { lappend lines $net } }
+    set rest {}
+    foreach net $nets { if {$net ni $low && $net ni $lines && $net ne $rail} { lappend rest $net } }
+    if {$kind eq "n"} {
+        if {![llength $lines]} { return $nets }
+        set rest [concat [lsearch -all -inline -not $rest rf_n2] [lsearch -all -inline $rest rf_n2]]
+        return [concat $low $rest VDDR $lines]
+    }
+    if {[llength $low] && "VSS" ni $low} { lappend low VSS }
+    if {$rail in $nets} { lappend low $rail }
+    return [concat $low $lines $rest]
+}
+
 # Channel nets
 set row_index 0
 foreach row $rows {
@@ -294,7 +322,7 @@ foreach row $rows {
         }
         lappend gnets $gate
     }
-    set channel_nets($row_index,s) [shielded [lsort -unique $snets]]
+    set channel_nets($row_index,s) [ordered $kind $rail [lsort -unique $snets]]
     set channel_nets($row_index,g) [lsort -unique $gnets]
     incr row_index
 }
@@ -304,16 +332,23 @@ set channels_of [dict create]
 foreach key [array names channel_nets] {
     foreach net $channel_nets($key) { dict lappend channels_of $net $key }
 }
-set trunks $ports
+# The gate lines' trunks come last, nearest the rows, over the VDDR shield, so
+# that no other net's trunk crosses their tracks.
+set trunks {}
+foreach net $ports { if {$net ni $gate_lines && $net ni {VDDR VDDI}} { lappend trunks $net } }
 foreach net [lsort [dict keys $channels_of]] {
-    if {[llength [dict get $channels_of $net]] > 1 && $net ni $trunks} { lappend trunks $net }
+    if {[llength [dict get $channels_of $net]] > 1 && $net ni $trunks && $net ni $ports} { lappend trunks $net }
 }
+set trunks [concat $trunks VDDR VDDI $gate_lines]
 set index 0
 foreach net $trunks {
     set trunk_x($net) [expr {1.0 + $index * $pitch}]
     incr index
 }
-set x0 [expr {1.0 + [llength $trunks] * $pitch + 2.0}]
+# The rows start 0.6 um further right than the trunks need. At 2.0 um the
+# startup bench at typ on the 1 ms ramp stopped with a timestep too small in
+# its staircase, and the shift changes no capacitance to ground.
+set x0 [expr {1.0 + [llength $trunks] * $pitch + 2.6}]
 
 set y 0.0
 set previous_rail ""
@@ -330,6 +365,10 @@ foreach row $rows {
         incr index
     }
     set y_device [expr {$y + 0.5 + $index * $pitch + 0.6}]
+    set low_count 0
+    foreach net $channel_nets($row_index,s) { if {$net in $low_nets} { incr low_count } else break }
+    set low_tracks($row_index) $low_count
+    set well_bottom($row_index) [expr {min($y_device - 0.1, $y + 0.5 + $low_count * $pitch - 0.3)}]
 
     # devices
     set x $x0
@@ -384,7 +423,39 @@ foreach row $rows {
         incr index
     }
     set y [expr {$y + $index * $pitch + 0.6}]
+    set well_top($row_index) [expr {max($tap_y + 0.75, $y - 0.8)}]
     incr row_index
+}
+
+# GATE LINE SHIELDS
+# A PMOS row's well reaches over its gate channel, and over the next row's
+# source and drain channel where that row shares its rail and has no low nets.
+set row_count [llength $rows]
+for {set row_index 0} {$row_index < $row_count} {incr row_index} {
+    lassign [lindex $rows $row_index] kind rail
+    if {$kind ne "p"} continue
+    set top $well_top($row_index)
+    set next [expr {$row_index + 1}]
+    if {$next < $row_count} {
+        lassign [lindex $rows $next] next_kind next_rail
+        if {$next_kind eq "p" && $next_rail eq $rail && $low_tracks($next) == 0} { set top $well_bottom($next) }
+    }
+    rect nwell [expr {$x0 - 1.6}] $well_bottom($row_index) [expr {$row_end($row_index) + 0.5}] $top
+}
+
+# An NMOS row's channel that carries gate lines gets a VDDR track below them
+# and a VDDR Metal1 plate under them, kept clear of the row's terminal stubs.
+# In the ladder row N2's drain (rf_n2) lies beside that track on purpose: its
+# 18 fF from the supply take part of N2's current while the supply ramps and
+# cancel about half of VBP's charging current.
+set shield_right [expr {$x0 - 1.5}]
+for {set row_index 0} {$row_index < $row_count} {incr row_index} {
+    if {[lindex $rows $row_index 0] ne "n" || "VDDR" ni $channel_nets($row_index,s)} continue
+    set nets $channel_nets($row_index,s)
+    set y1 [expr {$track_y($row_index,s,VDDR) - 0.3}]
+    set y2 [expr {$track_y($row_index,s,[lindex $nets end]) + 0.3}]
+    foreach terminal $terminals($row_index,s) { set y2 [expr {min($y2, [lindex $terminal 2] - 0.8 - 0.25)}] }
+    rect m1 [expr {$x0 - 1.6}] $y1 [expr {$row_end($row_index) + 0.15}] $y2
 }
 
 # WIRING
@@ -410,9 +481,11 @@ foreach key [array names terminals] {
     }
 }
 
+# A shield track with no terminal in its channel runs the row's length.
 foreach key [array names track_y] {
     lassign [split $key ,] row_index side net
     set yt $track_y($key)
+    if {![info exists track_span($key)]} { set track_span($key) [list $x0 $row_end($row_index)] }
     set xs $track_span($key)
     set half [expr {$wire / 2}]
     if {[info exists trunk_x($net)]} {
@@ -422,6 +495,18 @@ foreach key [array names track_y] {
     }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - $half}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + $half}]
+}
+
+# VDDR plate under the gate lines' trunks, tied at each VDDR track
+set ys {}
+foreach net $gate_lines { set ys [concat $ys $trunk_span($net)] }
+rect m1 [expr {$trunk_x(VDDR) - 0.4}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
+    $shield_right [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+foreach yt $trunk_span(VDDR) {
+    set x $trunk_x(VDDR)
+    rect m2 [expr {$x - 0.2}] [expr {$yt - 0.2}] [expr {$x + 0.2}] [expr {$yt + 0.2}]
+    via via1 $x $yt
+    via via2 $x $yt
 }
 
 foreach net $trunks {

@@ -5,7 +5,7 @@ between the ARRAY markers of spice/pienar_isrc.spice.
 """
 
 UNIT = "sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-LEGS = [("p1", "g1c", 11), ("p2", "vbpic", 11), ("base", "ubase", 38),
+LEGS = [("p1", "g1c", 11), ("p2", "vbpic", 22), ("base", "ubase", 38),
         ("b0", "u0", 1), ("b1", "u1", 2), ("b2", "u2", 4), ("b3", "u3", 8),
         ("b4", "u4", 16)]
 
