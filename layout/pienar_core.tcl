@@ -51,10 +51,15 @@ lappend rows [list n VSS [concat \
     [flipped [chain 1 0.3 ld_vg VSR ld_nd VSS 4]] \
     {{12 4 VBP VB rf_n2} {12 4 VBPI VB is_m2}}]]
 
-# refloop pair, N1 in the middle of the eight N2 units, VBN capacitors outside
+# refloop pair, N1's four units in the middle of the eight N2 units, VBN
+# capacitors outside
+# N1's middle node joins its two upper and two lower units. Only one of its
+# joints is a shared diffusion, so that the node keeps a channel track.
 set n2 {2 8 rf_n2 VBN rf_xr}
 set cn {4 8 VSS VBN VSS}
-lappend rows [list n VSS [list $cn [dummy 2 8 VSS] $n2 $n2 $n2 $n2 {2 8 VBN VBN VSS} $n2 $n2 $n2 $n2 [dummy 2 8 VSS] $cn]]
+set n1 {{2 8 rf_n1 VBN VBN} {2 8 VBN VBN rf_n1} {2 8 rf_n1 VBN VSS} {2 8 VSS VBN rf_n1}}
+lappend rows [list n VSS [concat [list $cn [dummy 2 8 VSS] $n2 $n2 $n2 $n2] $n1 \
+    [list $n2 $n2 $n2 $n2 [dummy 2 8 VSS] $cn]]]
 
 # isrc pair, M1 in the middle of the four M2 units
 set m2 {1 8 is_m2 is_g1 is_x}
@@ -96,21 +101,25 @@ foreach leg {4 3 2 1 0} {
 set switches [concat $switches [chain 0.3 2 VSS is_ch is_wh is_uh 2]]
 lappend rows [list p VDDI $switches]
 
-# Unit array of the output mirror, 1u/5u units: group, count, left, gate, right
+# Unit array of the output mirror, 1u wide: group, count, length, left, gate, right
 set unit_groups {
-    p1   11 VDDI  VBPIG is_g1c
-    p2   11 VDDI  VBPI  is_vbpic
-    base 38 VDDI  VBPIG is_ubase
-    b0    1 VDDI  VBPIG is_u0
-    b1    2 VDDI  VBPIG is_u1
-    b2    4 VDDI  VBPIG is_u2
-    b3    8 VDDI  VBPIG is_u3
-    b4   16 VDDI  VBPIG is_u4
-    ha    1 VDDI  VBPIG is_h1
-    hb    1 is_h1 VBPIG is_uh
+    p1   13  5 VDDI  VBPIG is_g1c
+    p2    9  5 VDDI  VBPI  is_vbpic
+    base 28  5 VDDI  VBPIG is_ubase
+    b0    1 10 VDDI  VBPIG is_u0
+    b1    2 10 VDDI  VBPIG is_u1
+    b2    4 10 VDDI  VBPIG is_u2
+    b3    8 10 VDDI  VBPIG is_u3
+    b4   16 10 VDDI  VBPIG is_u4
+    ha    1 10 VDDI  VBPIG is_h1
+    hb    1 10 is_h1 VBPIG is_uh
 }
-set unit_grid {9 11}
-set unit_pitch {6.9 9.0}
+
+# Every row has the same columns, mirrored about the middle one, so that the
+# map of each unit length is centred on the array's centre.
+set unit_columns {5 10 5 10 5 5 10 5 5 10 5 10 5}
+set unit_rows 7
+set unit_pitch {9.0 9.0}
 
 # GEOMETRY
 set gap 0.6
@@ -178,20 +187,28 @@ proc centroid_map {groups rows cols dx dy} {
     return $map
 }
 
-# Unit rows, with a ring of dummies
-lassign $unit_grid grid_rows grid_cols
-set map [centroid_map $unit_groups $grid_rows $grid_cols {*}$unit_pitch]
-foreach {name count left gate right} $unit_groups { set unit($name) [list 1 5 $left $gate $right] }
-set unit(dummy) [dummy 1 5 VDDI]
-for {set row -1} {$row <= $grid_rows} {incr row} {
-    set devices {}
-    for {set col -1} {$col <= $grid_cols} {incr col} {
-        if {$row < 0 || $row == $grid_rows || $col < 0 || $col == $grid_cols} {
-            lappend devices $unit(dummy)
-        } else {
-            lappend devices $unit([lindex $map [expr {$row * $grid_cols + $col}]])
-        }
+# Unit rows, one map for each unit length, with a ring of dummies
+foreach length {5 10} {
+    set groups {}
+    foreach {name count unit_length left gate right} $unit_groups {
+        if {$unit_length == $length} { lappend groups $name $count $left $gate $right }
     }
+    set columns($length) [llength [lsearch -all $unit_columns $length]]
+    set map($length) [centroid_map $groups $unit_rows $columns($length) {*}$unit_pitch]
+}
+foreach {name count length left gate right} $unit_groups { set unit($name) [list 1 $length $left $gate $right] }
+for {set row -1} {$row <= $unit_rows} {incr row} {
+    set devices [list [dummy 1 5 VDDI]]
+    set column [dict create 5 0 10 0]
+    foreach length $unit_columns {
+        set name dummy
+        if {$row >= 0 && $row < $unit_rows} {
+            set name [lindex $map($length) [expr {$row * $columns($length) + [dict get $column $length]}]]
+        }
+        lappend devices [expr {$name eq "dummy" ? [dummy 1 $length VDDI] : $unit($name)}]
+        dict incr column $length
+    }
+    lappend devices [dummy 1 5 VDDI]
     lappend rows [list p VDDI $devices]
 }
 

@@ -55,7 +55,7 @@ XWHS wh VSS uh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * move, so no gate charge lands on VBC and no unit drain swings. Switching
 * the cascode gates between VBC and VDD instead kicked VBC by 50 mV and put
 * up to 4% on I_OUT for several microseconds.
-XKBASE cout VBC cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ base leg, 38 units
+XKBASE cout VBC cbase VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ base leg, 28 units
 XK4 cout VBC c4 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ weak inversion up to 16 units
 XK3 cout VBC c3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XK2 cout VBC c2 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -81,9 +81,15 @@ XSHO IOUT DONEB chalf VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * Every unit is its own instance so that each takes its own mismatch draw.
 * Units are 1u/5u: at 2u/10u the 87 gates put 12 pF on VBPI, and the 25 nA
 * diode took 65 us to settle it within 1%.
+* The binary and half legs use 1u/10u units, which carry 0.512 to 0.516 of a
+* 1u/5u unit's current from 0 to 70 C at every MOS corner, so the step is
+* about M2's current over 17.5. A 2u/5u unit was not used, because it
+* carried 1.69 to 1.91 times a 1u/5u unit's current over the corners.
+* P1's 13 units run M1 at 13/9 of M2's current, which adds n V_T ln(13/9),
+* about 13 mV of PTAT, to V_DSR.
 * The lines between the ARRAY markers are typed out by spice/mirror_array.py.
 * ARRAY BEGIN
-* p1, 11 units
+* p1, 13 units of 1u/5u
 XUP1_0 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP1_1 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP1_2 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -95,7 +101,9 @@ XUP1_7 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.
 XUP1_8 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP1_9 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP1_10 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* p2, 11 units
+XUP1_11 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUP1_12 g1c VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* p2, 9 units of 1u/5u
 XUP2_0 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP2_1 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP2_2 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -105,9 +113,7 @@ XUP2_5 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2
 XUP2_6 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP2_7 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUP2_8 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUP2_9 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUP2_10 vbpic VBPI VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* base, 38 units
+* base, 28 units of 1u/5u
 XUBASE_0 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_1 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_2 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -136,55 +142,45 @@ XUBASE_24 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u 
 XUBASE_25 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_26 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XUBASE_27 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_28 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_29 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_30 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_31 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_32 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_33 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_34 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_35 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_36 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBASE_37 ubase VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* b0, 1 units
-XUB0_0 u0 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* b1, 2 units
-XUB1_0 u1 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB1_1 u1 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* b2, 4 units
-XUB2_0 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB2_1 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB2_2 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB2_3 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* b3, 8 units
-XUB3_0 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB3_1 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB3_2 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB3_3 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB3_4 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB3_5 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB3_6 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB3_7 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* b4, 16 units
-XUB4_0 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_1 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_2 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_3 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_4 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_5 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_6 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_7 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_8 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_9 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_10 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_11 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_12 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_13 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_14 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB4_15 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* half leg, two units in series
-XUH_0 h1 VBPIG VDD VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUH_1 uh VBPIG h1 VDD sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* b0, 1 units of 1u/10u
+XUB0_0 u0 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* b1, 2 units of 1u/10u
+XUB1_0 u1 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB1_1 u1 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* b2, 4 units of 1u/10u
+XUB2_0 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB2_1 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB2_2 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB2_3 u2 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* b3, 8 units of 1u/10u
+XUB3_0 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB3_1 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB3_2 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB3_3 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB3_4 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB3_5 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB3_6 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB3_7 u3 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* b4, 16 units of 1u/10u
+XUB4_0 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_1 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_2 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_3 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_4 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_5 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_6 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_7 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_8 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_9 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_10 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_11 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_12 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_13 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_14 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB4_15 u4 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half leg, two 1u/10u units in series
+XUH_0 h1 VBPIG VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUH_1 uh VBPIG h1 VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ARRAY END
 
 * POWER-DOWN CLAMP

@@ -24,7 +24,17 @@ XPCCC VB VBC pcc VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * the hot end, and the drift at fast reached 864 ppm/C (drift bench,
 * schematic). Units 2u wide keep the diffusion small, and 8u long keep the
 * pair's share of V_B's mismatch near 5 mV at slow.
-XN1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ W/L 1/4, weak inversion at 27 nA at ff and 70 C
+* N1 is two parallel pairs of N2 units in series, W/L 1/4 with four times a
+* unit's gate. As one unit its 1 mV of threshold sigma went straight into
+* V(xr) and held about half of the untrimmed spread at slow. One 4u/16u
+* device sat 20 mV lower in V_GS than the unit at the same current.
+* Keep the pairs' middle node shared: as two separate strings, the loop bench
+* at slow failed to solve at 1 pA and the startup bench stalled at typ on
+* the 1 ms ramp.
+XN1A VBN VBN n1 VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ W/L 1/4, weak inversion at 27 nA at ff and 70 C
+XN1B n1 VBN VSS VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1C VBN VBN n1 VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1D n1 VBN VSS VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN2A n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ eight units: V(xr) 56 to 74 mV over the corners
 XN2B n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN2C n2 VBN xr VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
