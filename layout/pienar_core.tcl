@@ -96,7 +96,7 @@ lappend rows [list p VDDI [concat \
 # leg switches, two in series
 set switches [chain 0.3 2 VSS is_cbase is_wbase is_ubase 2]
 foreach leg {4 3 2 1 0} {
-    set switches [concat $switches [chain 0.3 2 C${leg}B is_c$leg is_w$leg is_u$leg 2]]
+    set switches [concat $switches [chain 0.15 4 C${leg}B is_c$leg is_w$leg is_u$leg 2]]
 }
 set switches [concat $switches [chain 0.3 2 VSS is_ch is_wh is_uh 2]]
 lappend rows [list p VDDI $switches]

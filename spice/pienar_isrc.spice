@@ -29,23 +29,26 @@ XMR6 r5 VB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.
 * saturation, so it draws nothing; the low phase before each window gives it
 * time to settle. The base and half legs' switches are always on, for the
 * same drop.
-* Each switch is two 0.3u/2u PMOS in series. One short 2u-wide device
-* leaked about 1 nA at ff and 70 C, and an open leg's units, near VDD, kept
+* Each switch is two long PMOS in series. One short 2u-wide device leaked
+* about 1 nA at ff and 70 C, and an open leg's units, near VDD, kept
 * supplying it: steps fell to 0.7 nA for bit 0 and rose to 5.8 nA at the MSB.
 * Two short 0.3u devices still leaked enough, growing with VDD and
 * temperature, for 6%/V of line error and 870 ppm/C at fast.
+* The binary legs' switches are 0.15u/4u. At 0.3u/2u the step from code 15
+* to 16 at fast was 1.95 nA on the extracted core, against 1.89 nA now,
+* because every open leg still passed a little current.
 XWBASE cbase VSS wbase VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XWBASES wbase VSS ubase VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW4 c4 C4B w4 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW4S w4 C4B u4 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW3 c3 C3B w3 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW3S w3 C3B u3 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW2 c2 C2B w2 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW2S w2 C2B u2 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW1 c1 C1B w1 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW1S w1 C1B u1 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW0 c0 C0B w0 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XW0S w0 C0B u0 VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XW4 c4 C4B w4 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW4S w4 C4B u4 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW3 c3 C3B w3 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW3S w3 C3B u3 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW2 c2 C2B w2 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW2S w2 C2B u2 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW1 c1 C1B w1 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW1S w1 C1B u1 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW0 c0 C0B w0 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW0S w0 C0B u0 VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWH ch VSS wh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XWHS wh VSS uh VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
