@@ -3114,7 +3114,8 @@ the pair's share but changes the architecture and was not tried.
 Untrimmed spread, drift and step on the schematic
 -------------------------------------------------
 
-These sizes were tried on the schematic only and are not in the netlists:
+This first attempt was tried on the schematic only and is not in the
+netlists (the second to fourth attempts, in the next section, are):
 the drawn core keeps the sizes above, because the unit array would need a
 new common-centroid grid and the stacked N1 stalled the startup bench (end
 of this section). Every figure in this section comes from ``signoff sim ...
@@ -3222,3 +3223,192 @@ on the 10 us ramp at typ, slow and fast, and the first window saw 0.002,
 every other change kept, the same run finishes (24.1 us on the 10 us ramp).
 The stall is not cured yet, and the slow samples of the startup bench were
 not run on any of these netlists.
+
+Untrimmed spread, drift and step in the drawn core
+--------------------------------------------------
+
+The second to fourth attempts at the margin goals keep the transistor count
+below that of the previous netlists, because every device costs CI time in
+every bench. Refloop's N1 is four N2 units, two parallel pairs in series with
+a shared middle node. The output mirror's P1, P2 and base leg are 13, 9 and
+28 units of 1u/5u, and the binary and half legs use 1u/10u units, which
+carry half a 1u/5u unit's current. The binary legs' switches are 0.15u/4u.
+The three core cells hold 209 transistors against 216 before, the extracted
+core 269 devices against 274, and the drawn core is 86,222 um^2 against
+92,292 um^2.
+
+Attempts on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures below come from ``signoff sim signoff/pienar.toml BENCH --corner
+typ,slow,fast --samples 0 --schematic``, and lv_sigma from ``trim --corner
+slow --samples 30 --schematic``. Figures are typ, slow and fast, and reach is
+the worst corner, low and high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - lv_sigma
+     - drift (ppm/C)
+     - trim_step (nA)
+     - reach (%)
+     - line (%/V)
+     - transistors
+   * - previous netlists
+     - 0.0483
+     - 655 / 499 / 341
+     - 2.12 / 2.27 / 2.26
+     - not recorded
+     - 0.75 / 1.51 / 0.49
+     - 216
+   * - 1: N1 as two strings, gate diode 4 x 8, P1 22, P2 16, base 49
+     - 0.0352
+     - 553 / 492 / 335
+     - 1.67 / 1.76 / 1.86
+     - 25.3 / 21.5
+     - not recorded
+     - about 268
+   * - 2a: N1 one 4u/16u device, diode units 0.3u/20u, 2u/5u units
+     - not run
+     - 3358 / 5503 / 5678
+     - 1.07 / 4.45 / 2.06
+     - below zero
+     - 116 / 280 / 1.3
+     - 200
+   * - 2b: N1 as two strings, P1 12, P2 9, base 29, binary legs 1u/10u
+     - 0.0407
+     - 598 / 525 / 299
+     - 1.53 / 1.61 / 1.72
+     - 20.3 / 20.8
+     - 0.77 / 1.52 / 0.42
+     - 209
+   * - 3a: as 2b with P1 14 and base 27
+     - not run
+     - 425 / 385 / 341
+     - 1.60 / 1.66 / 1.81
+     - 21.3 / 20.0
+     - not run
+     - 209
+   * - 3: as 2b with P1 13, base 28, N1's middle node shared
+     - 0.0423
+     - 507 / 446 / 315
+     - 1.56 / 1.63 / 1.76
+     - 20.6 / 20.6
+     - 0.76 / 1.40 / 0.39
+     - 209
+   * - 4: as 3 with the binary legs' switches at 0.15u/4u
+     - not run
+     - 507 / 446 / 314
+     - 1.55 / 1.63 / 1.64
+     - 20.6 / 20.6
+     - 0.74 / 1.24 / 0.87
+     - 209
+
+Attempt 2a lost the loop's operating point: I(16) was 59 nA at typ and 33 nA
+at slow, with V(xr) at 43 mV. DC runs of single devices showed why. At the
+same current density a 4u/16u NMOS sits 20 mV lower in V_GS than the 2u/8u
+unit at tt and 27 C (8.8 mV from the width and 11.5 mV from the length). The
+0.3u/20u diode string moves by +4 mV at tt, -19 mV at ss and +27 mV at ff
+against the 0.15u/10u string. A 2u/5u PMOS carries 1.82 times a 1u/5u unit
+at tt, 1.90 at ss and 1.69 to 1.74 at ff. A 1u/10u unit carries 0.512 to
+0.516 of a 1u/5u unit at every MOS corner from 0 to 70 C, so it gives a
+finer step without more transistors while the base leg and P2 stay 1u/5u.
+A series pair of N2 units matches the unit within 0.9 mV, which is why N1
+keeps the stack.
+
+Larger diode units of the triode unit's geometry would cost 10 or more
+transistors, and longer units shift V_GS by -8 to -29 mV depending on the
+corner, so the gate diode keeps its eight 0.15u/10u units.
+
+The step is M2's current over about 17.5, and P1's 13 units run M1 at 13/9
+of M2's current, which adds about 13 mV of PTAT to V_DSR. More P1 units
+lower drift at typ and slow and raise it at fast. P1 14 gave a lower worst
+drift (425 ppm/C) but a coarser step at fast (1.81 nA), so we kept 13.
+
+Solver stall with separate N1 strings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With N1 as two separate strings, the startup bench at typ on the 1 ms ramp
+stalled at 0.4898 ms (timestep too small at ``xcore.xref.pa``), the same
+stall as in the first attempt, and the loop bench at slow found no operating
+point at 1 pA. Joining the two strings' middle nodes cured both, with no
+solver option changed. In the layout only one of N1's joints is a shared
+diffusion, so that the middle node keeps its channel track and LVS matches.
+
+Extracted core
+~~~~~~~~~~~~~~
+
+Attempts 3 and 4 were drawn. ``signoff run signoff/pienar_core.toml --only
+drc,lvs`` passes, ``make rules`` finds no violation, and the M1 source fault
+still fails LVS. The figures below come from ``signoff sim
+signoff/pienar.toml BENCH`` on the extracted core with the calibration
+sequence of 2T a bit, and the previous core's from the clean-clone CI of
+c9df4c4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - previous
+     - attempt 3
+     - attempt 4
+   * - lv_sigma, 30 slow samples
+     - 0.0540
+     - 0.0407
+     - 0.0437
+   * - drift, typ / slow / fast (ppm/C)
+     - 656 / 499 / 333
+     - 508 / 446 / 310
+     - 508 / 446 / 307
+   * - trim_step (nA)
+     - 2.16 / 2.30 / 2.39
+     - 1.64 / 1.67 / 1.95
+     - 1.64 / 1.67 / 1.89
+   * - reach_low (%)
+     - 27.7 / 26.3 / 27.0
+     - 23.5 / 24.4 / 20.6
+     - 23.5 / 24.4 / 20.6
+   * - reach_high (%)
+     - 29.3 / 30.0 / 29.4
+     - 21.0 / 20.6 / 22.4
+     - 21.0 / 20.6 / 22.5
+   * - trim cover, low / high
+     - 4.72 / 7.65
+     - 4.28 / 4.36
+     - 3.17 / 3.15
+   * - line (%/V)
+     - 0.76 / 1.46 / 0.41
+     - 0.76 / 1.38 / 0.35
+     - 0.73 / 1.24 / 0.53
+   * - refloop peak loop gain (dB)
+     - -7.40 / -7.13 / -8.71
+     - -7.53 / -7.33 / -8.86
+     - -7.53 / -7.33 / -8.86
+   * - startup at typ, 10 us ramp (us)
+     - 23.4
+     - 25.7
+     - 25.8
+   * - lv_startup, 30 slow samples, worst (us)
+     - 29.8
+     - 31.0
+     - 31.4
+   * - core_iout16 (nA)
+     - 111.1 / 123.3 / 107.4
+     - 104.8 / 114.3 / 102.3
+     - 104.8 / 114.3 / 102.3
+
+Every run finished, including the 60 slow startup samples on both ramps.
+
+- The step at fast is largest from code 15 to 16. Every open leg still adds
+  current, and the legs that switched off 19 us before the read are still
+  settling, so the MSB step exceeds a bit-0 step (about 1.1 nA at fast) by
+  0.8 nA. The 0.15u/4u switches moved it from 1.95 to 1.89 nA on the
+  extracted core. Bit 0 carries about 18% less than its nominal share at
+  fast on the extracted core, against 9% on the schematic; the cause is not
+  known.
+- lv_sigma moved from 0.0407 to 0.0437 between attempts 3 and 4 although no
+  device in the spread changed size. The extracted device order reassigns
+  the draws, so the 30-sample figure moves by about 10% on its own.
+- Single-threaded CPU time of the same decks, run in pairs, is unchanged:
+  trim at typ 23.6 s for both cores, drift at typ 86.0 s against 85.7 s.
