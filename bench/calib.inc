@@ -11,6 +11,9 @@ echo "target" > target.txt
 echo "$&target" >> target.txt
 echo "cint_pf = $&cint"
 
+* Tighter reltol: at signoff's 1e-4 the runs on the 1 ms ramp stopped with a
+* timestep too small at typ (0.50 ms, the kick) and at slow (0.91 ms).
+option reltol=5e-5
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(done) i(vout) i(vdd) v(xdut.ready_a) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.iout_cal)

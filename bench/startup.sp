@@ -40,6 +40,10 @@ XPROBE 0 0 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .csparam tstop={ramp+150u}
 
 .control
+* Tighter reltol: at signoff's 1e-4 the run at typ on the 1 ms ramp stopped
+* with a timestep too small at the kick (0.50 ms, isrc's VBPIC), and small
+* changes of the core move such stalls around.
+option reltol=5e-5
 set wr_singlescale
 set wr_vecnames
 

@@ -59,10 +59,14 @@ let recal[4] = trecal + edge
 let recal[5] = vsupply
 alter @vrecal[pwl] = recal
 
+* Steps of up to 1 us: with 2 us the slow run stopped with a timestep too
+* small at 0.74 ms, as PD rose the second time, at either reltol. The tighter
+* reltol took that run 131 s against 183 s.
+option reltol=5e-5
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pd) v(recal) v(done) i(vout) i(vdd) i(vdda) v(xdut.ready_a) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100n $&tstop 0 2u
+tran 100n $&tstop 0 1u
 let code = (v(code4) gt vhalf)*16 + (v(code3) gt vhalf)*8 + (v(code2) gt vhalf)*4 + (v(code1) gt vhalf)*2 + (v(code0) gt vhalf)
 wrdata wake.txt v(vdd) v(pd) v(recal) v(done) i(vout) i(vdd) i(vdda) v(xdut.ready_a) code
 .endc
