@@ -3454,8 +3454,8 @@ bit, but together with the present sequence and its ready timer the startup
 and calib runs at typ on the 1 ms ramp stopped with a timestep too small at
 0.50 ms (at the kick, isrc's VBPIC), the calib run at slow on the 1 ms ramp
 at 0.91 ms and the wake run at slow at 0.74 ms. With reltol 5e-5 in the
-startup, calib and wake decks and steps of up to 1 us in the wake deck those
-runs finished, and 300 slow samples of ``make trim-300`` gave a sigma/mean of
+startup, calib and wake decks and steps of up to 1 us in the wake deck
+(commit 5beffb0, the sizes merged with the sequence) those runs finished, and 300 slow samples of ``make trim-300`` gave a sigma/mean of
 0.0434 with every sample finished. The whole CI was not run on that
 combination, so the sizes stay on the branch, and the goals stay on the
 pending list with these figures.
