@@ -206,6 +206,21 @@ def ready_figures(time, vdd, ready, currents, supplies, settled, window):
     }
 
 
+def check_sample_settled(time, vdd, currents, levels):
+    # a sample reads its running state at the end of its own trace, which is
+    # void unless the trace has stopped moving there
+    final = int(np.argmax(np.abs(vdd - vdd[-1]) <= 1e-3 * abs(vdd[-1])))
+    if time[-1] - time[final] < SAMPLE_HOLD:
+        raise MeasureError(f"sample trace ends {(time[-1] - time[final]) * 1e6:.3g} us after the supply is final,"
+                           f" need {SAMPLE_HOLD * 1e6:g} us")
+    for name, current, level in zip(currents, currents.values(), levels):
+        earlier = np.interp(time[-1] - SAMPLE_HOLD, time, current)
+        drift = abs(abs(earlier) - abs(level)) / abs(level)
+        if drift > SAMPLE_DRIFT:
+            raise MeasureError(f"{name} moved {drift:.2%} over the sample's last {SAMPLE_HOLD * 1e6:g} us,"
+                               f" so its running state is not settled")
+
+
 def check_running(running, nominal):
     for value, expected in zip(running, nominal):
         if not expected / 2 <= abs(value) <= expected * 2:
@@ -215,6 +230,8 @@ def check_running(running, nominal):
 SLOW_RAMP = 100e-6  # the deck gives a longer ramp its staircase, in corner runs only
 PD_READ = 100e-6
 PD_MARGIN = 1e-6  # the ramp under test ends this long before PD rises
+SAMPLE_HOLD = 50e-6
+SAMPLE_DRIFT = 1e-3
 SET_LEAD = 1e-6
 
 
@@ -571,6 +588,8 @@ def command_startup(folder, options):
 
     levels = [float(running.column(name)[0]) for name in names]
     check_running(levels, parse_nominal(options.nominal, len(names)))
+    if sample:
+        check_sample_settled(time, vdd, {name: columns[name] for name in names}, levels)
     settle = [settle_time(ramp_time, ramp_vdd, ramp[name], level) for name, level in zip(names, levels)]
 
     lines = [("settle_us", max(settle) * 1e6)]

@@ -2715,7 +2715,10 @@ brought it down to the figure above:
   samples dropped from 2,300 to about 1,250 s. Over samples 1 to 4 on both
   ramps the running currents agree within 2e-5 and settle_us and
   window_err_pct within the step noise (``signoff sim signoff/pienar.toml
-  startup --corner slow --samples 4``).
+  startup --corner slow --samples 4``). Because the reference now comes from the
+  trace it judges, the measure fails a sample whose currents still move by
+  more than 0.1% over its last 50 us; all 60 slow samples of d28245b's
+  circuit pass it with unchanged figures.
 - The calib deck's steps of up to 1 us, taken against the stall, cost
   about 150 s over the calib bench's nine runs; calib_offset's six took no
   longer.

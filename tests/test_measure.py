@@ -577,6 +577,27 @@ class PowerDown(Folder):
         self.assertIn("settle_us", figures)
         self.assertNotIn("ready_headroom_mv", figures)
 
+    def test_sample_still_moving_at_its_end_fails(self):
+        # 0.5% over the last 50 us fails in either direction, 0.05% passes
+        for drift, ok in ((5e-3, False), (-5e-3, False), (5e-4, True)):
+            with self.subTest(drift=drift):
+                files, extra = power_down_case(sample=True)
+                time = self.column(files, "time")
+                isrc = self.column(files, "i(vssrc)")
+                ramp = np.clip((time - (time[-1] - 50e-6)) / 50e-6, 0, 1)
+                self.set_column(files, "i(vssrc)", isrc * (1 - drift * (1 - ramp)))
+                if ok:
+                    self.passes("startup", files, *extra)
+                else:
+                    self.fails("startup", files, *extra)
+
+    def test_sample_too_short_for_its_settle_check_fails(self):
+        files, extra = power_down_case(sample=True)
+        names, columns = files["startup.txt"]
+        keep = columns[0] <= 50e-6
+        files["startup.txt"] = (names, [c[keep] for c in columns])
+        self.fails("startup", files, *extra)
+
     def test_corner_run_without_the_sequence_fails(self):
         files, extra = power_down_case(sample=True)
         files["mismatch.txt"] = (["sample"], [[0]])
