@@ -23,7 +23,8 @@ switches the current to IOUT.
 - no trim storage: the code is found again at every power-up, and held
   through power-down
 - PD pin: the current is back within 0.5% of its value before power-down
-  at DONE, at most 94 us after PD falls
+  at DONE, the second falling CLK edge after ``ready``, at most two clock
+  periods after ``ready`` (which comes at most 48.2 us after PD falls)
 
 Block diagram
 -------------
@@ -321,10 +322,10 @@ Rules for the SoC after PD falls:
 - RECAL must be set before PD falls and held until DONE.
 - For a RECAL wake, VREF must be within 0.5 mV of its value 70 us after PD
   falls, where the first window can end at the earliest (``ready`` at
-  12.8 us and two clock periods). Behind the 10 kOhm of the port table and
-  the 6.1 pF on the macro, a VREF that restarts with PD's fall needs about
-  430 us to settle to 0.5 mV, so the SoC should keep VREF on through
-  power-down when it wakes with RECAL.
+  12.8 us and two clock periods). The macro's 6.1 pF behind the source
+  resistance of at most 100 kOhm (Operating conditions) settles within a
+  few microseconds, so a VREF source that restarts with PD's fall meets the
+  deadline if it is itself within 0.5 mV by then.
 - A held-code wake needs no VREF.
 - The held code is kept while VDD stays within 1.08 to 1.32 V. The start-up
   block is off in power-down and cannot see the supply, so a supply collapse
@@ -382,7 +383,9 @@ of the same kind at that corner.
      - % worst
      - F, model
    * - I_OUT with the power-up code held across the box
-     - 0 to 70 C, 1.08 to 1.32 V
+     - the code found at one point of the box (0 to 70 C, 1.08 to 1.32 V),
+       held at every other; on the circuit of commit 79d4f3e, the present
+       circuit reads further below C*V/T at 70 C with a code found at 0 C
      - -2.84
      -
      - 6.37
@@ -550,7 +553,8 @@ of the same kind at that corner.
      - us
      - A, extracted
    * - PD fall to DONE, held code
-     - RECAL low
+     - RECAL low, at the clock phase of run A; up to ``ready`` + 2T at other
+       phases
      - 63.2
      - 93.8
      - 93.8
@@ -708,11 +712,12 @@ Limitations
   3.4% below the target (ss MOS, bcs MIM) and 13.7% above it (ff MOS, wcs
   MIM).
 - The code is found at power-up and, on request, at a wake with RECAL high.
-  A part calibrated at 70 C and read at 0 C runs up to 6.4% above C*V/T,
-  because the drift (up to 656 ppm/C at typ) adds to the 1.4% that the
-  integrator's parasitic capacitance gives (run F, on the circuit before the
-  power-down pin). An SoC that wakes at another temperature can ask for a
-  new search with RECAL.
+  At nominal devices (model, run F, on an earlier circuit) a part calibrated
+  at 70 C and read at 0 C runs up to 6.4% above C*V/T, because the drift
+  (665 ppm/C at typ in the table) adds to the 1.4% that the integrator's
+  parasitic capacitance gives. Mismatch moves the zero-TC point, so single
+  parts drift further, some beyond 800 ppm/C. An SoC that wakes at another
+  temperature can ask for a new search with RECAL.
 - In power-down the analog blocks draw 18.8 nA at fast against the 5 nA
   aimed at, because the core's long PMOS leak with their gates at VDD, and
   the kit cells draw 60 nA more there. At typ and slow the analog part is
