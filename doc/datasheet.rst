@@ -323,9 +323,10 @@ Rules for the SoC after PD falls:
 - For a RECAL wake, VREF must be within 0.5 mV of its value 70 us after PD
   falls, where the first window can end at the earliest (``ready`` at
   12.8 us and two clock periods). The macro's 6.1 pF behind the source
-  resistance of at most 100 kOhm (Operating conditions) settles within a
-  few microseconds, so a VREF source that restarts with PD's fall meets the
-  deadline if it is itself within 0.5 mV by then.
+  resistance of at most 100 kOhm (Operating conditions) is a time constant
+  of 0.61 us, 4.2 us to 0.5 mV of 0.5 V (calculated), so a VREF source that
+  restarts with PD's fall meets the deadline if it is itself within 0.5 mV
+  some 5 us before it.
 - A held-code wake needs no VREF.
 - The held code is kept while VDD stays within 1.08 to 1.32 V. The start-up
   block is off in power-down and cannot see the supply, so a supply collapse
@@ -384,8 +385,9 @@ of the same kind at that corner.
      - F, model
    * - I_OUT with the power-up code held across the box
      - the code found at one point of the box (0 to 70 C, 1.08 to 1.32 V),
-       held at every other; on the circuit of commit 79d4f3e, the present
-       circuit reads further below C*V/T at 70 C with a code found at 0 C
+       held at every other; figures on the circuit of commit 79d4f3e. The
+       present circuit reads further below C*V/T at 70 C with a code found
+       at 0 C (one tt run, not a project bench)
      - -2.84
      -
      - 6.37
@@ -712,12 +714,14 @@ Limitations
   3.4% below the target (ss MOS, bcs MIM) and 13.7% above it (ff MOS, wcs
   MIM).
 - The code is found at power-up and, on request, at a wake with RECAL high.
-  At nominal devices (model, run F, on an earlier circuit) a part calibrated
-  at 70 C and read at 0 C runs up to 6.4% above C*V/T, because the drift
-  (665 ppm/C at typ in the table) adds to the 1.4% that the integrator's
-  parasitic capacitance gives. Mismatch moves the zero-TC point, so single
-  parts drift further, some beyond 800 ppm/C. An SoC that wakes at another
-  temperature can ask for a new search with RECAL.
+  At nominal devices a part calibrated at 70 C and read at 0 C runs up to
+  6.4% above C*V/T, where the drift adds to the 1.4% that the integrator's
+  parasitic capacitance gives (model, run F, on the circuit of commit
+  79d4f3e). The present circuit's drift at typ is 665 ppm/C (table, run A).
+  Mismatch moves the zero-TC point, so single parts drift further: some
+  beyond 800 ppm/C in 10 fixed-seed samples at typ with code 11 held, a run
+  that no project bench repeats. An SoC that wakes at another temperature
+  can ask for a new search with RECAL.
 - In power-down the analog blocks draw 18.8 nA at fast against the 5 nA
   aimed at, because the core's long PMOS leak with their gates at VDD, and
   the kit cells draw 60 nA more there. At typ and slow the analog part is
